@@ -1,0 +1,91 @@
+# sg13cml build
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS := cml_bias_1 cml_buf_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+JOBS ?= 2
+
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/sg13cml_%.lib)
+LAYOUT_SOURCES := $(filter-out src/sg13cml/characterise/% src/sg13cml/liberty.py src/sg13cml/verilog.py,$(shell find src/sg13cml -name '*.py'))
+CHAR_SOURCES := $(shell find src/sg13cml/characterise -name '*.py') src/sg13cml/liberty.py
+
+.PHONY: all venv gds cell-gds lef extract lib views check test signoff clean
+.DELETE_ON_ERROR:
+
+all: gds lef lib
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# layout from the PCells
+gds: $(GDS)
+
+build/gds/%.gds: $(LAYOUT_SOURCES) | $(VENV)/.installed
+	PYTHONPATH=src $(PY) -m sg13cml.build --out build/gds $*
+
+# one cell's layout, whatever the time stamps say (used by the planted faults)
+cell-gds: | $(VENV)/.installed
+	PYTHONPATH=src $(PY) -m sg13cml.build --out build/gds $(CELL)
+
+# abstracts from the GDS
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds scripts/lef_write.tcl
+	mkdir -p build/lef build/magic/$*
+	cd build/magic/$* && CELL=$* GDS=../../gds/$*.gds OUT=../../lef/$*.lef \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../../scripts/lef_write.tcl > lef_write.log 2>&1
+	test -s $@
+
+# netlists for characterisation
+extract: $(NETLISTS)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/cml.toml
+	signoff extract signoff/cml.toml $*
+	test -s $@
+
+# Liberty at both corners
+lib: $(LIBS)
+
+build/lib/sg13cml_%.lib: $(NETLISTS) $(LEF) $(CHAR_SOURCES) | $(VENV)/.installed
+	PYTHONPATH=src $(PY) -m sg13cml.characterise --corner $* --out build/lib --jobs $(JOBS) $(CELLS)
+
+# refresh the committed views from build/
+views: lef lib
+	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	PYTHONPATH=src $(PY) -m sg13cml.verilog $(CORNERS:%=--lib lib/sg13cml_%.lib) $(CELLS:%=cells/%.v)
+
+# every step timed, for doc/ci_budget.rst
+check:
+	@mkdir -p build && : > build/step_times.txt
+	@for step in venv gds lef extract lib test signoff; do \
+		echo "make: step $$step"; \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$step || exit 1; \
+		echo "$$step $$(( $$(date +%s) - start ))" >> build/step_times.txt; \
+	done
+	@echo "make: step times (s)" && cat build/step_times.txt
+
+test: $(VENV)/.installed
+	PYTHONPATH=src $(PY) -m pytest -q tests
+
+signoff:
+	cat signoff/pending
+	signoff run signoff/cml.toml
+
+clean:
+	rm -rf build

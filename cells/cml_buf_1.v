@@ -1,0 +1,24 @@
+// CML buffer
+// The specify block is generated from the Liberty tables by python -m sg13cml.verilog.
+`timescale 1ns / 1ps
+`celldefine
+module cml_buf_1 (A, A_N, Y, Y_N, VBIAS, VDD, VSS);
+  input A;
+  input A_N;
+  output Y;
+  output Y_N;
+  input VBIAS;
+  inout VDD;
+  inout VSS;
+
+  buf (Y, A);
+  not (Y_N, A);
+
+  specify
+    (A => Y) = (0.0485, 0.0443);
+    (A => Y_N) = (0.0495, 0.0451);
+    (A_N => Y) = (0.0485, 0.0443);
+    (A_N => Y_N) = (0.0495, 0.0451);
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan of sg13cml was reviewed against the requirements before any cell was drawn. Each reading tried to break the plan with a concrete case (headroom, range, stability and start-up at the worst corner, with real loads and parasitics) and reported only the faults it could show. The plan was then fixed. The table keeps each finding with the fix and the bench or run that covers it now.
+
+A row marked "not covered yet" names the part that will cover it. Figures come from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A resistor-set tail reference gives 92 to 107 uA and 0.28 to 0.31 V of swing at the slow corner, below the 100 uA and 0.30 V rows, because the mirror's VDS differs from the diode's.
+     - high
+     - Replica bias. The bias cell holds a two-level 1x stack and an amplifier that holds its low output at 2/3 VDD, so the swing is VDD/3 at every corner.
+     - @R1@
+   * - R2
+     - With drive levels 0.25 V apart, the off device of a lower pair sees about 0.51 to 0.56 V of VGS at the slow corner and leaks.
+     - high
+     - Drive levels 0.30 V apart, a steering rule of at most 5 % of the tail in the off lower device, and a DC bench for every two-level cell.
+     - Not covered yet. The steering benches come with cml_mux2_1, cml_dlat_1 and cml_dff_1.
+   * - R3
+     - A passing output may sit at levels that no characterised input covers.
+     - high
+     - Inputs are driven at exactly the worst passing output levels, VDD - 0.33 V and VDD - 0.03 V, in the characteriser and in sign-off.
+     - Not covered yet by a chain bench. The levels are those of signoff/cml.toml and of the characteriser.
+   * - R4
+     - The tail node was estimated with the input high at VDD and without body effect, and the replica's sink sat at another VDS than the cells' sinks.
+     - medium
+     - The sink is sized for the slow corner's tail node and the replica copies a two-level stack with its held-on gates at the input high level.
+     - Not covered yet by the operating-point bench. @R4@
+   * - R5
+     - With only one or two tails on VBIAS, the loop's second pole lies below its unity gain and VBIAS rings.
+     - medium
+     - A MOS capacitor of about 1 pF from VBIAS to VSS inside cml_bias_1 sets the dominant pole.
+     - Not covered yet by the loop bench. @R5@
+   * - R6
+     - A fixture bias cell fed from the cell's own VDD puts 250 uA into the cell's leakage.
+     - medium
+     - The fixture's bias cell has its own supply source, and the characteriser uses the same fixture.
+     - @R6@
+   * - R7
+     - CML switching energy is a few fJ against about 180 fJ of static charge a nanosecond, so the energy comparison may compare two figures at the noise floor.
+     - medium
+     - The characteriser uses sign-off's definition. Items that cannot agree for that reason stay pending under a 'tool:' reason.
+     - @R7@
+   * - R8
+     - One clock buffer driving five flip-flops reaches only about 0.1 V of clock swing at 2 GHz at the slow corner.
+     - high
+     - A differential clock tree written into the structural netlist, at most about 50 fF a buffer.
+     - Not covered yet. The core bench comes with cml_core.
+   * - R9
+     - Resistor bodies may not be compared in LVS, so a doubled load resistor could pass.
+     - medium
+     - Every replica-biased cell has a maximum-swing row of 0.45 V. The planted fault must fail buf_1_swing_max.
+     - @R9@
+   * - R10
+     - A resistor-tail buffer designed for 0.40 V at typical swings only 0.28 to 0.31 V at the slow corner.
+     - high
+     - cml_bufr_1 is sized for at least 0.34 V at the slow corner and has no maximum-swing row.
+     - Not covered yet. The bench comes with cml_bufr_1.
+   * - R11
+     - The demonstrator's path is about 535 ps at the slow corner, so a locked 2.0 GHz has no margin.
+     - high
+     - The stated rate is 1.0 GHz and 2.0 GHz is printed beside it.
+     - Not covered yet. The bench comes with cml_lfsr5.
+   * - R12
+     - Characterisation with 5 by 5 constraint grids and the study push CI over its budget.
+     - high
+     - Constraint grids of 3 by 3, the study outside the gating run, and every step's time in doc/ci_budget.rst.
+     - @R12@
+   * - R13
+     - Abutment of 15 row cells needs 900 junctions against 500 outside a release, and a fault built with a plain make recharacterises the library.
+     - medium
+     - CI checks a sample of junctions, a release all of them, and each fault rebuilds only its own cell.
+     - @R13@
+   * - R14
+     - An rppd load segment with heads and EXTBlock is about 3.6 um long and does not fit upright in a 3.36 um upper band.
+     - low
+     - Load segments lie horizontally in the upper band.
+     - @R14@

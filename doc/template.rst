@@ -1,0 +1,77 @@
+Slice template
+==============
+
+Every sg13cml cell is a row cell on one site, CmlSite, and abuts its neighbours on all four sides. Rows are flipped in turn, so two rows share a rail. The numbers below are held by one object, ``sg13cml.template.CANVAS``, and every cell reads them from there. All values are in um, measured from the cell's lower left corner, with the VSS rail centred on y = 0.
+
+Site and rails
+--------------
+
+========================  ==============================================
+item                      value
+========================  ==============================================
+site                      CmlSite, 0.48 wide
+cell height               10.08 (24 tracks of 0.42)
+cell width                a whole number of sites
+VSS rail                  Metal1, 0.44 wide, centred on y = 0
+VDD rail                  Metal1, 0.44 wide, centred on y = 10.08
+substrate tie             Activ 0.30 high and pSD 0.36 high, centred on y = 0 and full width, with the pSD 0.03 past each side
+tie contacts              0.16 square, at x = 0.24 + n × 0.48
+bias line VBIAS           Metal2, 0.30 wide, centred on y = 0.84, full width
+side clearance            0.16 from the left and right edges, for every shape that is not one of the full-width strips above
+========================  ==============================================
+
+The whole VBIAS strip is the VBIAS pin. Metal2 is the router's vertical layer, so the router must leave the bias track free.
+
+Bands
+-----
+
+=====================  ==================  ===========================================
+band                   from y to y         holds
+=====================  ==================  ===========================================
+bias band              0.22 to 1.26        the tail gates' Metal1 stubs and their Via1 to VBIAS
+device band            1.26 to 6.30        sg13_lv_nmos only
+upper band             6.30 to 9.66        rppd strips, or PMOS in an NWell
+=====================  ==================  ===========================================
+
+The band edge is y = 6.30. Poly of the device band stays at or below y = 6.06, which keeps it 0.20 from the SalBlock of the lowest strip.
+
+Each cell's tail sink sits next to the bias line. Its Activ starts at y = 1.26 and its gate reaches VBIAS with a short Metal1 stub and one Via1 at y = 0.84.
+
+Load strips
+-----------
+
+You lay rppd segments horizontally in the upper band, on four strip rows. An upright segment with its heads is longer than the band is high.
+
+================================  =======================
+item                              value
+================================  =======================
+strip width (rppd w)              0.50
+gap between strips                0.40
+strip rows, lower edges           6.46, 7.36, 8.26, 9.16
+top of the highest strip          9.66
+pSD and EXTBlock                  0.18 around the poly of a column, one box a column (6.28 to 9.84)
+SalBlock                          0.20 beyond the body's sides, over the body's length
+head                              0.43 of poly past each end of the body, contact centred 0.28 from the poly's end
+================================  =======================
+
+The gap of 0.40 lets two neighbouring strips have different lengths: the SalBlock of the longer strip then stays 0.20 from the shorter strip's head. A cell whose loads are two segments a side fills the four rows and is at least 8 sites wide for a 2.38 um segment; cml_buf_1 is 10 sites wide.
+
+NWell in cells with PMOS
+------------------------
+
+==========================  ======================
+item                        value
+==========================  ======================
+NWell                       y = 6.30 to 9.77, left and right edges set by the cell
+NWell tie (ntap)            Activ y = 9.23 to 9.53, 0.24 inside the NWell's sides
+tie metal                   Metal1 from y = 9.25 up into the VDD rail
+PMOS pSD                    top at or below y = 9.20
+PMOS Activ                  from y = 6.65
+==========================  ======================
+
+The NWell stops 0.31 below the VDD edge, half the NWell spacing, so that NWells of two flipped rows never touch with a narrow overlap when their cells are offset along the row.
+
+Pins
+----
+
+Signal pins are Metal1 rectangles centred on the pin grid, x = n × 0.48. VDD and VSS are pins over the whole rails, and VBIAS is a pin over the whole Metal2 strip. Every port carries a label on its metal in the top cell.

@@ -1,0 +1,56 @@
+# Characterisation corners
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+
+
+CORNERS = {
+    "typ_1p20V_25C": Corner("typ_1p20V_25C", "tt", 1.20, 25.0, "typ", "typ"),
+    "slow_1p08V_125C": Corner("slow_1p08V_125C", "ss", 1.08, 125.0, "wcs", "wcs"),
+}
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise KeyError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def kit_ngspice():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (folder / "models" / "cornerMOSlv.lib").is_file():
+        raise FileNotFoundError(f"no ihp-sg13g2 ngspice models under {folder}")
+    return folder
+
+
+def model_lines(corner):
+    models = kit_ngspice() / "models"
+    return [
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
+    ]
+
+
+def spiceinit_lines():
+    osdi = kit_ngspice() / "osdi"
+    lines = ["set num_threads=1"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        path = osdi / name
+        if not path.is_file():
+            raise FileNotFoundError(f"missing OSDI model {path}")
+        lines.append(f"osdi {path}")
+    return lines

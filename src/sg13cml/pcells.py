@@ -1,0 +1,251 @@
+# KLayout PCell library SG13CML
+import pya
+
+from . import params
+from .cells import BiasSize, BufferSize, cml_bias_1, cml_buf_1
+from .draw import Drawing
+from .primitives import (
+    PAIR_MIN_FINGER, differential_pair, latch_pair, load_pair, resistor_tail, stacked_pair, tail_sink,
+)
+from .template import CANVAS
+
+LIBRARY = "SG13CML"
+
+
+class _StringPCell(pya.PCellDeclarationHelper):
+    """A PCell whose parameters are all strings, parsed when it is drawn."""
+
+    defaults = {}
+    title = ""
+
+    def __init__(self):
+        super().__init__()
+        for name, default in self.defaults.items():
+            self.param(name, self.TypeString, name, default=default)
+
+    def display_text_impl(self):
+        values = ", ".join(f"{name}={getattr(self, name)}" for name in self.defaults)
+        return f"{self.title}({values})"
+
+    def values(self):
+        return {name: getattr(self, name) for name in self.defaults}
+
+    def produce_impl(self):
+        drawing = Drawing(self.cell)
+        self.draw(drawing, self.values())
+        drawing.merge()
+
+    @staticmethod
+    def draw(drawing, values):
+        raise NotImplementedError
+
+
+def _pair_sizes(values, minimum_finger=PAIR_MIN_FINGER):
+    fingers = params.count("fingers", values["fingers"], 2, params.MAX_FINGERS, even=True)
+    finger = params.finger_width("w", values["w"], fingers, minimum=minimum_finger)
+    length = params.mos_length("l", values["l"])
+    return finger, length, fingers
+
+
+class DifferentialPair(_StringPCell):
+    title = "differential_pair"
+    defaults = {"w": "8u", "l": "0.13u", "fingers": "4"}
+
+    @staticmethod
+    def draw(drawing, values):
+        finger, length, fingers = _pair_sizes(values)
+        differential_pair(drawing, finger, length, fingers, 0.0, 0.0)
+
+
+class StackedPair(_StringPCell):
+    title = "stacked_pair"
+    defaults = {"w": "6.4u", "l": "0.13u", "fingers": "4"}
+
+    @staticmethod
+    def draw(drawing, values):
+        finger, length, fingers = _pair_sizes(values)
+        stacked_pair(drawing, finger, length, fingers, 0.0, 0.0)
+
+
+class LatchPair(_StringPCell):
+    title = "latch_pair"
+    defaults = {"w": "4u", "l": "0.13u", "fingers": "2"}
+
+    @staticmethod
+    def draw(drawing, values):
+        finger, length, fingers = _pair_sizes(values)
+        latch_pair(drawing, finger, length, fingers, 0.0, 0.0)
+
+
+class ResistorTail(_StringPCell):
+    title = "resistor_tail"
+    defaults = {"form": "mos", "w": "4u", "l": "0.3u", "fingers": "2"}
+
+    @staticmethod
+    def draw(drawing, values):
+        form = params.choice("form", values["form"], ("mos", "rppd"))
+        if form == "mos":
+            fingers = params.count("fingers", values["fingers"], 1, params.MAX_FINGERS)
+            finger = params.finger_width("w", values["w"], fingers)
+            length = params.mos_length("l", values["l"])
+            tail_sink(drawing, finger, length, fingers, 0.52, 0.0)
+        else:
+            params.count("fingers", values["fingers"], 1, params.MAX_FINGERS)
+            width = params.rppd_width("w", values["w"])
+            length = params.rppd_length("l", values["l"])
+            resistor_tail(drawing, width, length, 0.0, 0.0)
+
+
+class LoadPair(_StringPCell):
+    title = "load_pair"
+    defaults = {"w": "0.5u", "l": "2.38u", "segments": "2"}
+
+    @staticmethod
+    def draw(drawing, values):
+        width = params.rppd_width("w", values["w"])
+        length = params.rppd_length("l", values["l"])
+        segments = params.count("segments", values["segments"], 1, params.MAX_SEGMENTS)
+        pitch = round(width + CANVAS.strip_gap, 6)
+        rows = [round(index * pitch, 6) for index in range(2 * segments)]
+        lengths = {"p": [length] * segments, "n": [length] * segments}
+        load_pair(drawing, width, lengths, 0.0, rows, -0.30)
+
+
+class BufferCell(_StringPCell):
+    title = "cml_buf_1"
+    defaults = {
+        "pair_w": "8u", "pair_l": "0.13u", "pair_fingers": "4",
+        "sink_w": "4u", "sink_l": "0.3u", "sink_fingers": "2",
+        "load_w": "0.5u", "load_l": "2.38u", "segments": "2",
+    }
+
+    @staticmethod
+    def draw(drawing, values):
+        cml_buf_1(drawing, buffer_size(values))
+
+
+class BiasCell(_StringPCell):
+    title = "cml_bias_1"
+    defaults = {
+        "pair_w": "8u", "pair_l": "0.13u", "pair_fingers": "4",
+        "sink_w": "4u", "sink_l": "0.3u", "sink_fingers": "2",
+        "amp_w": "2u", "amp_l": "1u",
+        "mirror_w": "4u", "mirror_l": "0.5u", "mirror_fingers": "2",
+        "cap_w": "4u", "cap_l": "4u", "caps": "5",
+        "load_l": "2.38u",
+    }
+
+    @staticmethod
+    def draw(drawing, values):
+        cml_bias_1(drawing, bias_size(values))
+
+
+def buffer_size(values) -> BufferSize:
+    """Parse the buffer's string parameters; the load strips keep the
+    template's width and rows."""
+    pair_fingers = params.count("pair_fingers", values["pair_fingers"], 2, params.MAX_FINGERS, even=True)
+    sink_fingers = params.count("sink_fingers", values["sink_fingers"], 1, params.MAX_FINGERS)
+    segments = params.count("segments", values["segments"], 1, CANVAS.strips // 2)
+    load_w = params.length("load_w", values["load_w"], CANVAS.strip_width, CANVAS.strip_width)
+    return BufferSize(
+        pair_w=round(params.finger_width("pair_w", values["pair_w"], pair_fingers, minimum=PAIR_MIN_FINGER) * pair_fingers, 6),
+        pair_l=params.mos_length("pair_l", values["pair_l"]),
+        pair_fingers=pair_fingers,
+        sink_w=round(params.finger_width("sink_w", values["sink_w"], sink_fingers) * sink_fingers, 6),
+        sink_l=params.mos_length("sink_l", values["sink_l"]),
+        sink_fingers=sink_fingers,
+        load_w=load_w,
+        load_l=params.rppd_length("load_l", values["load_l"]),
+        segments=segments,
+    )
+
+
+def bias_size(values) -> BiasSize:
+    """Parse the bias cell's string parameters."""
+    pair_fingers = params.count("pair_fingers", values["pair_fingers"], 2, params.MAX_FINGERS, even=True)
+    sink_fingers = params.count("sink_fingers", values["sink_fingers"], 1, params.MAX_FINGERS)
+    mirror_fingers = params.count("mirror_fingers", values["mirror_fingers"], 1, params.MAX_FINGERS)
+    caps = params.count("caps", values["caps"], 1, params.MAX_FINGERS)
+    return BiasSize(
+        pair_w=round(params.finger_width("pair_w", values["pair_w"], pair_fingers, minimum=PAIR_MIN_FINGER) * pair_fingers, 6),
+        pair_l=params.mos_length("pair_l", values["pair_l"]),
+        pair_fingers=pair_fingers,
+        sink_w=round(params.finger_width("sink_w", values["sink_w"], sink_fingers) * sink_fingers, 6),
+        sink_l=params.mos_length("sink_l", values["sink_l"]),
+        sink_fingers=sink_fingers,
+        amp_w=params.finger_width("amp_w", values["amp_w"], 1),
+        amp_l=params.mos_length("amp_l", values["amp_l"]),
+        mirror_w=round(params.finger_width("mirror_w", values["mirror_w"], mirror_fingers) * mirror_fingers, 6),
+        mirror_l=params.mos_length("mirror_l", values["mirror_l"]),
+        mirror_fingers=mirror_fingers,
+        cap_w=params.finger_width("cap_w", values["cap_w"], 1),
+        cap_l=params.mos_length("cap_l", values["cap_l"]),
+        caps=caps,
+        load_w=CANVAS.strip_width,
+        load_l=params.rppd_length("load_l", values["load_l"]),
+    )
+
+
+PCELLS = {
+    "differential_pair": DifferentialPair,
+    "stacked_pair": StackedPair,
+    "resistor_tail": ResistorTail,
+    "load_pair": LoadPair,
+    "latch_pair": LatchPair,
+    "cml_buf_1": BufferCell,
+    "cml_bias_1": BiasCell,
+}
+
+
+class Sg13cmlLibrary(pya.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = "sg13cml CML primitives and cells for IHP SG13G2"
+        for name, declaration in PCELLS.items():
+            self.layout().register_pcell(name, declaration())
+        self.register(LIBRARY)
+
+
+_library = None
+
+
+def register() -> pya.Library:
+    """Register the SG13CML library once in this KLayout process."""
+    global _library
+    if _library is None:
+        _library = Sg13cmlLibrary()
+    return _library
+
+
+def produce(layout: pya.Layout, name: str, values=None) -> pya.Cell:
+    """Draw one PCell of the library into layout as a plain cell, raising
+    the parameter's error if a value does not parse or breaks a rule."""
+    if name not in PCELLS:
+        raise ValueError(f"cell: no PCell named {name!r} in {LIBRARY}")
+    declaration = PCELLS[name]
+    merged = dict(declaration.defaults)
+    merged.update(values or {})
+    unknown = set(merged) - set(declaration.defaults)
+    if unknown:
+        raise ValueError(f"{sorted(unknown)[0]}: no such parameter of {name}")
+    cell = layout.create_cell(name)
+    drawing = Drawing(cell)
+    declaration.draw(drawing, merged)
+    drawing.merge()
+    return cell
+
+
+def main() -> int:
+    """Print how to load the library into KLayout."""
+    import site
+    from pathlib import Path
+
+    macro = Path(__file__).with_name("sg13cml.lym")
+    packages = [path for path in site.getsitepackages() if Path(path).is_dir()]
+    print(f"export SG13CML_SITE_PACKAGES={packages[0]}")
+    print(f"klayout -rm {macro}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

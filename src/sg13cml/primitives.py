@@ -1,0 +1,402 @@
+# The five CML primitives
+from dataclasses import dataclass
+from typing import Dict, List, Sequence, Tuple
+
+from .devices import (
+    CONTACT, MosString, RppdStrip, mos_string, pitch, rppd_extent, rppd_strip, string_extent,
+)
+from .draw import Drawing, snap
+
+Box = Tuple[float, float, float, float]
+
+VIA = 0.19
+VIA_PAD_LONG = 0.29
+VIA_PAD_SHORT = 0.21
+METAL1_SPACE = 0.18
+METAL2_WIDTH = 0.20
+GATE_PAD = 0.30
+PAIR_BAR_INSET = 0.30
+PAIR_BAR_PITCH = 0.46
+PAIR_MIN_FINGER = 2 * PAIR_BAR_INSET + 2 * PAIR_BAR_PITCH
+GATE_BAR = 0.21
+POLY_SPACE = 0.18
+GATE_ROW_A = 0.265
+GATE_ROW_B = 0.655
+IMPLANT_ENCLOSURE = 0.18
+
+
+def via1(drawing: Drawing, x: float, y: float, vertical_metal1: bool = True):
+    """One Via1 with its Metal1 and Metal2 pads; the longer side of each pad
+    runs along y unless told otherwise."""
+    drawing.centred("Via1", x, y, VIA, VIA)
+    if vertical_metal1:
+        drawing.centred("Metal1", x, y, VIA_PAD_SHORT, VIA_PAD_LONG)
+    else:
+        drawing.centred("Metal1", x, y, VIA_PAD_LONG, VIA_PAD_SHORT)
+    drawing.centred("Metal2", x, y, VIA_PAD_SHORT, VIA_PAD_LONG)
+
+
+def gate_contact(drawing: Drawing, x: float, y: float):
+    """A contact on a GatPoly pad with its Metal1."""
+    drawing.centred("GatPoly", x, y, GATE_PAD, GATE_PAD)
+    drawing.centred("Cont", x, y, CONTACT, CONTACT)
+    drawing.centred("Metal1", x, y, CONTACT, CONTACT)
+
+
+def metal2_line(drawing: Drawing, x: float, y0: float, y1: float):
+    low, high = sorted((y0, y1))
+    drawing.box("Metal2", x - METAL2_WIDTH / 2, low - VIA_PAD_LONG / 2, x + METAL2_WIDTH / 2, high + VIA_PAD_LONG / 2)
+
+
+def metal2_bar(drawing: Drawing, y: float, x0: float, x1: float):
+    low, high = sorted((x0, x1))
+    drawing.box("Metal2", low - VIA_PAD_SHORT / 2, y - METAL2_WIDTH / 2, high + VIA_PAD_SHORT / 2, y + METAL2_WIDTH / 2)
+
+
+# Differential pair
+
+@dataclass
+class PairLayout:
+    """Anchors of a drawn differential pair. Metal2 bars are (y, x0, x1);
+    gate bars are Metal1 boxes."""
+
+    string: MosString
+    tail_bar: Tuple[float, float, float]
+    drain_bars: Dict[str, Tuple[float, float, float]]
+    gate_bars: Dict[str, Box]
+    columns: Dict[str, List[float]]
+    top: float
+
+
+def pair_height(finger_width: float) -> float:
+    """Height from the pair's Activ bottom to the top of its gate pads."""
+    return snap(finger_width + GATE_ROW_B + GATE_PAD / 2)
+
+
+def pair_width(length: float, fingers: int) -> float:
+    return string_extent(0.0, length, 2 * fingers)
+
+
+def pair_columns(x: float, length: float, fingers: int) -> Dict[str, List[float]]:
+    """Column centres of a differential pair drawn at x, by net."""
+    columns = {"tail": [], "a": [], "b": []}
+    for index in range(2 * fingers + 1):
+        column = snap(x + CONTACT / 2 + 0.07 + index * pitch(length))
+        if index % 2 == 0:
+            columns["tail"].append(column)
+        else:
+            columns["a" if (index // 2) % 2 == 0 else "b"].append(column)
+    return columns
+
+
+def differential_pair(
+    drawing: Drawing, finger_width: float, length: float, fingers: int, x: float, y: float,
+    bar_order: Sequence[str] = ("tail", "a", "b"),
+) -> PairLayout:
+    """Two sg13_lv_nmos of fingers fingers each, interdigitated as a a b b
+    a a b b, with a common source. The common source (tail) and drains a
+    (under gate a) and b reach Metal2 bars over the Activ, stacked from
+    the bottom in bar_order; gates a and b are Metal1 bars above it."""
+    if fingers < 2 or fingers % 2:
+        raise ValueError(f"fingers: a differential pair needs an even number of fingers a side, got {fingers}")
+    string = mos_string(drawing, "sg13_lv_nmos", finger_width, length, 2 * fingers, x, y)
+    top_of_activ = string.active[3]
+
+    # Sort columns and fingers by side
+    columns = {"tail": [], "a": [], "b": []}
+    sides = {"a": [], "b": []}
+    for index, column in enumerate(string.columns):
+        if index % 2 == 0:
+            columns["tail"].append(column)
+        else:
+            columns["a" if (index // 2) % 2 == 0 else "b"].append(column)
+    for index, gate in enumerate(string.gates):
+        sides["a" if (index // 2) % 2 == 0 else "b"].append(gate)
+
+    # Bridge each pair of fingers over its drain and contact it
+    half_finger = length / 2
+    gate_rows = {"a": snap(top_of_activ + GATE_ROW_A), "b": snap(top_of_activ + GATE_ROW_B)}
+    gate_bars = {}
+    for side, row in gate_rows.items():
+        gates = sides[side]
+        for gate in gates:
+            drawing.box("GatPoly", gate - half_finger, top_of_activ, gate + half_finger, row)
+        for first, second in zip(gates[0::2], gates[1::2]):
+            drawing.box("GatPoly", first - half_finger, row - GATE_PAD / 2, second + half_finger, row + GATE_PAD / 2)
+            drawing.centred("Cont", (first + second) / 2, row, CONTACT, CONTACT)
+        left = columns[side][0] - CONTACT / 2 - 0.05
+        right = columns[side][-1] + CONTACT / 2 + 0.05
+        gate_bars[side] = drawing.box("Metal1", left, row - GATE_BAR / 2, right, row + GATE_BAR / 2)
+
+    # Lift sources and drains to Metal2
+    if sorted(bar_order) != ["a", "b", "tail"]:
+        raise ValueError(f"bar_order: expected tail, a and b once each, got {bar_order}")
+    heights = (PAIR_BAR_INSET, finger_width / 2, finger_width - PAIR_BAR_INSET)
+    bar_y = {net: snap(y + height) for net, height in zip(bar_order, heights)}
+    if heights[1] - heights[0] < PAIR_BAR_PITCH - 1e-9:
+        raise ValueError(f"w: fingers of {finger_width} um are too narrow for the pair's three Metal2 bars")
+    drain_bars = {}
+    for net, row in bar_y.items():
+        for column in columns[net]:
+            via1(drawing, column, row)
+        metal2_bar(drawing, row, columns[net][0], columns[net][-1])
+        drain_bars[net] = (row, columns[net][0], columns[net][-1])
+
+    return PairLayout(
+        string=string,
+        tail_bar=drain_bars.pop("tail"),
+        drain_bars=drain_bars,
+        gate_bars=gate_bars,
+        columns=columns,
+        top=snap(top_of_activ + GATE_ROW_B + GATE_PAD / 2),
+    )
+
+
+# Cross-coupled latch pair
+
+def latch_pair(
+    drawing: Drawing, finger_width: float, length: float, fingers: int, x: float, y: float,
+) -> PairLayout:
+    """A differential pair whose gates take the opposite drains: gate a
+    drives drain b's device and the other way round."""
+    pair = differential_pair(drawing, finger_width, length, fingers, x, y)
+    columns = pair.columns
+
+    # Tie gate a to drain b where both run
+    row_b, b_left, b_right = pair.drain_bars["b"]
+    link = columns["a"][-1] if columns["a"][-1] >= b_left else b_right
+    gate_a = pair.gate_bars["a"]
+    gate_row_a = (gate_a[1] + gate_a[3]) / 2
+    if link > gate_a[2] - VIA_PAD_LONG / 2:
+        drawing.box("Metal1", gate_a[0], gate_a[1], link + VIA_PAD_LONG / 2, gate_a[3])
+    via1(drawing, link, gate_row_a, vertical_metal1=False)
+    metal2_line(drawing, link, row_b, gate_row_a)
+
+    # Tie gate b to drain a left of drain b's bar
+    row_a, a_left, _ = pair.drain_bars["a"]
+    link = a_left
+    gate_b = pair.gate_bars["b"]
+    gate_row_b = (gate_b[1] + gate_b[3]) / 2
+    drawing.box("Metal1", link - VIA_PAD_LONG / 2, gate_b[1], gate_b[2], gate_b[3])
+    via1(drawing, link, gate_row_b, vertical_metal1=False)
+    metal2_line(drawing, link, row_a, gate_row_b)
+    return pair
+
+
+# Stacked steering pair
+
+@dataclass
+class StackLayout:
+    lower: PairLayout
+    upper: Tuple[PairLayout, PairLayout]
+
+
+def stacked_pair(
+    drawing: Drawing, finger_width: float, length: float, fingers: int, x: float, y: float,
+) -> StackLayout:
+    """A lower differential pair whose drains feed the common sources of two
+    upper pairs standing side by side above it."""
+    width = pair_width(length, fingers)
+    gap = 0.21
+    # Keep the lower columns on the upper pairs' column pitch
+    step = pitch(length)
+    shift = snap(step * int((width + gap) / 2 / step))
+    lower = differential_pair(drawing, finger_width, length, fingers, snap(x + shift), y)
+    upper_y = snap(lower.top + 2 * POLY_SPACE)
+    left = differential_pair(drawing, finger_width, length, fingers, x, upper_y)
+    right = differential_pair(drawing, finger_width, length, fingers, snap(x + width + gap), upper_y)
+
+    # Feed each upper tail from one lower drain
+    for upper, net in ((left, "a"), (right, "b")):
+        row, first, last = lower.drain_bars[net]
+        tail_row, tail_first, tail_last = upper.tail_bar
+        column = _shared_column(first, last, tail_first, tail_last, lower, upper, net)
+        metal2_line(drawing, column, row, tail_row)
+    return StackLayout(lower=lower, upper=(left, right))
+
+
+def _shared_column(first, last, tail_first, tail_last, lower, upper, net):
+    """A column where a lower drain bar and an upper tail bar overlap in x,
+    away from the lower pair's other Metal2 bar."""
+    other = lower.drain_bars["b" if net == "a" else "a"]
+    for column in upper.columns["tail"]:
+        if first <= column <= last and not (other[1] - 0.41 <= column <= other[2] + 0.41):
+            return column
+    for column in lower.columns[net]:
+        if tail_first <= column <= tail_last and not (other[1] - 0.41 <= column <= other[2] + 0.41):
+            return column
+    raise ValueError("fingers: the stacked pair has no free column to join its levels")
+
+
+# Resistor tail
+
+@dataclass
+class SinkLayout:
+    string: MosString
+    gate: Tuple[float, float]
+    drains: List[Tuple[float, float]]
+    strap: Box
+    sources: List[float]
+    top: float
+    right: float
+
+
+def sink_gate_offset(length: float) -> float:
+    """Distance from the sink's Activ left edge to its gate contact centre."""
+    return 0.37
+
+
+def tail_sink(
+    drawing: Drawing, finger_width: float, length: float, fingers: int, x: float, y: float,
+    stub_bottom: float = None,
+) -> SinkLayout:
+    """An sg13_lv_nmos sink with horizontal fingers: sources on even rows
+    strapped together on the right, drains lifted by Via1 to a Metal2 line
+    that rises above the sink, gates bridged on the left to one contact
+    with a Metal1 stub down to stub_bottom for the bias line."""
+    string = mos_string(drawing, "sg13_lv_nmos", finger_width, length, fingers, x, y, vertical=False)
+    left, bottom, right, top = string.active
+
+    # Bridge the gates to one contact
+    gate_x = snap(left - sink_gate_offset(length))
+    gate_y = snap(bottom + 0.08)
+    drawing.box("GatPoly", gate_x - GATE_PAD / 2, gate_y - GATE_PAD / 2, left - 0.07, string.gates[-1] + length / 2)
+    drawing.centred("Cont", gate_x, gate_y, CONTACT, CONTACT)
+    if stub_bottom is None:
+        stub_bottom = gate_y - 0.60
+    drawing.box("Metal1", gate_x - VIA_PAD_SHORT / 2, stub_bottom, gate_x + VIA_PAD_SHORT / 2, gate_y + 0.13)
+
+    # Strap the sources on the right
+    strap_left = snap(right + 0.20)
+    strap = drawing.box("Metal1", strap_left, string.columns[0] - CONTACT / 2, strap_left + 0.20, string.columns[-1] + CONTACT / 2)
+    sources = []
+    drains = []
+    for index, row in enumerate(string.columns):
+        if index % 2 == 0:
+            drawing.box("Metal1", right - 0.02, row - CONTACT / 2, strap_left, row + CONTACT / 2)
+            sources.append(row)
+        else:
+            drain_x = snap(left + finger_width / 2)
+            via1(drawing, drain_x, row, vertical_metal1=False)
+            drains.append((drain_x, row))
+    metal2_line(drawing, drains[0][0], drains[0][1], max(drains[-1][1], top - 0.145 + 0.72))
+    return SinkLayout(string, (gate_x, gate_y), drains, strap, sources, top, snap(strap_left + 0.20))
+
+
+@dataclass
+class ResistorTailLayout:
+    strip: RppdStrip
+    implant: Box
+
+
+def resistor_tail(drawing: Drawing, width: float, length: float, left: float, bottom: float) -> ResistorTailLayout:
+    """One rppd from the tail node (left head) to VSS (right head)."""
+    strip = rppd_strip(drawing, width, length, left, bottom)
+    head_pads(drawing, strip)
+    implant = resistor_implant(drawing, [strip])
+    return ResistorTailLayout(strip, implant)
+
+
+# Load-resistor pair
+
+def head_pads(drawing: Drawing, strip: RppdStrip) -> Tuple[Box, Box]:
+    """Metal1 pads over both heads, large enough for Metal1's area rule."""
+    pads = []
+    for head in strip.head_x:
+        pads.append(drawing.centred("Metal1", head, strip.y, 0.26, 0.36))
+    return pads[0], pads[1]
+
+
+def resistor_implant(drawing: Drawing, strips: Sequence[RppdStrip]) -> Box:
+    """One pSD and EXTBlock box over a group of strips, so that strips set
+    closer than the implants' spacing share them."""
+    left = min(strip.left for strip in strips) - IMPLANT_ENCLOSURE
+    right = max(strip.right for strip in strips) + IMPLANT_ENCLOSURE
+    bottom = min(strip.y - strip.width / 2 for strip in strips) - IMPLANT_ENCLOSURE
+    top = max(strip.y + strip.width / 2 for strip in strips) + IMPLANT_ENCLOSURE
+    drawing.box("EXTBlock", left, bottom, right, top)
+    return drawing.box("pSD", left, bottom, right, top)
+
+
+@dataclass
+class LoadLayout:
+    """Anchors of a drawn load pair: for each side the strips from its
+    supply end to its output end, the supply heads and the output head."""
+
+    strips: Dict[str, List[RppdStrip]]
+    supply: Dict[str, Tuple[float, float]]
+    output: Dict[str, Tuple[float, float]]
+    implant: Box
+
+
+def load_pair(
+    drawing: Drawing, width: float, lengths: Dict[str, Sequence[float]], left: float,
+    rows: Sequence[float], supply_x: float,
+) -> LoadLayout:
+    """Two rppd loads of series segments lying on the given strip rows
+    (lower edges, lowest first). Side "p" takes the lowest rows from the
+    bottom up, side "n" the highest rows from the top down; each side's
+    supply end is the left head of its outermost strip. A Metal2 line at
+    supply_x ties the two supply heads."""
+    segments = len(lengths["p"])
+    if len(lengths["n"]) != segments:
+        raise ValueError("segments: both sides of a load pair need the same number of segments")
+    if 2 * segments > len(rows):
+        raise ValueError(f"segments: {segments} a side need {2 * segments} strip rows, {len(rows)} are free")
+
+    order = {
+        "p": list(rows[:segments]),
+        "n": list(reversed(rows[len(rows) - segments:])),
+    }
+    strips = {"p": [], "n": []}
+    output = {}
+    for side in ("p", "n"):
+        for index, (row, length) in enumerate(zip(order[side], lengths[side])):
+            strip = rppd_strip(drawing, width, length, left, row)
+            head_pads(drawing, strip)
+            strips[side].append(strip)
+
+        # Join the segments head to head, alternating right and left
+        for index in range(segments - 1):
+            first, second = strips[side][index], strips[side][index + 1]
+            end = 1 if index % 2 == 0 else 0
+            _join_heads(drawing, first, second, end)
+        last = strips[side][-1]
+        end = 1 if segments % 2 == 0 else 0
+        end = 1 - end
+        output[side] = (last.head_x[end], last.y)
+
+    supply = {side: (strips[side][0].head_x[0], strips[side][0].y) for side in ("p", "n")}
+
+    # Tie both supply heads with Metal2
+    for side in ("p", "n"):
+        x, y = supply[side]
+        drawing.box("Metal1", min(x, supply_x) - VIA_PAD_SHORT / 2, y - 0.18, max(x, supply_x) + VIA_PAD_SHORT / 2, y + 0.18)
+        via1(drawing, supply_x, y)
+    metal2_line(drawing, supply_x, supply["p"][1], supply["n"][1])
+
+    implant = resistor_implant(drawing, strips["p"] + strips["n"])
+    return LoadLayout(strips, supply, output, implant)
+
+
+def _join_heads(drawing: Drawing, first: RppdStrip, second: RppdStrip, end: int):
+    """Metal1 from one end's head of a strip to the same end of the next,
+    running past the shorter strip's end when their lengths differ."""
+    x_first, x_second = first.head_x[end], second.head_x[end]
+    y_first, y_second = first.y, second.y
+    half = 0.13
+    if abs(x_first - x_second) < 1e-6:
+        drawing.box("Metal1", x_first - half, min(y_first, y_second), x_first + half, max(y_first, y_second))
+        return
+
+    # Run along the shorter strip's row to the longer strip's head
+    if (end == 1) == (x_first < x_second):
+        short_x, short_y, long_x, long_y = x_first, y_first, x_second, y_second
+    else:
+        short_x, short_y, long_x, long_y = x_second, y_second, x_first, y_first
+    drawing.box("Metal1", min(short_x, long_x) - half, short_y - 0.18, max(short_x, long_x) + half, short_y + 0.18)
+    drawing.box("Metal1", long_x - half, min(short_y, long_y), long_x + half, max(short_y, long_y))
+
+
+def load_width(lengths: Dict[str, Sequence[float]]) -> float:
+    return max(rppd_extent(length) for side in lengths.values() for length in side)

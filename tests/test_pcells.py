@@ -1,0 +1,205 @@
+# PCell parameters and the SG13CML library
+import pya
+import pytest
+
+from sg13cml import params, pcells
+from sg13cml.params import ParameterError
+
+
+def produce(name, values=None):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    cell = pcells.produce(layout, name, values)
+    return layout, cell
+
+
+def drawn(name, values=None):
+    layout, cell = produce(name, values)
+    return not cell.bbox().empty()
+
+
+def raises_for(name):
+    return pytest.raises(ParameterError, match=rf"^{name}: ")
+
+
+# Lengths
+
+@pytest.mark.parametrize("text, value", [
+    ("8u", 8.0), ("8um", 8.0), ("0.13u", 0.13), ("130n", 0.13), ("130nm", 0.13), (" 2.38u ", 2.38), (".5u", 0.5),
+])
+def test_length_parses(text, value):
+    assert params.length("w", text, 0.0, 100.0) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["8q", "8", "u", "", "-1u", "1e3u", "8uu", "eight", "8 .0u", "nanu", "0x8u"])
+def test_length_garbled_raises(text):
+    with raises_for("w"):
+        params.length("w", text, 0.0, 100.0)
+
+
+@pytest.mark.parametrize("value", [8, 8.0, None, b"8u"])
+def test_length_not_a_string_raises(value):
+    with raises_for("w"):
+        params.length("w", value, 0.0, 100.0)
+
+
+def test_mos_length_limits():
+    assert params.mos_length("l", "0.13u") == pytest.approx(0.13)
+    assert params.mos_length("l", "10u") == pytest.approx(10.0)
+    with raises_for("l"):
+        params.mos_length("l", "0.12u")
+    with raises_for("l"):
+        params.mos_length("l", "10.01u")
+
+
+def test_length_off_step_raises():
+    assert params.mos_length("l", "0.14u") == pytest.approx(0.14)
+    with raises_for("l"):
+        params.mos_length("l", "0.135u")
+
+
+def test_finger_width_limits():
+    assert params.finger_width("w", "0.6u", 2) == pytest.approx(0.30)
+    with raises_for("w"):
+        params.finger_width("w", "0.58u", 2)
+    assert params.finger_width("w", "20u", 2) == pytest.approx(10.0)
+    with raises_for("w"):
+        params.finger_width("w", "20.02u", 2)
+
+
+def test_finger_width_off_step_raises():
+    assert params.finger_width("w", "8.32u", 4) == pytest.approx(2.08)
+    with raises_for("w"):
+        params.finger_width("w", "8.3u", 4)
+
+
+def test_rppd_limits():
+    assert params.rppd_width("w", "0.5u") == pytest.approx(0.5)
+    assert params.rppd_length("l", "0.5u") == pytest.approx(0.5)
+    with raises_for("w"):
+        params.rppd_width("w", "0.49u")
+    with raises_for("l"):
+        params.rppd_length("l", "0.49u")
+    with raises_for("l"):
+        params.rppd_length("l", "50.01u")
+
+
+# Counts and choices
+
+def test_count_limits():
+    assert params.count("fingers", "2", 2, 8) == 2
+    assert params.count("fingers", "8", 2, 8) == 8
+    with raises_for("fingers"):
+        params.count("fingers", "1", 2, 8)
+    with raises_for("fingers"):
+        params.count("fingers", "9", 2, 8)
+
+
+@pytest.mark.parametrize("text", ["", "two", "2.0", "2.5", "-2", "+2", "0x2", "2u"])
+def test_count_garbled_raises(text):
+    with raises_for("segments"):
+        params.count("segments", text, 1, 8)
+
+
+def test_count_odd_raises_where_even():
+    assert params.count("fingers", "4", 2, 8, even=True) == 4
+    with raises_for("fingers"):
+        params.count("fingers", "3", 2, 8, even=True)
+
+
+def test_choice():
+    assert params.choice("form", "rppd", ("mos", "rppd")) == "rppd"
+    with raises_for("form"):
+        params.choice("form", "resistor", ("mos", "rppd"))
+    with raises_for("form"):
+        params.choice("form", None, ("mos", "rppd"))
+
+
+# Primitives
+
+@pytest.mark.parametrize("name", ["differential_pair", "stacked_pair", "resistor_tail", "load_pair", "latch_pair"])
+def test_primitive_draws_with_defaults(name):
+    assert drawn(name)
+
+
+def test_resistor_tail_rppd_form():
+    assert drawn("resistor_tail", {"form": "rppd", "w": "0.5u", "l": "2u"})
+
+
+def test_pair_finger_limit():
+    assert drawn("differential_pair", {"w": "6.08u", "fingers": "4"})
+    with raises_for("w"):
+        produce("differential_pair", {"w": "6u", "fingers": "4"})
+
+
+@pytest.mark.parametrize("name, values, parameter", [
+    ("differential_pair", {"w": "8q"}, "w"),
+    ("differential_pair", {"fingers": "3"}, "fingers"),
+    ("latch_pair", {"l": "0.1u"}, "l"),
+    ("stacked_pair", {"fingers": "four"}, "fingers"),
+    ("resistor_tail", {"form": "bjt"}, "form"),
+    ("resistor_tail", {"form": "rppd", "w": "0.4u"}, "w"),
+    ("load_pair", {"segments": "0"}, "segments"),
+    ("load_pair", {"l": "2.38"}, "l"),
+])
+def test_primitive_bad_parameter_raises(name, values, parameter):
+    with raises_for(parameter):
+        produce(name, values)
+
+
+def test_unknown_parameter_and_cell_raise():
+    with pytest.raises(ValueError, match="^width: "):
+        produce("differential_pair", {"width": "8u"})
+    with pytest.raises(ValueError, match="^cell: "):
+        produce("cml_nokit_1")
+
+
+# Cells
+
+@pytest.mark.parametrize("values, parameter", [
+    ({"pair_w": "8.4u"}, "pair_w"),
+    ({"load_w": "0.55u"}, "load_w"),
+    ({"segments": "3"}, "segments"),
+    ({"sink_l": "0.125u"}, "sink_l"),
+    ({"pair_fingers": "5"}, "pair_fingers"),
+])
+def test_buffer_bad_parameter_raises(values, parameter):
+    with raises_for(parameter):
+        produce("cml_buf_1", values)
+
+
+def test_buffer_just_inside_limits():
+    assert drawn("cml_buf_1", {"pair_w": "8.32u"})
+    assert drawn("cml_buf_1", {"segments": "1"})
+
+
+@pytest.mark.parametrize("values, parameter", [
+    ({"mirror_w": "4.2u"}, "mirror_w"),
+    ({"cap_w": "4.5u"}, "cap_w"),
+    ({"amp_w": "2.83u"}, "amp_w"),
+    ({"caps": "0"}, "caps"),
+])
+def test_bias_bad_parameter_raises(values, parameter):
+    with raises_for(parameter):
+        produce("cml_bias_1", values)
+
+
+def test_bias_just_inside_limits():
+    assert drawn("cml_bias_1", {"mirror_w": "4.1u", "cap_w": "4.48u", "amp_w": "2.82u"})
+
+
+# Library
+
+def test_library_registers_every_pcell():
+    library = pcells.register()
+    assert pcells.register() is library
+    assert pya.Library.library_by_name(pcells.LIBRARY) is not None
+    assert sorted(library.layout().pcell_names()) == sorted(pcells.PCELLS)
+
+
+def test_library_places_a_cell():
+    pcells.register()
+    layout = pya.Layout()
+    cell = layout.create_cell("cml_buf_1", pcells.LIBRARY, {"load_l": "2.38u"})
+    assert cell.is_pcell_variant()
+    assert cell.dbbox().width() == pytest.approx(4.8 + 0.06)
