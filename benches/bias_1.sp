@@ -5,7 +5,7 @@ vdd VDD 0 pwl(0 0 1u {vdd})
 xbias VBIAS VDD 0 cml_bias_1
 
 * hold one 1x tail sink's drain at the replica's tail node
-xsink SINK VBIAS 0 0 sg13_lv_nmos w=4u l=0.3u ng=2
+xsink SINK VBIAS 0 0 sg13_lv_nmos w=8u l=0.6u ng=2
 esink SINK 0 xbias.RTAIL 0 1
 
 .control

@@ -7,7 +7,7 @@ XR2 RMID RLOW VSS rppd w=0.5u l=2.38u b=0
 * copy a two-level stack with both gates held on
 XM1 RLOW VHIGH RCS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XM2 RCS VHIGH RTAIL VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XM3 RTAIL VBIAS VSS VSS sg13_lv_nmos w=4u l=0.3u ng=2
+XM3 RTAIL VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2
 
 * hold the stack's gates at the input high level
 * The amplifier's supply current flows through XR3, which puts VHIGH about 0.03 V below VDD.
@@ -28,10 +28,10 @@ XR14 REF10 REF11 VSS rppd w=0.5u l=2.38u b=0
 XR15 REF11 VSS VSS rppd w=0.5u l=2.38u b=0
 
 * move VBIAS until the replica's low output meets the reference
-XM4 AMPD RLOW AMPT VSS sg13_lv_nmos w=2u l=1u ng=1
-XM5 VBIAS VREF AMPT VSS sg13_lv_nmos w=2u l=1u ng=1
-XM6 AMPD AMPD VHIGH VDD sg13_lv_pmos w=4u l=0.5u ng=2
-XM7 VBIAS AMPD VHIGH VDD sg13_lv_pmos w=4u l=0.5u ng=2
+XM4 AMPD RLOW AMPT VSS sg13_lv_nmos w=4u l=2u ng=1
+XM5 VBIAS VREF AMPT VSS sg13_lv_nmos w=4u l=2u ng=1
+XM6 AMPD AMPD VHIGH VDD sg13_lv_pmos w=8u l=1u ng=4
+XM7 VBIAS AMPD VHIGH VDD sg13_lv_pmos w=8u l=1u ng=4
 
 * set the amplifier's current with a resistor tail
 XR16 AMPT AMPT1 VSS rppd w=0.5u l=2.38u b=0

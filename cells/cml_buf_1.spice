@@ -11,5 +11,5 @@ XM1 Y_N A TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XM2 Y A_N TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * sink the tail current
-XM3 TAIL VBIAS VSS VSS sg13_lv_nmos w=4u l=0.3u ng=2
+XM3 TAIL VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2
 .ends cml_buf_1

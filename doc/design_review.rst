@@ -84,3 +84,28 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - low
      - Load segments lie horizontally in the upper band.
      - @R14@
+
+Second review
+-------------
+
+A second reading of the plan and the specification added two cases. Nothing was simulated for the review itself. The first case was then run on the schematics and the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Every bench used matched devices, so a cell whose low output misses VDD - 0.33 V under mismatch would ship. Under the kit's mismatch models (30 samples, seeds 1 to 30), the low output of cml_buf_1 with 4u/0.3u tail sinks sat 0.359 V below VDD at slow_1p08V_125C with a sigma of 11.1 mV, so mean less three sigma was 0.325 V, under the limit, although all 30 samples passed. The suggested reference of 0.35 VDD pushes the largest swing at typ_1p20V_25C over 0.45 V at three sigma.
+     - high
+     - The tail sinks of cml_buf_1 and of the replica are 8u/0.6u, which keeps their W/L and saturation voltage, and the bias amplifier's pair and mirror are twice as long at the same W/L. The reference stays at VDD/3. Two-level cells, whose low output is about 0.02 V shallower at the slow corner, would reach only about 0.316 V at three sigma, so their steering loss must shrink before they are drawn.
+     - Rows buf_1_low_level, buf_1_high_level, buf_1_swing_mismatch and buf_1_swing_max_mismatch of signoff/cml.toml on bench buf_1_levels, 30 samples at both corners. @S1@
+   * - S2
+     - The kit's comparison LFSR, built only from sg13g2_dfrbp_1 and sg13g2_xor2_1, resets to 00000 and stays there, and it has no seed load or comparator, so the supply-noise study would compare different functions.
+     - medium
+     - The kit block gets the same ports, serial seed load and comparator from further kit cells, and both blocks' states and MATCH are checked against the Python reference at each clock rate before any current is recorded.
+     - Not covered yet. The row unbuilt:study:cml_lfsr5 of signoff/pending carries the rule.

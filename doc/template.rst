@@ -54,7 +54,7 @@ SalBlock                          0.20 beyond the body's sides, over the body's 
 head                              0.43 of poly past each end of the body, contact centred 0.28 from the poly's end
 ================================  =======================
 
-The gap of 0.40 lets two neighbouring strips have different lengths: the SalBlock of the longer strip then stays 0.20 from the shorter strip's head. A cell whose loads are two segments a side fills the four rows and is at least 8 sites wide for a 2.38 um segment; cml_buf_1 is 10 sites wide.
+The gap of 0.40 lets two neighbouring strips have different lengths: the SalBlock of the longer strip then stays 0.20 from the shorter strip's head. A cell whose loads are two segments a side fills the four rows and is at least 8 sites wide for a 2.38 um segment; cml_buf_1 is 15 sites wide.
 
 NWell in cells with PMOS
 ------------------------

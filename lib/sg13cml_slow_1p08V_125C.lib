@@ -39,8 +39,8 @@ library (sg13cml_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
   }
   cell (cml_bias_1) {
-    area : 329.011;
-    cell_leakage_power : 213863;
+    area : 387.072;
+    cell_leakage_power : 217605;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -57,15 +57,15 @@ library (sg13cml_slow_1p08V_125C) {
     }
   }
   cell (cml_buf_1) {
-    area : 48.384;
-    cell_leakage_power : 132869;
+    area : 72.576;
+    cell_leakage_power : 133854;
     leakage_power () {
       when : "!A&A_N";
-      value : 132869;
+      value : 133854;
     }
     leakage_power () {
       when : "A&!A_N";
-      value : 132869;
+      value : 133854;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -79,18 +79,18 @@ library (sg13cml_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0146332;
-      rise_capacitance : 0.0146361;
-      fall_capacitance : 0.0146303;
+      capacitance : 0.0146712;
+      rise_capacitance : 0.0146742;
+      fall_capacitance : 0.0146683;
       max_transition : 0.2;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0146521;
-      rise_capacitance : 0.0146555;
-      fall_capacitance : 0.0146486;
+      capacitance : 0.0146919;
+      rise_capacitance : 0.0146953;
+      fall_capacitance : 0.0146885;
       max_transition : 0.2;
     }
     pin (VBIAS) {
@@ -98,9 +98,9 @@ library (sg13cml_slow_1p08V_125C) {
       is_analog : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.012869;
-      rise_capacitance : 0.012869;
-      fall_capacitance : 0.012869;
+      capacitance : 0.0429902;
+      rise_capacitance : 0.0429902;
+      fall_capacitance : 0.0429902;
     }
     pin (Y) {
       direction : output;
@@ -116,41 +116,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0248329, 0.0330134, 0.0534758, 0.0943534, 0.175974", \
-            "0.0250908, 0.032249, 0.0516532, 0.091905, 0.173182", \
-            "0.0248602, 0.0332819, 0.0521408, 0.0905908, 0.170944", \
-            "0.0252105, 0.0338808, 0.0541009, 0.092316, 0.169458", \
-            "0.0246002, 0.0340922, 0.0563748, 0.096621, 0.172329");
+            "0.0246965, 0.0328619, 0.0532925, 0.0941348, 0.175746", \
+            "0.0248211, 0.0319524, 0.0512927, 0.0914909, 0.172716", \
+            "0.0243033, 0.0327922, 0.051701, 0.0900131, 0.170249", \
+            "0.0249199, 0.0335905, 0.0538239, 0.0919503, 0.168874", \
+            "0.0250223, 0.034453, 0.0566379, 0.0967905, 0.172301");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0361212, 0.0524016, 0.0931688, 0.174679, 0.337589", \
-            "0.0423205, 0.0559476, 0.093425, 0.174541, 0.337617", \
-            "0.0575961, 0.0673971, 0.10045, 0.176411, 0.337564", \
-            "0.0907148, 0.0979278, 0.119985, 0.186588, 0.34043", \
-            "0.153989, 0.158758, 0.175344, 0.222715, 0.357454");
+            "0.0360189, 0.0522773, 0.0930343, 0.174383, 0.337376", \
+            "0.0426938, 0.0561742, 0.0934048, 0.174341, 0.337374", \
+            "0.0588369, 0.0683148, 0.100822, 0.176448, 0.337345", \
+            "0.0934235, 0.100058, 0.121288, 0.187062, 0.340371", \
+            "0.156929, 0.161393, 0.177526, 0.223988, 0.357883");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0214728, 0.0291841, 0.0496972, 0.0910128, 0.172278", \
-            "0.0229987, 0.0285782, 0.0466851, 0.0878913, 0.169515", \
-            "0.0266099, 0.0332387, 0.0476925, 0.0855465, 0.167213", \
-            "0.0291209, 0.0374555, 0.0557766, 0.0879873, 0.165651", \
-            "0.0315414, 0.0410608, 0.0630755, 0.101488, 0.170204");
+            "0.0212855, 0.0287647, 0.0489155, 0.090347, 0.171986", \
+            "0.0230044, 0.0283491, 0.0456527, 0.0865887, 0.168672", \
+            "0.026641, 0.0330756, 0.0469188, 0.0835088, 0.165722", \
+            "0.0288812, 0.0371089, 0.0550817, 0.0863952, 0.16322", \
+            "0.0307355, 0.0402187, 0.062095, 0.100092, 0.167693");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0335294, 0.052189, 0.0954527, 0.177772, 0.339376", \
-            "0.0267728, 0.0446303, 0.0898764, 0.175526, 0.339074", \
-            "0.035612, 0.0451083, 0.0869474, 0.170814, 0.337617", \
-            "0.0674741, 0.0730815, 0.0951093, 0.172593, 0.33304", \
-            "0.133739, 0.137497, 0.151313, 0.197932, 0.342562");
+            "0.032214, 0.0511091, 0.0952661, 0.178532, 0.341001", \
+            "0.025028, 0.0419802, 0.0883868, 0.175331, 0.340416", \
+            "0.0343287, 0.04232, 0.0836132, 0.169503, 0.338169", \
+            "0.0656551, 0.0709512, 0.0907669, 0.169893, 0.332364", \
+            "0.131649, 0.135274, 0.14862, 0.193052, 0.340467");
         }
       }
       timing () {
@@ -161,41 +161,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0248329, 0.0330134, 0.0534758, 0.0943534, 0.175974", \
-            "0.0250908, 0.032249, 0.0516532, 0.091905, 0.173182", \
-            "0.0248602, 0.0332819, 0.0521408, 0.0905908, 0.170944", \
-            "0.0252105, 0.0338808, 0.0541009, 0.092316, 0.169458", \
-            "0.0246002, 0.0340922, 0.0563748, 0.096621, 0.172329");
+            "0.0246965, 0.0328619, 0.0532925, 0.0941348, 0.175746", \
+            "0.0248211, 0.0319524, 0.0512927, 0.0914909, 0.172716", \
+            "0.0243033, 0.0327922, 0.051701, 0.0900131, 0.170249", \
+            "0.0249199, 0.0335905, 0.0538239, 0.0919503, 0.168874", \
+            "0.0250223, 0.034453, 0.0566379, 0.0967905, 0.172301");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0361212, 0.0524016, 0.0931688, 0.174679, 0.337589", \
-            "0.0423205, 0.0559476, 0.093425, 0.174541, 0.337617", \
-            "0.0575961, 0.0673971, 0.10045, 0.176411, 0.337564", \
-            "0.0907148, 0.0979278, 0.119985, 0.186588, 0.34043", \
-            "0.153989, 0.158758, 0.175344, 0.222715, 0.357454");
+            "0.0360189, 0.0522773, 0.0930343, 0.174383, 0.337376", \
+            "0.0426938, 0.0561742, 0.0934048, 0.174341, 0.337374", \
+            "0.0588369, 0.0683148, 0.100822, 0.176448, 0.337345", \
+            "0.0934235, 0.100058, 0.121288, 0.187062, 0.340371", \
+            "0.156929, 0.161393, 0.177526, 0.223988, 0.357883");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0214728, 0.0291841, 0.0496972, 0.0910128, 0.172278", \
-            "0.0229987, 0.0285782, 0.0466851, 0.0878913, 0.169515", \
-            "0.0266099, 0.0332387, 0.0476925, 0.0855465, 0.167213", \
-            "0.0291209, 0.0374555, 0.0557766, 0.0879873, 0.165651", \
-            "0.0315414, 0.0410608, 0.0630755, 0.101488, 0.170204");
+            "0.0212855, 0.0287647, 0.0489155, 0.090347, 0.171986", \
+            "0.0230044, 0.0283491, 0.0456527, 0.0865887, 0.168672", \
+            "0.026641, 0.0330756, 0.0469188, 0.0835088, 0.165722", \
+            "0.0288812, 0.0371089, 0.0550817, 0.0863952, 0.16322", \
+            "0.0307355, 0.0402187, 0.062095, 0.100092, 0.167693");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0335294, 0.052189, 0.0954527, 0.177772, 0.339376", \
-            "0.0267728, 0.0446303, 0.0898764, 0.175526, 0.339074", \
-            "0.035612, 0.0451083, 0.0869474, 0.170814, 0.337617", \
-            "0.0674741, 0.0730815, 0.0951093, 0.172593, 0.33304", \
-            "0.133739, 0.137497, 0.151313, 0.197932, 0.342562");
+            "0.032214, 0.0511091, 0.0952661, 0.178532, 0.341001", \
+            "0.025028, 0.0419802, 0.0883868, 0.175331, 0.340416", \
+            "0.0343287, 0.04232, 0.0836132, 0.169503, 0.338169", \
+            "0.0656551, 0.0709512, 0.0907669, 0.169893, 0.332364", \
+            "0.131649, 0.135274, 0.14862, 0.193052, 0.340467");
         }
       }
       internal_power () {
@@ -204,21 +204,21 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.0011795, -0.00582604, -0.0174392, -0.0406686, -0.0871287", \
-            "-0.00126124, -0.00590778, -0.017522, -0.0407504, -0.0872093", \
-            "-0.00138901, -0.00603664, -0.0176541, -0.0408846, -0.0873446", \
-            "-0.00163103, -0.00628297, -0.0179069, -0.0411439, -0.0876072", \
-            "-0.00209728, -0.00675462, -0.0183893, -0.0416404, -0.0881177");
+            "-0.00117668, -0.00582747, -0.0174523, -0.040703, -0.0872076", \
+            "-0.00123984, -0.00589063, -0.0175165, -0.0407672, -0.0872708", \
+            "-0.00134062, -0.00599141, -0.0176195, -0.0408712, -0.0873748", \
+            "-0.00152757, -0.00618267, -0.017815, -0.0410711, -0.0875758", \
+            "-0.00188798, -0.00654849, -0.0181873, -0.0414542, -0.0879664");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.00113954, -0.005785, -0.0174003, -0.0406297, -0.0870898", \
-            "-0.00122236, -0.00586782, -0.017482, -0.0407115, -0.0871715", \
-            "-0.00135121, -0.00599884, -0.0176152, -0.0408457, -0.0873068", \
-            "-0.00159215, -0.00624409, -0.0178691, -0.0411061, -0.0875694", \
-            "-0.0020584, -0.00671574, -0.0183515, -0.0416026, -0.0880799");
+            "-0.00114428, -0.00579399, -0.0174188, -0.0406695, -0.0871741", \
+            "-0.00120852, -0.00585823, -0.017483, -0.0407337, -0.0872362", \
+            "-0.0013093, -0.00596009, -0.0175871, -0.0408378, -0.0873402", \
+            "-0.00149733, -0.00615135, -0.0177837, -0.0410387, -0.0875423", \
+            "-0.00185666, -0.00651609, -0.018156, -0.0414218, -0.087933");
         }
       }
     }
@@ -236,41 +236,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0261066, 0.0342865, 0.054758, 0.0956241, 0.177239", \
-            "0.0262283, 0.0334565, 0.0529207, 0.0932254, 0.174526", \
-            "0.0262181, 0.0346331, 0.053297, 0.0918784, 0.172281", \
-            "0.0264357, 0.0350736, 0.0552654, 0.0934392, 0.170753", \
-            "0.0257941, 0.0352679, 0.0575035, 0.0977034, 0.173424");
+            "0.0259525, 0.0341148, 0.0545496, 0.0954084, 0.177002", \
+            "0.0259523, 0.0331411, 0.0525363, 0.0927599, 0.174059", \
+            "0.0256685, 0.0341382, 0.0528363, 0.0912635, 0.171579", \
+            "0.0261399, 0.0347756, 0.0549751, 0.0930578, 0.170119", \
+            "0.0262023, 0.0356107, 0.0577483, 0.0978663, 0.173376");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0379035, 0.0542783, 0.0951211, 0.176594, 0.339573", \
-            "0.0434439, 0.0573256, 0.0950148, 0.176556, 0.339572", \
-            "0.0581127, 0.0684238, 0.101863, 0.178126, 0.339515", \
-            "0.0911426, 0.0982201, 0.121076, 0.188131, 0.34223", \
-            "0.154327, 0.15907, 0.17604, 0.223912, 0.359081");
+            "0.0377698, 0.0541007, 0.0948958, 0.176374, 0.339306", \
+            "0.0438125, 0.0575363, 0.0950066, 0.176327, 0.339282", \
+            "0.0593163, 0.0692582, 0.102261, 0.178124, 0.339267", \
+            "0.093739, 0.100337, 0.122337, 0.188516, 0.342144", \
+            "0.157144, 0.161588, 0.178201, 0.225083, 0.359453");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.022653, 0.0303889, 0.050822, 0.0920011, 0.173198", \
-            "0.0237658, 0.0295231, 0.0477967, 0.0888935, 0.170413", \
-            "0.027536, 0.0341095, 0.0485993, 0.0865835, 0.168135", \
-            "0.0301823, 0.0384454, 0.0566714, 0.0889205, 0.166619", \
-            "0.0326866, 0.0421668, 0.0640818, 0.102409, 0.171188");
+            "0.0224274, 0.0299325, 0.0500438, 0.0913636, 0.172904", \
+            "0.0237307, 0.029242, 0.0467431, 0.0876025, 0.16962", \
+            "0.027531, 0.0339012, 0.0477541, 0.0845734, 0.166628", \
+            "0.0299151, 0.038067, 0.0559393, 0.0872493, 0.164221", \
+            "0.0318574, 0.0413044, 0.06308, 0.100977, 0.16862");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0345928, 0.0528876, 0.0958512, 0.178218, 0.339759", \
-            "0.0280345, 0.045729, 0.0906505, 0.176002, 0.339468", \
-            "0.0360819, 0.0462593, 0.0878959, 0.171484, 0.338095", \
-            "0.0678422, 0.0735542, 0.0963751, 0.173499, 0.33372", \
-            "0.133899, 0.137823, 0.151931, 0.199065, 0.343392");
+            "0.0333905, 0.0519341, 0.0957535, 0.178877, 0.341358", \
+            "0.0262334, 0.0432183, 0.0892545, 0.175864, 0.340797", \
+            "0.0346747, 0.0433813, 0.0846672, 0.170223, 0.338699", \
+            "0.0659579, 0.0714426, 0.0919528, 0.170824, 0.333069", \
+            "0.131796, 0.135565, 0.14911, 0.194214, 0.341281");
         }
       }
       timing () {
@@ -281,41 +281,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0261066, 0.0342865, 0.054758, 0.0956241, 0.177239", \
-            "0.0262283, 0.0334565, 0.0529207, 0.0932254, 0.174526", \
-            "0.0262181, 0.0346331, 0.053297, 0.0918784, 0.172281", \
-            "0.0264357, 0.0350736, 0.0552654, 0.0934392, 0.170753", \
-            "0.0257941, 0.0352679, 0.0575035, 0.0977034, 0.173424");
+            "0.0259525, 0.0341148, 0.0545496, 0.0954084, 0.177002", \
+            "0.0259523, 0.0331411, 0.0525363, 0.0927599, 0.174059", \
+            "0.0256685, 0.0341382, 0.0528363, 0.0912635, 0.171579", \
+            "0.0261399, 0.0347756, 0.0549751, 0.0930578, 0.170119", \
+            "0.0262023, 0.0356107, 0.0577483, 0.0978663, 0.173376");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0379035, 0.0542783, 0.0951211, 0.176594, 0.339573", \
-            "0.0434439, 0.0573256, 0.0950148, 0.176556, 0.339572", \
-            "0.0581127, 0.0684238, 0.101863, 0.178126, 0.339515", \
-            "0.0911426, 0.0982201, 0.121076, 0.188131, 0.34223", \
-            "0.154327, 0.15907, 0.17604, 0.223912, 0.359081");
+            "0.0377698, 0.0541007, 0.0948958, 0.176374, 0.339306", \
+            "0.0438125, 0.0575363, 0.0950066, 0.176327, 0.339282", \
+            "0.0593163, 0.0692582, 0.102261, 0.178124, 0.339267", \
+            "0.093739, 0.100337, 0.122337, 0.188516, 0.342144", \
+            "0.157144, 0.161588, 0.178201, 0.225083, 0.359453");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.022653, 0.0303889, 0.050822, 0.0920011, 0.173198", \
-            "0.0237658, 0.0295231, 0.0477967, 0.0888935, 0.170413", \
-            "0.027536, 0.0341095, 0.0485993, 0.0865835, 0.168135", \
-            "0.0301823, 0.0384454, 0.0566714, 0.0889205, 0.166619", \
-            "0.0326866, 0.0421668, 0.0640818, 0.102409, 0.171188");
+            "0.0224274, 0.0299325, 0.0500438, 0.0913636, 0.172904", \
+            "0.0237307, 0.029242, 0.0467431, 0.0876025, 0.16962", \
+            "0.027531, 0.0339012, 0.0477541, 0.0845734, 0.166628", \
+            "0.0299151, 0.038067, 0.0559393, 0.0872493, 0.164221", \
+            "0.0318574, 0.0413044, 0.06308, 0.100977, 0.16862");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0345928, 0.0528876, 0.0958512, 0.178218, 0.339759", \
-            "0.0280345, 0.045729, 0.0906505, 0.176002, 0.339468", \
-            "0.0360819, 0.0462593, 0.0878959, 0.171484, 0.338095", \
-            "0.0678422, 0.0735542, 0.0963751, 0.173499, 0.33372", \
-            "0.133899, 0.137823, 0.151931, 0.199065, 0.343392");
+            "0.0333905, 0.0519341, 0.0957535, 0.178877, 0.341358", \
+            "0.0262334, 0.0432183, 0.0892545, 0.175864, 0.340797", \
+            "0.0346747, 0.0433813, 0.0846672, 0.170223, 0.338699", \
+            "0.0659579, 0.0714426, 0.0919528, 0.170824, 0.333069", \
+            "0.131796, 0.135565, 0.14911, 0.194214, 0.341281");
         }
       }
     }

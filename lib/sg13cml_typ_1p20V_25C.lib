@@ -39,8 +39,8 @@ library (sg13cml_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
   }
   cell (cml_bias_1) {
-    area : 329.011;
-    cell_leakage_power : 297772;
+    area : 387.072;
+    cell_leakage_power : 302222;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -57,15 +57,15 @@ library (sg13cml_typ_1p20V_25C) {
     }
   }
   cell (cml_buf_1) {
-    area : 48.384;
-    cell_leakage_power : 182778;
+    area : 72.576;
+    cell_leakage_power : 184472;
     leakage_power () {
       when : "!A&A_N";
-      value : 182778;
+      value : 184472;
     }
     leakage_power () {
       when : "A&!A_N";
-      value : 182778;
+      value : 184472;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -79,18 +79,18 @@ library (sg13cml_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0158201;
-      rise_capacitance : 0.0158225;
-      fall_capacitance : 0.0158177;
+      capacitance : 0.0158767;
+      rise_capacitance : 0.0158789;
+      fall_capacitance : 0.0158744;
       max_transition : 0.2;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0158461;
-      rise_capacitance : 0.0158499;
-      fall_capacitance : 0.0158423;
+      capacitance : 0.0159051;
+      rise_capacitance : 0.0159087;
+      fall_capacitance : 0.0159014;
       max_transition : 0.2;
     }
     pin (VBIAS) {
@@ -98,9 +98,9 @@ library (sg13cml_typ_1p20V_25C) {
       is_analog : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0133379;
-      rise_capacitance : 0.0133379;
-      fall_capacitance : 0.0133379;
+      capacitance : 0.0446557;
+      rise_capacitance : 0.0446557;
+      fall_capacitance : 0.0446557;
     }
     pin (Y) {
       direction : output;
@@ -116,41 +116,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.021845, 0.0292166, 0.0477941, 0.0849969, 0.159345", \
-            "0.0225099, 0.0288159, 0.0462819, 0.082859, 0.156897", \
-            "0.0222551, 0.0296792, 0.0472109, 0.0819335, 0.154969", \
-            "0.02291, 0.0308039, 0.0491078, 0.0840692, 0.153833", \
-            "0.0224489, 0.0311213, 0.0515366, 0.0883097, 0.156918");
+            "0.0216966, 0.0290531, 0.0475949, 0.0847877, 0.159139", \
+            "0.0222455, 0.0285135, 0.0459153, 0.0824342, 0.156442", \
+            "0.0217921, 0.0292626, 0.0468163, 0.0814016, 0.15437", \
+            "0.022648, 0.0305254, 0.0488206, 0.0837102, 0.153243", \
+            "0.0225418, 0.0311755, 0.0515211, 0.0882345, 0.156691");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0326786, 0.0475426, 0.0847366, 0.159022, 0.30758", \
-            "0.0393049, 0.051519, 0.0856633, 0.158914, 0.307545", \
-            "0.0541517, 0.0625759, 0.0920834, 0.161092, 0.307534", \
-            "0.0845994, 0.0912877, 0.111487, 0.171058, 0.310618", \
-            "0.147338, 0.151338, 0.165514, 0.207725, 0.328172");
+            "0.0325778, 0.0474068, 0.0845607, 0.158834, 0.307326", \
+            "0.0396752, 0.0517182, 0.0856253, 0.158762, 0.307349", \
+            "0.0553472, 0.0634493, 0.092413, 0.161078, 0.307291", \
+            "0.0868128, 0.0930698, 0.112587, 0.171472, 0.310591", \
+            "0.14949, 0.153313, 0.167282, 0.208825, 0.328528");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0187557, 0.0257583, 0.0446001, 0.0823474, 0.156509", \
-            "0.0208658, 0.0254937, 0.0417545, 0.07947, 0.153981", \
-            "0.0234771, 0.0297251, 0.0435117, 0.0774038, 0.151888", \
-            "0.0255464, 0.0332648, 0.0503574, 0.0807711, 0.150353", \
-            "0.0274294, 0.0361032, 0.0563681, 0.0919733, 0.155839");
+            "0.0185857, 0.0253448, 0.043878, 0.0817399, 0.15613", \
+            "0.0208504, 0.0252965, 0.0408198, 0.0783619, 0.153172", \
+            "0.0234927, 0.0295988, 0.0429727, 0.075799, 0.150636", \
+            "0.0254011, 0.0330578, 0.0499341, 0.0796851, 0.148546", \
+            "0.0270259, 0.0356839, 0.0558687, 0.0912274, 0.154262");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0301047, 0.0473078, 0.0868386, 0.162087, 0.309708", \
-            "0.0245954, 0.04096, 0.0818769, 0.15999, 0.309461", \
-            "0.0356144, 0.0428812, 0.0803359, 0.156091, 0.308001", \
-            "0.0665509, 0.0715462, 0.0901019, 0.159179, 0.304464", \
-            "0.131786, 0.134848, 0.147111, 0.186299, 0.315643");
+            "0.0288618, 0.0463436, 0.0865219, 0.162355, 0.310447", \
+            "0.0230525, 0.0386436, 0.0805558, 0.159611, 0.310075", \
+            "0.0344838, 0.0407909, 0.0777484, 0.154881, 0.307962", \
+            "0.0653237, 0.0701287, 0.0871125, 0.15701, 0.303582", \
+            "0.130623, 0.133662, 0.14541, 0.182971, 0.313879");
         }
       }
       timing () {
@@ -161,41 +161,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.021845, 0.0292166, 0.0477941, 0.0849969, 0.159345", \
-            "0.0225099, 0.0288159, 0.0462819, 0.082859, 0.156897", \
-            "0.0222551, 0.0296792, 0.0472109, 0.0819335, 0.154969", \
-            "0.02291, 0.0308039, 0.0491078, 0.0840692, 0.153833", \
-            "0.0224489, 0.0311213, 0.0515366, 0.0883097, 0.156918");
+            "0.0216966, 0.0290531, 0.0475949, 0.0847877, 0.159139", \
+            "0.0222455, 0.0285135, 0.0459153, 0.0824342, 0.156442", \
+            "0.0217921, 0.0292626, 0.0468163, 0.0814016, 0.15437", \
+            "0.022648, 0.0305254, 0.0488206, 0.0837102, 0.153243", \
+            "0.0225418, 0.0311755, 0.0515211, 0.0882345, 0.156691");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0326786, 0.0475426, 0.0847366, 0.159022, 0.30758", \
-            "0.0393049, 0.051519, 0.0856633, 0.158914, 0.307545", \
-            "0.0541517, 0.0625759, 0.0920834, 0.161092, 0.307534", \
-            "0.0845994, 0.0912877, 0.111487, 0.171058, 0.310618", \
-            "0.147338, 0.151338, 0.165514, 0.207725, 0.328172");
+            "0.0325778, 0.0474068, 0.0845607, 0.158834, 0.307326", \
+            "0.0396752, 0.0517182, 0.0856253, 0.158762, 0.307349", \
+            "0.0553472, 0.0634493, 0.092413, 0.161078, 0.307291", \
+            "0.0868128, 0.0930698, 0.112587, 0.171472, 0.310591", \
+            "0.14949, 0.153313, 0.167282, 0.208825, 0.328528");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0187557, 0.0257583, 0.0446001, 0.0823474, 0.156509", \
-            "0.0208658, 0.0254937, 0.0417545, 0.07947, 0.153981", \
-            "0.0234771, 0.0297251, 0.0435117, 0.0774038, 0.151888", \
-            "0.0255464, 0.0332648, 0.0503574, 0.0807711, 0.150353", \
-            "0.0274294, 0.0361032, 0.0563681, 0.0919733, 0.155839");
+            "0.0185857, 0.0253448, 0.043878, 0.0817399, 0.15613", \
+            "0.0208504, 0.0252965, 0.0408198, 0.0783619, 0.153172", \
+            "0.0234927, 0.0295988, 0.0429727, 0.075799, 0.150636", \
+            "0.0254011, 0.0330578, 0.0499341, 0.0796851, 0.148546", \
+            "0.0270259, 0.0356839, 0.0558687, 0.0912274, 0.154262");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0301047, 0.0473078, 0.0868386, 0.162087, 0.309708", \
-            "0.0245954, 0.04096, 0.0818769, 0.15999, 0.309461", \
-            "0.0356144, 0.0428812, 0.0803359, 0.156091, 0.308001", \
-            "0.0665509, 0.0715462, 0.0901019, 0.159179, 0.304464", \
-            "0.131786, 0.134848, 0.147111, 0.186299, 0.315643");
+            "0.0288618, 0.0463436, 0.0865219, 0.162355, 0.310447", \
+            "0.0230525, 0.0386436, 0.0805558, 0.159611, 0.310075", \
+            "0.0344838, 0.0407909, 0.0777484, 0.154881, 0.307962", \
+            "0.0653237, 0.0701287, 0.0871125, 0.15701, 0.303582", \
+            "0.130623, 0.133662, 0.14541, 0.182971, 0.313879");
         }
       }
       internal_power () {
@@ -204,21 +204,21 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.00145576, -0.00719706, -0.0215491, -0.050252, -0.107661", \
-            "-0.00154201, -0.00728332, -0.0216354, -0.0503383, -0.107748", \
-            "-0.00167455, -0.00741825, -0.0217715, -0.0504768, -0.107886", \
-            "-0.00192288, -0.00767138, -0.0220318, -0.0507444, -0.108157", \
-            "-0.00240389, -0.00815599, -0.0225296, -0.0512554, -0.108683");
+            "-0.00145005, -0.00719481, -0.0215513, -0.0502679, -0.107707", \
+            "-0.00152705, -0.00726941, -0.0216271, -0.0503425, -0.107779", \
+            "-0.00164257, -0.00738853, -0.0217462, -0.0504616, -0.107897", \
+            "-0.00185808, -0.00760765, -0.0219714, -0.0506904, -0.108125", \
+            "-0.00227463, -0.00802659, -0.0223999, -0.0511273, -0.108567");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.00142336, -0.00716466, -0.0215155, -0.0502196, -0.10763", \
-            "-0.00151081, -0.00725092, -0.021603, -0.0503059, -0.107715", \
-            "-0.00164335, -0.00738705, -0.0217403, -0.0504456, -0.107855", \
-            "-0.00189048, -0.00763778, -0.0220006, -0.0507132, -0.108126", \
-            "-0.00237149, -0.00812479, -0.0224972, -0.0512242, -0.108653");
+            "-0.00142605, -0.00717081, -0.0215273, -0.0502427, -0.107682", \
+            "-0.00150425, -0.00724661, -0.0216031, -0.0503173, -0.107754", \
+            "-0.00161977, -0.00736453, -0.0217234, -0.0504376, -0.107872", \
+            "-0.00183528, -0.00758365, -0.0219486, -0.0506676, -0.108101", \
+            "-0.00225063, -0.00800259, -0.0223759, -0.0511033, -0.108543");
         }
       }
     }
@@ -236,41 +236,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0229763, 0.0303512, 0.0489366, 0.0861546, 0.160526", \
-            "0.0234747, 0.0298564, 0.0473968, 0.0840101, 0.158065", \
-            "0.023378, 0.0307879, 0.0481978, 0.0830469, 0.156168", \
-            "0.0239597, 0.031823, 0.0500947, 0.0850434, 0.154947", \
-            "0.0234861, 0.0321462, 0.0525222, 0.0892483, 0.157915");
+            "0.0228073, 0.0301625, 0.048711, 0.08591, 0.16025", \
+            "0.0231998, 0.0295387, 0.0470067, 0.0835518, 0.157568", \
+            "0.0229185, 0.0303618, 0.0477916, 0.0824875, 0.155524", \
+            "0.0236887, 0.0315344, 0.0497958, 0.0846724, 0.154375", \
+            "0.0235616, 0.0321876, 0.0524969, 0.089161, 0.157676");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0343238, 0.0492389, 0.0864823, 0.160784, 0.309339", \
-            "0.0403266, 0.0528036, 0.0871601, 0.160711, 0.309351", \
-            "0.0545611, 0.063442, 0.0934362, 0.162626, 0.309289", \
-            "0.0850009, 0.0919653, 0.112402, 0.172442, 0.312302", \
-            "0.147538, 0.151689, 0.166096, 0.208766, 0.329596");
+            "0.0341933, 0.0490821, 0.0862955, 0.160567, 0.309119", \
+            "0.0406688, 0.0529776, 0.0871399, 0.160454, 0.30913", \
+            "0.0557349, 0.064287, 0.0937549, 0.162644, 0.309058", \
+            "0.0871091, 0.093713, 0.113476, 0.172828, 0.312184", \
+            "0.149703, 0.1537, 0.167801, 0.209781, 0.329919");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0197512, 0.0267672, 0.045535, 0.0831737, 0.157275", \
-            "0.0214541, 0.0262593, 0.0426933, 0.0802962, 0.154717", \
-            "0.0242916, 0.0304836, 0.0442208, 0.0782936, 0.152657", \
-            "0.0264806, 0.0341375, 0.0511338, 0.081552, 0.151179", \
-            "0.0284303, 0.0370676, 0.0572428, 0.0927655, 0.156664");
+            "0.0195488, 0.0263479, 0.0448288, 0.0825647, 0.156882", \
+            "0.0214171, 0.026016, 0.0417403, 0.0792016, 0.153887", \
+            "0.0242813, 0.0303284, 0.0436231, 0.0766952, 0.151397", \
+            "0.0263181, 0.0339135, 0.0506859, 0.0804267, 0.149371", \
+            "0.0280139, 0.0366303, 0.0567254, 0.0919874, 0.155051");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0310013, 0.0479014, 0.0872536, 0.162443, 0.310018", \
-            "0.0257011, 0.041924, 0.0824901, 0.160427, 0.30979", \
-            "0.0358859, 0.0438672, 0.0811556, 0.156685, 0.308426", \
-            "0.0667901, 0.0720351, 0.0910928, 0.159978, 0.305016", \
-            "0.131838, 0.135159, 0.147509, 0.187264, 0.316361");
+            "0.0298824, 0.0470354, 0.0869858, 0.162736, 0.310761", \
+            "0.0240977, 0.0397109, 0.0812147, 0.160097, 0.31042", \
+            "0.0348654, 0.041649, 0.0786621, 0.15552, 0.308425", \
+            "0.0655668, 0.0705413, 0.0880857, 0.157863, 0.304203", \
+            "0.130711, 0.133847, 0.145881, 0.183956, 0.31458");
         }
       }
       timing () {
@@ -281,41 +281,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0229763, 0.0303512, 0.0489366, 0.0861546, 0.160526", \
-            "0.0234747, 0.0298564, 0.0473968, 0.0840101, 0.158065", \
-            "0.023378, 0.0307879, 0.0481978, 0.0830469, 0.156168", \
-            "0.0239597, 0.031823, 0.0500947, 0.0850434, 0.154947", \
-            "0.0234861, 0.0321462, 0.0525222, 0.0892483, 0.157915");
+            "0.0228073, 0.0301625, 0.048711, 0.08591, 0.16025", \
+            "0.0231998, 0.0295387, 0.0470067, 0.0835518, 0.157568", \
+            "0.0229185, 0.0303618, 0.0477916, 0.0824875, 0.155524", \
+            "0.0236887, 0.0315344, 0.0497958, 0.0846724, 0.154375", \
+            "0.0235616, 0.0321876, 0.0524969, 0.089161, 0.157676");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0343238, 0.0492389, 0.0864823, 0.160784, 0.309339", \
-            "0.0403266, 0.0528036, 0.0871601, 0.160711, 0.309351", \
-            "0.0545611, 0.063442, 0.0934362, 0.162626, 0.309289", \
-            "0.0850009, 0.0919653, 0.112402, 0.172442, 0.312302", \
-            "0.147538, 0.151689, 0.166096, 0.208766, 0.329596");
+            "0.0341933, 0.0490821, 0.0862955, 0.160567, 0.309119", \
+            "0.0406688, 0.0529776, 0.0871399, 0.160454, 0.30913", \
+            "0.0557349, 0.064287, 0.0937549, 0.162644, 0.309058", \
+            "0.0871091, 0.093713, 0.113476, 0.172828, 0.312184", \
+            "0.149703, 0.1537, 0.167801, 0.209781, 0.329919");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0197512, 0.0267672, 0.045535, 0.0831737, 0.157275", \
-            "0.0214541, 0.0262593, 0.0426933, 0.0802962, 0.154717", \
-            "0.0242916, 0.0304836, 0.0442208, 0.0782936, 0.152657", \
-            "0.0264806, 0.0341375, 0.0511338, 0.081552, 0.151179", \
-            "0.0284303, 0.0370676, 0.0572428, 0.0927655, 0.156664");
+            "0.0195488, 0.0263479, 0.0448288, 0.0825647, 0.156882", \
+            "0.0214171, 0.026016, 0.0417403, 0.0792016, 0.153887", \
+            "0.0242813, 0.0303284, 0.0436231, 0.0766952, 0.151397", \
+            "0.0263181, 0.0339135, 0.0506859, 0.0804267, 0.149371", \
+            "0.0280139, 0.0366303, 0.0567254, 0.0919874, 0.155051");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0310013, 0.0479014, 0.0872536, 0.162443, 0.310018", \
-            "0.0257011, 0.041924, 0.0824901, 0.160427, 0.30979", \
-            "0.0358859, 0.0438672, 0.0811556, 0.156685, 0.308426", \
-            "0.0667901, 0.0720351, 0.0910928, 0.159978, 0.305016", \
-            "0.131838, 0.135159, 0.147509, 0.187264, 0.316361");
+            "0.0298824, 0.0470354, 0.0869858, 0.162736, 0.310761", \
+            "0.0240977, 0.0397109, 0.0812147, 0.160097, 0.31042", \
+            "0.0348654, 0.041649, 0.0786621, 0.15552, 0.308425", \
+            "0.0655668, 0.0705413, 0.0880857, 0.157863, 0.304203", \
+            "0.130711, 0.133847, 0.145881, 0.183956, 0.31458");
         }
       }
     }

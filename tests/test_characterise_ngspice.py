@@ -21,7 +21,13 @@ RPPD_SHEET_OHM = 260.0
 RPPD_WIDTH_GROWTH_UM = 0.012
 RPPD_HEAD_OHM_UM = 35.0
 
-pytestmark = pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+@pytest.fixture(scope="module", autouse=True)
+def kit():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the kit's models cannot be loaded")
 
 
 @pytest.fixture(scope="module")
@@ -32,6 +38,20 @@ def buffer(tmp_path_factory):
     print("characterise cml_buf_1 at typ_1p20V_25C on one grid point")
     [result] = characterise(["cml_buf_1"], corner("typ_1p20V_25C"), NETLIST, str(folder / "{cell}.lef"), folder,
                             workers=2, timeout=300, report=print, grid=((SLEW,), (LOAD,)))
+    return result
+
+
+@pytest.fixture(scope="module")
+def extracted_buffer(tmp_path_factory):
+    if not (EXTRACTED / "cml_buf_1.spice").is_file():
+        pytest.fail(f"{EXTRACTED / 'cml_buf_1.spice'} is missing; run make extract first")
+    folder = tmp_path_factory.mktemp("extracted")
+    lef = folder / "cml_buf_1.lef"
+    lef.write_text("MACRO cml_buf_1\n  SIZE 4.80 BY 10.08 ;\nEND cml_buf_1\n")
+    print("characterise the extracted cml_buf_1 at typ_1p20V_25C on one grid point")
+    [result] = characterise(["cml_buf_1"], corner("typ_1p20V_25C"), str(EXTRACTED / "{cell}.spice"),
+                            str(folder / "{cell}.lef"), folder, workers=2, timeout=300, report=print,
+                            grid=((SLEW,), (LOAD,)))
     return result
 
 
@@ -72,7 +92,7 @@ def segments(netlist, start, end):
     resistors = []
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
-        if words and words[0].upper().startswith("XR") and "rppd" in words:
+        if words and words[0].upper().startswith("X") and "rppd" in words:
             sizes = dict(re.findall(r"(\w+)=([0-9.]+)u", line))
             resistors.append((words[1], words[2], float(sizes["w"]), float(sizes["l"])))
     path, node = [], end
@@ -85,8 +105,9 @@ def segments(netlist, start, end):
     return [(w, l) for _, _, w, l in path]
 
 
-def test_supply_current_is_swing_over_load_resistance(buffer):
-    pieces = segments(ROOT / "cells" / "cml_buf_1.spice", "VDD", "Y")
+def test_supply_current_is_swing_over_load_resistance(extracted_buffer):
+    buffer = extracted_buffer
+    pieces = segments(EXTRACTED / "cml_buf_1.spice", "VDD", "Y")
     load = sum(RPPD_SHEET_OHM * length / (width + RPPD_WIDTH_GROWTH_UM) + 2 * RPPD_HEAD_OHM_UM / width
                for width, length in pieces)
     low, high = (state["levels_v"]["Y"] for state in buffer["states"])

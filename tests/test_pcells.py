@@ -157,7 +157,8 @@ def test_unknown_parameter_and_cell_raise():
 # Cells
 
 @pytest.mark.parametrize("values, parameter", [
-    ({"pair_w": "8.4u"}, "pair_w"),
+    ({"pair_w": "16u"}, "pair_w"),
+    ({"sink_w": "9.26u"}, "sink_w"),
     ({"load_w": "0.55u"}, "load_w"),
     ({"segments": "3"}, "segments"),
     ({"sink_l": "0.125u"}, "sink_l"),
@@ -169,14 +170,16 @@ def test_buffer_bad_parameter_raises(values, parameter):
 
 
 def test_buffer_just_inside_limits():
-    assert drawn("cml_buf_1", {"pair_w": "8.32u"})
+    assert drawn("cml_buf_1", {"pair_w": "15.96u"})
+    assert drawn("cml_buf_1", {"sink_w": "9.24u"})
     assert drawn("cml_buf_1", {"segments": "1"})
 
 
 @pytest.mark.parametrize("values, parameter", [
-    ({"mirror_w": "4.2u"}, "mirror_w"),
+    ({"mirror_w": "8.24u"}, "mirror_w"),
+    ({"mirror_w": "4.8u"}, "mirror_w"),
     ({"cap_w": "4.5u"}, "cap_w"),
-    ({"amp_w": "2.83u"}, "amp_w"),
+    ({"amp_w": "4.39u"}, "amp_w"),
     ({"caps": "0"}, "caps"),
 ])
 def test_bias_bad_parameter_raises(values, parameter):
@@ -185,7 +188,8 @@ def test_bias_bad_parameter_raises(values, parameter):
 
 
 def test_bias_just_inside_limits():
-    assert drawn("cml_bias_1", {"mirror_w": "4.1u", "cap_w": "4.48u", "amp_w": "2.82u"})
+    assert drawn("cml_bias_1", {"mirror_w": "8.2u", "cap_w": "4.48u", "amp_w": "4.38u"})
+    assert drawn("cml_bias_1", {"mirror_w": "4.84u"})
 
 
 # Library
@@ -202,4 +206,4 @@ def test_library_places_a_cell():
     layout = pya.Layout()
     cell = layout.create_cell("cml_buf_1", pcells.LIBRARY, {"load_l": "2.38u"})
     assert cell.is_pcell_variant()
-    assert cell.dbbox().width() == pytest.approx(4.8 + 0.06)
+    assert cell.dbbox().width() == pytest.approx(7.2 + 0.06)

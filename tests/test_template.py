@@ -106,7 +106,7 @@ def test_a_changed_canvas_moves_the_bias_line():
 
 # Cells
 
-@pytest.mark.parametrize("name, sites", [("cml_buf_1", 10), ("cml_bias_1", 68)])
+@pytest.mark.parametrize("name, sites", [("cml_buf_1", 15), ("cml_bias_1", 80)])
 def test_cell_width_is_whole_sites(name, sites):
     layout = build_cell(name)
     cell = layout.cell(name)

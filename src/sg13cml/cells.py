@@ -2,25 +2,26 @@
 from dataclasses import dataclass
 from typing import Dict, List, Sequence, Tuple
 
-from .devices import CONTACT, mos_string, pitch, rppd_extent, rppd_strip, string_extent
+from .devices import CONTACT, POLY_ENDCAP, mos_string, rppd_extent, rppd_strip, string_extent
 from .draw import Drawing, snap
 from .params import ParameterError
 from .primitives import (
-    GATE_BAR, GATE_PAD, GATE_ROW_A, VIA_PAD_LONG, VIA_PAD_SHORT, differential_pair, head_pads,
-    load_pair, load_width, metal2_bar, metal2_line, pair_columns, pair_height, pair_width,
-    resistor_implant, tail_sink, via1,
+    GATE_BAR, GATE_PAD, GATE_ROW_A, SINK_ROW_FINGERS, VIA_PAD_LONG, VIA_PAD_SHORT, PairLayout,
+    UprightSinkLayout, differential_pair, head_pads, load_pair, load_width, metal2_bar, metal2_line,
+    pair_height, pair_width, resistor_implant, upright_height, upright_sink, via1,
 )
 from .template import CANVAS, CmlCanvas
 
 SINK_ACTIV_BOTTOM = 1.26
-PAIR_ABOVE_SINK = 0.25
+SINK_SPACE = 0.21
 SALBLOCK_EXTENSION = 0.20
 SALBLOCK_SPACE = 0.20
 NWELL_ACTIV_SPACE = 0.31
 NTAP_METAL_SPACE = 0.18
+METAL2_SPACE = 0.21
 SUPPLY_LINE_CLEARANCE = 0.46
-SINK_GATE_REACH = 0.52
-SINK_STRAP_REACH = 0.40
+AMP_SPACE = 0.21
+CAP_SPACE = 0.44
 CAP_ACTIV_BOTTOM = 1.50
 MIRROR_ACTIV_BOTTOM = 6.65
 
@@ -32,8 +33,8 @@ class BufferSize:
     pair_w: float = 8.0
     pair_l: float = 0.13
     pair_fingers: int = 4
-    sink_w: float = 4.0
-    sink_l: float = 0.30
+    sink_w: float = 8.0
+    sink_l: float = 0.60
     sink_fingers: int = 2
     load_w: float = 0.50
     load_l: float = 2.38
@@ -46,27 +47,55 @@ def check_fits(name: str, top: float, limit: float, what: str):
         raise ParameterError(name, f"{what} reaches y = {top:.3f} um, above the limit of {limit:.3f} um")
 
 
-def stack_top(size, pair_finger: float) -> float:
-    """Top of the sink and pair stack of a cell."""
-    sink_height = string_extent(0.0, size.sink_l, size.sink_fingers)
-    return snap(SINK_ACTIV_BOTTOM + sink_height + PAIR_ABOVE_SINK + pair_height(pair_finger))
-
-
 def stack_limit(canvas: CmlCanvas) -> float:
     """Highest point of device-band poly under the load strips' SalBlock."""
     return snap(canvas.strip_y(0)[0] - SALBLOCK_EXTENSION - SALBLOCK_SPACE)
 
 
-def sink_under(columns: Sequence[float], finger: float, left: float, right: float) -> float:
-    """Activ x of a tail sink whose drain lies under one of the columns,
-    with its gate bridge right of left and its source strap left of right."""
-    lowest = snap(left + SINK_GATE_REACH)
-    highest = snap(right - finger - SINK_STRAP_REACH)
-    for column in columns:
-        x = snap(column - finger / 2)
-        if lowest <= x <= highest:
-            return x
-    raise ParameterError("sink_w", f"a sink of {finger:g} um fingers finds no column of the pair above it")
+def sink_left(size, x: float) -> float:
+    """Left edge of the sink's Activ when the pair starts at x."""
+    return snap(x + pair_width(size.pair_l, size.pair_fingers) + SINK_SPACE)
+
+
+def sink_right(size, x: float) -> float:
+    row = min(size.sink_fingers, SINK_ROW_FINGERS)
+    return snap(sink_left(size, x) + string_extent(0.0, size.sink_l, row))
+
+
+def pair_beside_sink(
+    drawing: Drawing, size, x: float, bar_order: Sequence[str], canvas: CmlCanvas = CANVAS,
+) -> Tuple[PairLayout, UprightSinkLayout, Tuple[float, float, float]]:
+    """Draw the steering pair at x, as high as the device band allows, and
+    its tail sink of upright fingers on its right, and join the pair's
+    lowest Metal2 bar, bar_order[0], to the sink's drain. Returns the pair,
+    the sink and the joining bar (y, x0, x1)."""
+    pair_finger = snap(size.pair_w / size.pair_fingers)
+    sink_finger = snap(size.sink_w / size.sink_fingers)
+    limit = stack_limit(canvas)
+    check_fits("pair_w", snap(SINK_ACTIV_BOTTOM + pair_height(pair_finger)), limit, "the pair")
+    check_fits(
+        "sink_w", snap(SINK_ACTIV_BOTTOM + upright_height(sink_finger, size.sink_fingers) + POLY_ENDCAP), limit,
+        "the sink's poly",
+    )
+
+    # Hang the pair from the band's top
+    pair_y = snap(limit - pair_height(pair_finger))
+    pair = differential_pair(drawing, pair_finger, size.pair_l, size.pair_fingers, x, pair_y, bar_order=bar_order)
+    lowest = bar_order[0]
+    row, _, last = pair.tail_bar if lowest == "tail" else pair.drain_bars[lowest]
+
+    # Stand the sink on the bias band at the pair's right
+    sink = upright_sink(
+        drawing, sink_finger, size.sink_l, size.sink_fingers, sink_left(size, x), SINK_ACTIV_BOTTOM,
+        stub_bottom=canvas.vbias_y - VIA_PAD_LONG / 2, rail_y=canvas.tap_y, drain_y=row,
+    )
+
+    # Join the lowest bar to the drain
+    drain_x, drain_row = sink.drains[0]
+    metal2_bar(drawing, row, last, drain_x)
+    if abs(drain_row - row) > 1e-6:
+        metal2_line(drawing, drain_x, row, drain_row)
+    return pair, sink, (row, last, drain_x)
 
 
 def tail_bias_via(drawing: Drawing, x: float, canvas: CmlCanvas = CANVAS):
@@ -113,10 +142,6 @@ def pin_on_bar(drawing: Drawing, name: str, bar, x: float):
 
 def cml_buf_1(drawing: Drawing, size: BufferSize = BufferSize(), canvas: CmlCanvas = CANVAS) -> int:
     """Draw the buffer; returns its width in sites."""
-    pair_finger = snap(size.pair_w / size.pair_fingers)
-    sink_finger = snap(size.sink_w / size.sink_fingers)
-    check_fits("pair_w", stack_top(size, pair_finger), stack_limit(canvas), "the sink and pair stack")
-
     # Set every load segment's length
     load_lengths = {
         "p": [size.load_l] * size.segments,
@@ -125,45 +150,22 @@ def cml_buf_1(drawing: Drawing, size: BufferSize = BufferSize(), canvas: CmlCanv
 
     # Size the cell
     margin = canvas.edge_margin
-    pair_extent = pair_width(size.pair_l, size.pair_fingers)
+    pair_x = margin
     load_left = snap(margin + canvas.resistor_implant_enclosure)
     needed = max(
-        pair_extent + 2 * margin,
+        sink_right(size, pair_x) + margin,
         load_left + load_width(load_lengths) + canvas.resistor_implant_enclosure + margin,
     )
     sites = canvas.sites_for(needed)
-
-    # Widen the cell until the sink's drain finds a tail column above it
-    while True:
-        width = canvas.width(sites)
-        pair_x = snap((width - pair_extent) / 2)
-        columns = pair_columns(pair_x, size.pair_l, size.pair_fingers)
-        try:
-            sink_x = sink_under(columns["tail"], sink_finger, margin, width - margin)
-            break
-        except ParameterError:
-            if width > needed + SINK_GATE_REACH + sink_finger + SINK_STRAP_REACH + canvas.site_width:
-                raise
-            sites += 1
+    width = canvas.width(sites)
     canvas.draw(drawing, sites)
 
-    # Place the tail sink next to the bias line, its drain under a tail column
-    sink = tail_sink(
-        drawing, sink_finger, size.sink_l, size.sink_fingers, sink_x, SINK_ACTIV_BOTTOM,
-        stub_bottom=canvas.vbias_y - VIA_PAD_LONG / 2,
-    )
-    strap = sink.strap
-    drawing.box("Metal1", strap[0], 0.0, strap[2], strap[3])
+    # Place the differential pair with the tail sink at its right
+    pair, sink, _ = pair_beside_sink(drawing, size, pair_x, ("tail", "a", "b"), canvas)
+    columns = pair.columns
 
     # Tie the tail gate to VBIAS
     tail_bias_via(drawing, sink.gate[0], canvas)
-
-    # Place the differential pair above the sink
-    pair_y = snap(sink.top + PAIR_ABOVE_SINK)
-    pair = differential_pair(drawing, pair_finger, size.pair_l, size.pair_fingers, pair_x, pair_y)
-    tail_row = pair.tail_bar[0]
-    drain_x, drain_row = sink.drains[0]
-    metal2_line(drawing, drain_x, drain_row, tail_row)
 
     # Lay the loads in the upper band
     rows = [canvas.strip_y(index)[0] for index in range(canvas.strips)]
@@ -288,14 +290,14 @@ class BiasSize:
     pair_w: float = 8.0
     pair_l: float = 0.13
     pair_fingers: int = 4
-    sink_w: float = 4.0
-    sink_l: float = 0.30
+    sink_w: float = 8.0
+    sink_l: float = 0.60
     sink_fingers: int = 2
-    amp_w: float = 2.0
-    amp_l: float = 1.0
-    mirror_w: float = 4.0
-    mirror_l: float = 0.50
-    mirror_fingers: int = 2
+    amp_w: float = 4.0
+    amp_l: float = 2.0
+    mirror_w: float = 8.0
+    mirror_l: float = 1.0
+    mirror_fingers: int = 4
     cap_w: float = 4.0
     cap_l: float = 4.0
     caps: int = 5
@@ -306,34 +308,42 @@ class BiasSize:
 def cml_bias_1(drawing: Drawing, size: BiasSize = BiasSize(), canvas: CmlCanvas = CANVAS) -> int:
     """Draw the replica bias cell; returns its width in sites."""
     margin = canvas.edge_margin
-    pair_finger = snap(size.pair_w / size.pair_fingers)
-    sink_finger = snap(size.sink_w / size.sink_fingers)
+    implant = canvas.resistor_implant_enclosure
     mirror_finger = snap(size.mirror_w / size.mirror_fingers)
-    device_y = snap(SINK_ACTIV_BOTTOM + string_extent(0.0, size.sink_l, size.sink_fingers) + PAIR_ABOVE_SINK)
-    check_fits("pair_w", stack_top(size, pair_finger), stack_limit(canvas), "the sink and replica stack")
-    check_fits("amp_w", snap(device_y + size.amp_w), snap(canvas.well_edge_height - NWELL_ACTIV_SPACE), "the amplifier's Activ")
-    check_fits("cap_w", snap(CAP_ACTIV_BOTTOM + size.cap_w), snap(canvas.well_edge_height - NWELL_ACTIV_SPACE), "the capacitor's Activ")
+    limit = stack_limit(canvas)
+    well_limit = snap(canvas.well_edge_height - NWELL_ACTIV_SPACE)
+    amp_y = SINK_ACTIV_BOTTOM
+    mirror_y = MIRROR_ACTIV_BOTTOM
+    vhigh_y = snap(mirror_y + 0.45)
+    vbias_bar_y = snap(vhigh_y + VIA_PAD_LONG + METAL2_SPACE + 0.04)
+    check_fits("amp_w", snap(amp_y + size.amp_w), well_limit, "the amplifier's Activ")
+    check_fits("amp_w", snap(amp_y + size.amp_w + GATE_ROW_A + GATE_PAD / 2), limit, "the amplifier's gate pads")
+    check_fits("cap_w", snap(CAP_ACTIV_BOTTOM + size.cap_w), well_limit, "the capacitor's Activ")
     check_fits(
-        "mirror_w", snap(MIRROR_ACTIV_BOTTOM + mirror_finger + GATE_ROW_A + GATE_BAR / 2),
+        "mirror_w", snap(mirror_y + mirror_finger + GATE_ROW_A + GATE_BAR / 2),
         snap(canvas.ntap_metal_bottom - NTAP_METAL_SPACE), "the mirror and its gate bar",
     )
+    # The mirror's VBIAS columns meet above its VHIGH bar, so short fingers would lose that Via1.
+    lowest_top = snap(vbias_bar_y + VIA_PAD_LONG / 2 + 0.07)
+    if mirror_y + mirror_finger < lowest_top - 1e-9:
+        raise ParameterError(
+            "mirror_w", f"{mirror_finger:g} um fingers end below y = {lowest_top:.3f} um, which the mirror's VBIAS bar needs",
+        )
     strip_extent = rppd_extent(size.load_l)
-    column_pitch = snap(strip_extent + 2 * canvas.resistor_implant_enclosure)
-    implant = canvas.resistor_implant_enclosure
+    column_pitch = snap(strip_extent + 2 * implant)
 
     # Place the devices from left to right
-    pair_x = snap(margin + 0.05)
-    pair_extent = pair_width(size.pair_l, size.pair_fingers)
-    amp_x = snap(pair_x + pair_extent + 0.41)
+    pair_x = margin
+    amp_x = snap(sink_right(size, pair_x) + AMP_SPACE)
     amp_extent = string_extent(size.amp_w, size.amp_l, 2)
-    amp_columns = [snap(amp_x + 0.15 + index * pitch(size.amp_l)) for index in range(3)]
-    cap_x = snap(amp_x + amp_extent + 0.44)
+    cap_x = snap(amp_x + amp_extent + CAP_SPACE)
     cap_extent = string_extent(size.cap_w, size.cap_l, size.caps)
-    mirror_left = snap(amp_columns[2] - 0.15 - 2 * pitch(size.mirror_l))
-    mirror_extent = string_extent(mirror_finger, size.mirror_l, 2 * size.mirror_fingers)
-    nwell = (snap(mirror_left - 0.31), snap(mirror_left + mirror_extent + 0.31))
     replica_left = snap(margin + implant)
-    first_column = snap(nwell[1] + 0.31 + implant)
+    nwell_left = snap(replica_left + strip_extent + implant + NWELL_ACTIV_SPACE)
+    mirror_left = snap(nwell_left + NWELL_ACTIV_SPACE)
+    mirror_extent = string_extent(mirror_finger, size.mirror_l, 2 * size.mirror_fingers)
+    nwell = (nwell_left, snap(mirror_left + mirror_extent + NWELL_ACTIV_SPACE))
+    first_column = snap(nwell[1] + NWELL_ACTIV_SPACE + implant)
     columns = {0: replica_left}
     for index in range(1, 7):
         columns[index] = snap(first_column + (index - 1) * column_pitch)
@@ -342,30 +352,15 @@ def cml_bias_1(drawing: Drawing, size: BiasSize = BiasSize(), canvas: CmlCanvas 
     width = canvas.width(sites)
     canvas.draw(drawing, sites, nwell=nwell)
 
-    # Place the replica's tail sink next to the bias line, its drain under drain b
-    replica_columns = pair_columns(pair_x, size.pair_l, size.pair_fingers)
-    sink_x = sink_under(replica_columns["b"], sink_finger, margin, amp_x)
-    sink = tail_sink(
-        drawing, sink_finger, size.sink_l, size.sink_fingers, sink_x, SINK_ACTIV_BOTTOM,
-        stub_bottom=canvas.vbias_y - VIA_PAD_LONG / 2,
-    )
-    strap = sink.strap
-    drawing.box("Metal1", strap[0], 0.0, strap[2], strap[3])
+    # Draw the replica stack as a pair beside its sink: drain a is RLOW, tail RCS, drain b RTAIL
+    replica, sink, rtail_bar = pair_beside_sink(drawing, size, pair_x, ("b", "tail", "a"), canvas)
     tail_bias_via(drawing, sink.gate[0], canvas)
-
-    # Draw the replica stack as a pair: drain a is RLOW, tail RCS, drain b RTAIL
-    replica = differential_pair(
-        drawing, pair_finger, size.pair_l, size.pair_fingers, pair_x, device_y,
-        bar_order=("b", "tail", "a"),
-    )
-    drain_x, drain_row = sink.drains[0]
-    metal2_line(drawing, drain_x, drain_row, replica.drain_bars["b"][0])
     bar_a, bar_b = replica.gate_bars["a"], replica.gate_bars["b"]
     tie_x = replica.columns["tail"][len(replica.columns["tail"]) // 2]
     drawing.box("Metal1", tie_x - 0.08, bar_a[1], tie_x + 0.08, bar_b[3])
 
     # Draw the amplifier's input pair: RLOW and VREF on AMPT
-    amp = mos_string(drawing, "sg13_lv_nmos", size.amp_w, size.amp_l, 2, amp_x, device_y)
+    amp = mos_string(drawing, "sg13_lv_nmos", size.amp_w, size.amp_l, 2, amp_x, amp_y)
     amp_top = amp.active[3]
     amp_gate_y = snap(amp_top + GATE_ROW_A)
     for gate in amp.gates:
@@ -374,7 +369,8 @@ def cml_bias_1(drawing: Drawing, size: BiasSize = BiasSize(), canvas: CmlCanvas 
         via1(drawing, gate, amp_gate_y, vertical_metal1=False)
         drawing.centred("Metal1", gate, amp_gate_y, 0.44, GATE_BAR)
     amp_middle = snap((amp.active[1] + amp.active[3]) / 2)
-    ampd_x, ampt_x, vbias_x = amp_columns
+    ampd_x, ampt_x, vbias_x = amp.columns
+    rlow_gate, vref_gate = amp.gates
 
     # Draw the loop capacitor on VBIAS
     cap_y = CAP_ACTIV_BOTTOM
@@ -388,8 +384,7 @@ def cml_bias_1(drawing: Drawing, size: BiasSize = BiasSize(), canvas: CmlCanvas 
     for column in caps.columns:
         drawing.box("Metal1", column - 0.08, 0.0, column + 0.08, snap(cap_y + size.cap_w / 2))
 
-    # Draw the PMOS mirror in the NWell: AMPD, VHIGH, VBIAS, VHIGH, AMPD
-    mirror_y = MIRROR_ACTIV_BOTTOM
+    # Draw the PMOS mirror in the NWell: AMPD, VHIGH, VBIAS, VHIGH, AMPD and so on
     mirror = mos_string(drawing, "sg13_lv_pmos", mirror_finger, size.mirror_l, 2 * size.mirror_fingers, mirror_left, mirror_y)
     left, bottom, right, top = mirror.active
     drawing.box("pSD", left - 0.18, bottom - 0.30, right + 0.18, top + 0.30)
@@ -401,17 +396,23 @@ def cml_bias_1(drawing: Drawing, size: BiasSize = BiasSize(), canvas: CmlCanvas 
         drawing.centred("Cont", gate, mirror_gate_y, CONTACT, CONTACT)
     drawing.box("Metal1", mirror.columns[0] - 0.08, mirror_gate_y - GATE_BAR / 2, mirror.columns[-1] + 0.08, mirror_gate_y + GATE_BAR / 2)
     mirror_middle = snap((bottom + top) / 2)
-    for column in (mirror.columns[0], mirror.columns[-1]):
+    ampd_columns = mirror.columns[0::4]
+    vbias_columns = mirror.columns[2::4]
+    for column in ampd_columns:
         drawing.box("Metal1", column - 0.08, mirror_middle, column + 0.08, mirror_gate_y)
+    for column in vbias_columns:
+        via1(drawing, column, vbias_bar_y)
+    metal2_bar(drawing, vbias_bar_y, vbias_columns[0], vbias_columns[-1])
 
-    # Tie AMPD from the amplifier to the mirror
+    # Tie AMPD and VBIAS from the amplifier to the nearest mirror columns
     jog_y = snap(amp_gate_y + GATE_BAR / 2 + 0.28)
-    drawing.box("Metal1", ampd_x - 0.08, amp_middle, ampd_x + 0.08, jog_y + 0.10)
-    drawing.box("Metal1", ampd_x - 0.08, jog_y - 0.10, mirror.columns[0] + 0.08, jog_y + 0.10)
-    drawing.box("Metal1", mirror.columns[0] - 0.08, jog_y - 0.10, mirror.columns[0] + 0.08, mirror_middle)
+    for amp_column, targets in ((ampd_x, ampd_columns), (vbias_x, vbias_columns)):
+        target = min(targets, key=lambda x: abs(x - amp_column))
+        drawing.box("Metal1", amp_column - 0.08, amp_middle, amp_column + 0.08, jog_y + 0.10)
+        drawing.box("Metal1", amp_column - 0.08, jog_y - 0.10, target + 0.08, jog_y + 0.10)
+        drawing.box("Metal1", target - 0.08, jog_y - 0.10, target + 0.08, mirror_middle)
 
-    # Tie VBIAS from the amplifier to the mirror and the bias line
-    drawing.box("Metal1", vbias_x - 0.08, amp_middle, vbias_x + 0.08, mirror_middle)
+    # Tie VBIAS to the bias line
     drawing.box("Metal1", vbias_x - 0.08, canvas.vbias_y, vbias_x + 0.08, amp_middle)
     via1(drawing, vbias_x, canvas.vbias_y)
 
@@ -445,10 +446,10 @@ def cml_bias_1(drawing: Drawing, size: BiasSize = BiasSize(), canvas: CmlCanvas 
 
     # Route VHIGH down to the replica's gates and across to the mirror's sources
     vhigh_x = vhigh_head[0]
+    gate_row_b = snap((bar_b[1] + bar_b[3]) / 2)
     via1(drawing, vhigh_x, vhigh_head[1])
-    via1(drawing, vhigh_x, (bar_b[1] + bar_b[3]) / 2, vertical_metal1=False)
-    metal2_line(drawing, vhigh_x, vhigh_head[1], (bar_b[1] + bar_b[3]) / 2)
-    vhigh_y = snap(mirror_y + 0.45)
+    via1(drawing, vhigh_x, gate_row_b, vertical_metal1=False)
+    metal2_line(drawing, vhigh_x, vhigh_head[1], gate_row_b)
     for column in mirror.columns[1::2]:
         via1(drawing, column, vhigh_y)
     metal2_bar(drawing, vhigh_y, vhigh_x, mirror.columns[-2])
@@ -457,19 +458,17 @@ def cml_bias_1(drawing: Drawing, size: BiasSize = BiasSize(), canvas: CmlCanvas 
     row_a, rlow_x, _ = replica.drain_bars["a"]
     rlow_tap = output_tap(drawing, ends["load"][1], rlow_x, canvas)
     metal2_line(drawing, rlow_x, rlow_tap[1], row_a)
-    metal2_bar(drawing, row_a, rlow_x, amp.gates[0])
-    metal2_line(drawing, amp.gates[0], row_a, amp_gate_y)
+    metal2_bar(drawing, row_a, rlow_x, rlow_gate)
+    metal2_line(drawing, rlow_gate, row_a, amp_gate_y)
 
     # Route VREF down and over to the amplifier
     drop(drawing, vref_head, amp_gate_y)
-    metal2_bar(drawing, amp_gate_y, amp.gates[1], vref_head[0])
+    metal2_bar(drawing, amp_gate_y, vref_gate, vref_head[0])
 
-    # Route AMPT below the devices to the amplifier's source
-    ampt_y = 2.50
-    drop(drawing, ends["amp_tail"][0], ampt_y)
-    metal2_bar(drawing, ampt_y, ampt_x, ends["amp_tail"][0][0])
-    drawing.box("Metal1", ampt_x - 0.08, ampt_y - VIA_PAD_LONG / 2, ampt_x + 0.08, amp_middle)
-    via1(drawing, ampt_x, ampt_y)
+    # Route AMPT through the amplifier's middle to its source
+    drop(drawing, ends["amp_tail"][0], amp_middle)
+    metal2_bar(drawing, amp_middle, ampt_x, ends["amp_tail"][0][0])
+    via1(drawing, ampt_x, amp_middle)
 
     # Drop the chains' ground ends onto the capacitor's sources
     vss_y = 4.00
@@ -480,7 +479,8 @@ def cml_bias_1(drawing: Drawing, size: BiasSize = BiasSize(), canvas: CmlCanvas 
 
     # Label the ports and the nets that the bias bench probes
     label_rails(drawing, width, canvas)
-    drawing.text("Metal2.text", "RTAIL", drain_x, snap((drain_row + replica.drain_bars["b"][0]) / 2))
+    rtail_y, rtail_left, rtail_right = rtail_bar
+    drawing.text("Metal2.text", "RTAIL", snap((rtail_left + rtail_right) / 2), rtail_y)
     drawing.text("Metal2.text", "RLOW", rlow_x, snap((rlow_tap[1] + row_a) / 2))
     drawing.text("Metal2.text", "VHIGH", vhigh_x, snap((vhigh_head[1] + vhigh_y) / 2))
     return sites

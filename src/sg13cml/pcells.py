@@ -115,7 +115,7 @@ class BufferCell(_StringPCell):
     title = "cml_buf_1"
     defaults = {
         "pair_w": "8u", "pair_l": "0.13u", "pair_fingers": "4",
-        "sink_w": "4u", "sink_l": "0.3u", "sink_fingers": "2",
+        "sink_w": "8u", "sink_l": "0.6u", "sink_fingers": "2",
         "load_w": "0.5u", "load_l": "2.38u", "segments": "2",
     }
 
@@ -128,9 +128,9 @@ class BiasCell(_StringPCell):
     title = "cml_bias_1"
     defaults = {
         "pair_w": "8u", "pair_l": "0.13u", "pair_fingers": "4",
-        "sink_w": "4u", "sink_l": "0.3u", "sink_fingers": "2",
-        "amp_w": "2u", "amp_l": "1u",
-        "mirror_w": "4u", "mirror_l": "0.5u", "mirror_fingers": "2",
+        "sink_w": "8u", "sink_l": "0.6u", "sink_fingers": "2",
+        "amp_w": "4u", "amp_l": "2u",
+        "mirror_w": "8u", "mirror_l": "1u", "mirror_fingers": "4",
         "cap_w": "4u", "cap_l": "4u", "caps": "5",
         "load_l": "2.38u",
     }

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 from typing import Dict, List, Sequence, Tuple
 
 from .devices import (
-    CONTACT, MosString, RppdStrip, mos_string, pitch, rppd_extent, rppd_strip, string_extent,
+    ACTIV_CONTACT_ENCLOSURE, CONTACT, MosString, RppdStrip, mos_string, pitch, rppd_extent, rppd_strip,
+    string_extent,
 )
 from .draw import Drawing, snap
 
@@ -23,6 +24,9 @@ POLY_SPACE = 0.18
 GATE_ROW_A = 0.265
 GATE_ROW_B = 0.655
 IMPLANT_ENCLOSURE = 0.18
+SINK_GATE_DROP = 0.32
+SINK_ROW_FINGERS = 2
+SINK_ROW_SPACE = 0.21
 
 
 def via1(drawing: Drawing, x: float, y: float, vertical_metal1: bool = True):
@@ -281,6 +285,85 @@ def tail_sink(
             drains.append((drain_x, row))
     metal2_line(drawing, drains[0][0], drains[0][1], max(drains[-1][1], top - 0.145 + 0.72))
     return SinkLayout(string, (gate_x, gate_y), drains, strap, sources, top, snap(strap_left + 0.20))
+
+
+@dataclass
+class UprightSinkLayout:
+    strings: List[MosString]
+    gate: Tuple[float, float]
+    drains: List[Tuple[float, float]]
+    sources: List[float]
+    top: float
+    right: float
+
+
+def upright_rows(fingers: int) -> int:
+    """Rows of an upright sink, at most SINK_ROW_FINGERS fingers a row."""
+    return -(-fingers // SINK_ROW_FINGERS)
+
+
+def upright_height(finger_width: float, fingers: int) -> float:
+    rows = upright_rows(fingers)
+    return snap(rows * finger_width + (rows - 1) * SINK_ROW_SPACE)
+
+
+def upright_sink(
+    drawing: Drawing, finger_width: float, length: float, fingers: int, x: float, y: float,
+    stub_bottom: float, rail_y: float, drain_y: float,
+) -> UprightSinkLayout:
+    """An sg13_lv_nmos sink with vertical fingers standing on the bias
+    band, in rows of up to two fingers whose gates run on from row to
+    row. Sources on even columns run down in Metal1 to the rail at
+    rail_y, the gates join in poly below the lowest row at one contact
+    under the first drain, with a Metal1 stub down to stub_bottom, and
+    the drains reach one Metal2 bar by Via1 as near to drain_y as their
+    columns allow."""
+    strings = []
+    row_y = y
+    for row in range(upright_rows(fingers)):
+        count = min(SINK_ROW_FINGERS, fingers - row * SINK_ROW_FINGERS)
+        strings.append(mos_string(drawing, "sg13_lv_nmos", finger_width, length, count, x, row_y))
+        row_y = snap(row_y + finger_width + SINK_ROW_SPACE)
+    first, last = strings[0], strings[-1]
+    left, bottom, right, _ = first.active
+    top = last.active[3]
+    columns = first.columns
+
+    # Run the gates and columns on from row to row
+    half = length / 2
+    for lower, upper in zip(strings, strings[1:]):
+        for gate in upper.gates:
+            drawing.box("GatPoly", gate - half, lower.active[3], gate + half, upper.active[1])
+        for column in upper.columns:
+            drawing.box("Metal1", column - CONTACT / 2, lower.contact_span[1] - CONTACT, column + CONTACT / 2, upper.contact_span[0] + CONTACT)
+
+    # Join the gates below the lowest row at one contact
+    gate_x = columns[1]
+    gate_y = snap(bottom - SINK_GATE_DROP)
+    for gate in first.gates:
+        drawing.box("GatPoly", gate - half, gate_y, gate + half, bottom)
+    drawing.box(
+        "GatPoly", min(first.gates[0] - half, gate_x - GATE_PAD / 2), gate_y - GATE_PAD / 2,
+        max(first.gates[-1] + half, gate_x + GATE_PAD / 2), gate_y + GATE_PAD / 2,
+    )
+    drawing.centred("Cont", gate_x, gate_y, CONTACT, CONTACT)
+    drawing.box("Metal1", gate_x - VIA_PAD_LONG / 2, stub_bottom, gate_x + VIA_PAD_LONG / 2, gate_y + 0.13)
+
+    # Run the sources down to the rail
+    sources = columns[0::2]
+    for column in sources:
+        drawing.box("Metal1", column - CONTACT / 2, rail_y, column + CONTACT / 2, bottom + 2 * ACTIV_CONTACT_ENCLOSURE + CONTACT)
+
+    # Lift the drains to one Metal2 bar
+    low = snap(first.contact_span[0] + VIA_PAD_LONG / 2)
+    high = max(low, snap(last.contact_span[1] - VIA_PAD_LONG / 2))
+    row = snap(min(max(drain_y, low), high))
+    drains = [(column, row) for column in columns[1::2]]
+    for column, _ in drains:
+        via1(drawing, column, row)
+    if len(drains) > 1:
+        metal2_bar(drawing, row, drains[0][0], drains[-1][0])
+    return UprightSinkLayout(strings, (gate_x, gate_y), drains, sources, top, right)
 
 
 @dataclass
