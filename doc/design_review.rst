@@ -18,7 +18,7 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - A resistor-set tail reference gives 92 to 107 uA and 0.28 to 0.31 V of swing at the slow corner, below the 100 uA and 0.30 V rows, because the mirror's VDS differs from the diode's.
      - high
      - Replica bias. The bias cell holds a two-level 1x stack and an amplifier that holds its low output at 2/3 VDD, so the swing is VDD/3 at every corner.
-     - @R1@
+     - Row bias_1_tail and rows buf_1_swing and buf_1_swing_max on the extracted cells, the clean-clone CI run of commit 76e080b: 150.3 uA and 120.6 uA of tail current, and a smaller swing of 0.409 V at typ_1p20V_25C and 0.360 V at slow_1p08V_125C.
    * - R2
      - With drive levels 0.25 V apart, the off device of a lower pair sees about 0.51 to 0.56 V of VGS at the slow corner and leaks.
      - high
@@ -33,22 +33,22 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - The tail node was estimated with the input high at VDD and without body effect, and the replica's sink sat at another VDS than the cells' sinks.
      - medium
      - The sink is sized for the slow corner's tail node and the replica copies a two-level stack with its held-on gates at the input high level.
-     - Not covered yet by the operating-point bench. @R4@
+     - Not covered yet by the operating-point bench. The replica's tail node and sink are copied in the bias cell, and the sinks are 8u/0.6u in both cells.
    * - R5
      - With only one or two tails on VBIAS, the loop's second pole lies below its unity gain and VBIAS rings.
      - medium
      - A MOS capacitor of about 1 pF from VBIAS to VSS inside cml_bias_1 sets the dominant pole.
-     - Not covered yet by the loop bench. @R5@
+     - Not covered yet by the loop bench. The capacitor (five 4u/4u sg13_lv_nmos, about 0.94 pF) is drawn in cml_bias_1.
    * - R6
      - A fixture bias cell fed from the cell's own VDD puts 250 uA into the cell's leakage.
      - medium
      - The fixture's bias cell has its own supply source, and the characteriser uses the same fixture.
-     - @R6@
+     - Leakage items of check arcs for cml_buf_1, the clean-clone CI run of commit 76e080b: all pass, with 184 uW of leakage for cml_buf_1 at typ_1p20V_25C, its own 154 uA at 1.2 V, and the bias cell's current left out.
    * - R7
      - CML switching energy is a few fJ against about 180 fJ of static charge a nanosecond, so the energy comparison may compare two figures at the noise floor.
      - medium
      - The characteriser uses sign-off's definition. Items that cannot agree for that reason stay pending under a 'tool:' reason.
-     - @R7@
+     - Energy items of check arcs for cml_buf_1 pass at both corners. The characteriser's energy of Y at 10 ps and 1 fF was -2.88 fJ at typ_1p20V_25C against -2.87 fJ in sign-off's own run of commit 76e080b, both set mostly by the load's CV2 that the definition removes. No 'tool:' row was needed.
    * - R8
      - One clock buffer driving five flip-flops reaches only about 0.1 V of clock swing at 2 GHz at the slow corner.
      - high
@@ -58,7 +58,7 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - Resistor bodies may not be compared in LVS, so a doubled load resistor could pass.
      - medium
      - Every replica-biased cell has a maximum-swing row of 0.45 V. The planted fault must fail buf_1_swing_max.
-     - @R9@
+     - Fault load_resistor_length fails buf_1_swing_max in the clean-clone CI run of commit 76e080b. LVS of the same fault fails too, because the check does compare rppd length after merging series segments.
    * - R10
      - A resistor-tail buffer designed for 0.40 V at typical swings only 0.28 to 0.31 V at the slow corner.
      - high
@@ -73,17 +73,17 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - Characterisation with 5 by 5 constraint grids and the study push CI over its budget.
      - high
      - Constraint grids of 3 by 3, the study outside the gating run, and every step's time in doc/ci_budget.rst.
-     - @R12@
+     - doc/ci_budget.rst. Sign-off of the two cells takes 68 s on 8 cores and 119 s on 2. Constraint grids are not built yet.
    * - R13
      - Abutment of 15 row cells needs 900 junctions against 500 outside a release, and a fault built with a plain make recharacterises the library.
      - medium
      - CI checks a sample of junctions, a release all of them, and each fault rebuilds only its own cell.
-     - @R13@
+     - doc/ci_budget.rst. Check abutment covered 10 side-by-side junctions in the clean-clone CI run of commit 76e080b. Each fault's build is `make cell-gds CELL=cml_buf_1`, or none for the LEF fault.
    * - R14
      - An rppd load segment with heads and EXTBlock is about 3.6 um long and does not fit upright in a 3.36 um upper band.
      - low
      - Load segments lie horizontally in the upper band.
-     - @R14@
+     - doc/template.rst. Four horizontal strip rows in the upper band, and checks drc and abutment of both cells pass.
 
 Second review
 -------------
@@ -103,7 +103,7 @@ A second reading of the plan and the specification added two cases. Nothing was 
      - Every bench used matched devices, so a cell whose low output misses VDD - 0.33 V under mismatch would ship. Under the kit's mismatch models (30 samples, seeds 1 to 30), the low output of cml_buf_1 with 4u/0.3u tail sinks sat 0.359 V below VDD at slow_1p08V_125C with a sigma of 11.1 mV, so mean less three sigma was 0.325 V, under the limit, although all 30 samples passed. The suggested reference of 0.35 VDD pushes the largest swing at typ_1p20V_25C over 0.45 V at three sigma.
      - high
      - The tail sinks of cml_buf_1 and of the replica are 8u/0.6u, which keeps their W/L and saturation voltage, and the bias amplifier's pair and mirror are twice as long at the same W/L. The reference stays at VDD/3. Two-level cells, whose low output is about 0.02 V shallower at the slow corner, would reach only about 0.316 V at three sigma, so their steering loss must shrink before they are drawn.
-     - Rows buf_1_low_level, buf_1_high_level, buf_1_swing_mismatch and buf_1_swing_max_mismatch of signoff/cml.toml on bench buf_1_levels, 30 samples at both corners. @S1@
+     - Rows buf_1_low_level, buf_1_high_level, buf_1_swing_mismatch and buf_1_swing_max_mismatch of signoff/cml.toml on bench buf_1_levels, 30 samples at both corners. In the clean-clone CI run of commit 76e080b, on the extracted cells, mean less three sigma of the low output is 0.342 V below VDD at slow_1p08V_125C, and mean plus three sigma of the larger swing is 0.444 V at typ_1p20V_25C.
    * - S2
      - The kit's comparison LFSR, built only from sg13g2_dfrbp_1 and sg13g2_xor2_1, resets to 00000 and stays there, and it has no seed load or comparator, so the supply-noise study would compare different functions.
      - medium

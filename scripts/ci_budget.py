@@ -43,7 +43,7 @@ def main(eight: str, two: str, label: str):
     print("Wall time in seconds.\n")
     print(table(steps, ["step", "8 cores", "2 cores"]) + "\n")
     print("Sign-off checks\n---------------\n")
-    print(f"Wall time in seconds, as report.json gives it. Both runs ended {runs[0][2]} and {runs[1][2]}. "
+    print(f"Wall time in seconds, as report.json gives it. Sign-off runs its checks side by side, so these times overlap and do not add up to the signoff step. Both runs ended {runs[0][2]} and {runs[1][2]}. "
           f"The abutment check covered {runs[0][3]} side-by-side junctions.\n")
     print(table(checks, ["check", "8 cores", "2 cores"]))
 
