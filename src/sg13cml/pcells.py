@@ -3,9 +3,9 @@ import pya
 
 from . import params
 from .cells import BiasSize, BufferSize, cml_bias_1, cml_buf_1
-from .draw import Drawing
+from .draw import Drawing, snap
 from .primitives import (
-    PAIR_MIN_FINGER, differential_pair, latch_pair, load_pair, resistor_tail, stacked_pair, tail_sink,
+    PAIR_MIN_FINGER, differential_pair, latch_pair, load_pair, metal2_bar, resistor_tail, stacked_pair, upright_sink,
 )
 from .template import CANVAS
 
@@ -79,7 +79,7 @@ class LatchPair(_StringPCell):
 
 class ResistorTail(_StringPCell):
     title = "resistor_tail"
-    defaults = {"form": "mos", "w": "4u", "l": "0.3u", "fingers": "2"}
+    defaults = {"form": "mos", "w": "8u", "l": "0.6u", "fingers": "2"}
 
     @staticmethod
     def draw(drawing, values):
@@ -88,7 +88,11 @@ class ResistorTail(_StringPCell):
             fingers = params.count("fingers", values["fingers"], 1, params.MAX_FINGERS)
             finger = params.finger_width("w", values["w"], fingers)
             length = params.mos_length("l", values["l"])
-            tail_sink(drawing, finger, length, fingers, 0.52, 0.0)
+            sink = upright_sink(drawing, finger, length, fingers, 0.0, 0.0, stub_bottom=-0.92, rail_y=-0.92, drain_y=0.0)
+
+            # Lead the drain out on Metal2, where a pair's tail bar would meet it
+            drain_x, drain_y = sink.drains[0]
+            metal2_bar(drawing, drain_y, drain_x, snap(sink.right + 0.5))
         else:
             params.count("fingers", values["fingers"], 1, params.MAX_FINGERS)
             width = params.rppd_width("w", values["w"])

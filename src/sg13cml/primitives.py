@@ -81,18 +81,6 @@ def pair_width(length: float, fingers: int) -> float:
     return string_extent(0.0, length, 2 * fingers)
 
 
-def pair_columns(x: float, length: float, fingers: int) -> Dict[str, List[float]]:
-    """Column centres of a differential pair drawn at x, by net."""
-    columns = {"tail": [], "a": [], "b": []}
-    for index in range(2 * fingers + 1):
-        column = snap(x + CONTACT / 2 + 0.07 + index * pitch(length))
-        if index % 2 == 0:
-            columns["tail"].append(column)
-        else:
-            columns["a" if (index // 2) % 2 == 0 else "b"].append(column)
-    return columns
-
-
 def differential_pair(
     drawing: Drawing, finger_width: float, length: float, fingers: int, x: float, y: float,
     bar_order: Sequence[str] = ("tail", "a", "b"),
@@ -233,59 +221,6 @@ def _shared_column(first, last, tail_first, tail_last, lower, upper, net):
 
 
 # Resistor tail
-
-@dataclass
-class SinkLayout:
-    string: MosString
-    gate: Tuple[float, float]
-    drains: List[Tuple[float, float]]
-    strap: Box
-    sources: List[float]
-    top: float
-    right: float
-
-
-def sink_gate_offset(length: float) -> float:
-    """Distance from the sink's Activ left edge to its gate contact centre."""
-    return 0.37
-
-
-def tail_sink(
-    drawing: Drawing, finger_width: float, length: float, fingers: int, x: float, y: float,
-    stub_bottom: float = None,
-) -> SinkLayout:
-    """An sg13_lv_nmos sink with horizontal fingers: sources on even rows
-    strapped together on the right, drains lifted by Via1 to a Metal2 line
-    that rises above the sink, gates bridged on the left to one contact
-    with a Metal1 stub down to stub_bottom for the bias line."""
-    string = mos_string(drawing, "sg13_lv_nmos", finger_width, length, fingers, x, y, vertical=False)
-    left, bottom, right, top = string.active
-
-    # Bridge the gates to one contact
-    gate_x = snap(left - sink_gate_offset(length))
-    gate_y = snap(bottom + 0.08)
-    drawing.box("GatPoly", gate_x - GATE_PAD / 2, gate_y - GATE_PAD / 2, left - 0.07, string.gates[-1] + length / 2)
-    drawing.centred("Cont", gate_x, gate_y, CONTACT, CONTACT)
-    if stub_bottom is None:
-        stub_bottom = gate_y - 0.60
-    drawing.box("Metal1", gate_x - VIA_PAD_SHORT / 2, stub_bottom, gate_x + VIA_PAD_SHORT / 2, gate_y + 0.13)
-
-    # Strap the sources on the right
-    strap_left = snap(right + 0.20)
-    strap = drawing.box("Metal1", strap_left, string.columns[0] - CONTACT / 2, strap_left + 0.20, string.columns[-1] + CONTACT / 2)
-    sources = []
-    drains = []
-    for index, row in enumerate(string.columns):
-        if index % 2 == 0:
-            drawing.box("Metal1", right - 0.02, row - CONTACT / 2, strap_left, row + CONTACT / 2)
-            sources.append(row)
-        else:
-            drain_x = snap(left + finger_width / 2)
-            via1(drawing, drain_x, row, vertical_metal1=False)
-            drains.append((drain_x, row))
-    metal2_line(drawing, drains[0][0], drains[0][1], max(drains[-1][1], top - 0.145 + 0.72))
-    return SinkLayout(string, (gate_x, gate_y), drains, strap, sources, top, snap(strap_left + 0.20))
-
 
 @dataclass
 class UprightSinkLayout:
