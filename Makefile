@@ -18,7 +18,7 @@ LIBS := $(CORNERS:%=build/lib/sg13cml_%.lib)
 LAYOUT_SOURCES := $(filter-out src/sg13cml/characterise/% src/sg13cml/liberty.py src/sg13cml/verilog.py,$(shell find src/sg13cml -name '*.py'))
 CHAR_SOURCES := $(shell find src/sg13cml/characterise -name '*.py') src/sg13cml/liberty.py
 
-.PHONY: all venv gds cell-gds lef extract lib views check test signoff clean
+.PHONY: all venv gds cell-gds lef extract lib views datasheets check test signoff clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib
@@ -68,6 +68,11 @@ views: lef lib
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	PYTHONPATH=src $(PY) -m sg13cml.verilog $(CORNERS:%=--lib lib/sg13cml_%.lib) $(CELLS:%=cells/%.v)
+
+# datasheets from the last sign-off run, named by RUN
+datasheets: | $(VENV)/.installed
+	@test -n "$(RUN)" || { echo 'make datasheets: name the sign-off run, e.g. RUN="the clean-clone CI run of commit 1a2b3c4"'; exit 1; }
+	PYTHONPATH=src $(PY) -m sg13cml.datasheet --run "$(RUN)" --values build/signoff/cml/spec/values.csv --out doc/cells $(CELLS)
 
 # every step timed, for doc/ci_budget.rst
 check:

@@ -1,4 +1,4 @@
-buf_1: levels, delay and toggle rate of cml_buf_1 with one buffer load
+buf_1: levels and delay of cml_buf_1 with one buffer load
 
 * feed the bias cell from its own supply
 vbias VDDBIAS 0 {vdd}
@@ -81,33 +81,5 @@ if yn_fall gt delay_ps / 1e12
   let delay_ps = 1e12 * yn_fall
 end
 print delay_ps
-
-* toggle at each rate and keep the highest that still swings 0.30 V
-* Sample each output just before the next input edge, so that the input's feedthrough spikes do not count as swing.
-set toggle = 0
-foreach rate 1 2 3 3.5 4 4.5 5 6 8
-  let period = 1e-9 / $rate
-  let width = period / 2 - 50e-12
-  let stop = 6 * period
-  let top = floor(5 * period / 0.5e-12 + 0.5)
-  let bottom = floor(5.5 * period / 0.5e-12 + 0.5)
-  set period = "$&period"
-  set width = "$&width"
-  set stop = "$&stop"
-  set top = "$&top"
-  set bottom = "$&bottom"
-  alter @va[pulse] = [ $high $low 0 50p 50p $width $period ]
-  alter @van[pulse] = [ $low $high 0 50p 50p $width $period ]
-  tran 0.5p $stop
-  linearize v(y) v(y_n)
-  let y_swing = v(y)[$top] - v(y)[$bottom]
-  let yn_swing = v(y_n)[$bottom] - v(y_n)[$top]
-  echo rate $rate GHz swing $&y_swing $&yn_swing
-  if y_swing ge 0.3 and yn_swing ge 0.3
-    set toggle = $rate
-  end
-end
-let toggle_ghz = $toggle
-print toggle_ghz
 .endc
 .end

@@ -3,6 +3,7 @@ import pya
 import pytest
 
 from sg13cml import params, pcells
+from sg13cml.draw import LAYERS
 from sg13cml.params import ParameterError
 
 
@@ -207,3 +208,42 @@ def test_library_places_a_cell():
     cell = layout.create_cell("cml_buf_1", pcells.LIBRARY, {"load_l": "2.38u"})
     assert cell.is_pcell_variant()
     assert cell.dbbox().width() == pytest.approx(7.2 + 0.06)
+
+
+# Probed inner nets
+
+def layer_region(layout, cell, name):
+    return pya.Region(cell.begin_shapes_rec(layout.find_layer(pya.LayerInfo(*LAYERS[name]))))
+
+
+def layer_texts(layout, cell, name):
+    index = layout.find_layer(pya.LayerInfo(*LAYERS[name]))
+    if index is None:
+        return []
+    return [shape.dtext for shape in cell.shapes(index).each() if shape.is_text()]
+
+
+def spot(layout, text):
+    """A 2 nm square on a label's point."""
+    return pya.Region(pya.DBox(text.x - 0.001, text.y - 0.001, text.x + 0.001, text.y + 0.001).to_itype(layout.dbu))
+
+
+@pytest.mark.parametrize("values", [None, {"pair_w": "15.96u"}, {"sink_w": "9.24u"}, {"sink_fingers": "4"}])
+def test_buffer_labels_its_tail_without_a_pin(values):
+    layout, cell = produce("cml_buf_1", values)
+    print(f"cml_buf_1 {values or 'defaults'}: look for the TAIL label")
+    found = {name: [text for text in layer_texts(layout, cell, name) if text.string == "TAIL"] for name in LAYERS}
+    assert {name: len(texts) for name, texts in found.items() if texts} == {"Metal2.text": 1}
+    [label] = found["Metal2.text"]
+
+    # Check it sits on Metal2 away from every pin shape
+    metal = layer_region(layout, cell, "Metal2")
+    assert not (metal & spot(layout, label)).is_empty()
+    for name in ("Metal1.pin", "Metal2.pin"):
+        assert (layer_region(layout, cell, name) & spot(layout, label)).is_empty(), name
+
+    # Check that no port label shares its Metal2
+    under = metal.interacting(spot(layout, label))
+    for text in layer_texts(layout, cell, "Metal2.text"):
+        if text.string != "TAIL":
+            assert (under & spot(layout, text)).is_empty(), text.string

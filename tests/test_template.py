@@ -114,14 +114,14 @@ def test_cell_width_is_whole_sites(name, sites):
     assert boundary == [pya.DBox(0, 0, sites * 0.48, 10.08)]
 
 
-def test_cell_ports_are_labelled():
+def test_buffer_labels_its_ports_and_tail():
     layout = build_cell("cml_buf_1")
     cell = layout.cell("cml_buf_1")
     labels = set()
     for name in ("Metal1.text", "Metal2.text"):
         layer = layout.find_layer(pya.LayerInfo(*LAYERS[name]))
         labels.update(shape.text_string for shape in cell.shapes(layer).each() if shape.is_text())
-    assert labels == {"A", "A_N", "Y", "Y_N", "VBIAS", "VDD", "VSS"}
+    assert labels == {"A", "A_N", "Y", "Y_N", "VBIAS", "VDD", "VSS", "TAIL"}
 
 
 def test_bias_cell_labels_its_ports_and_probed_nets():

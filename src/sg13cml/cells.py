@@ -189,6 +189,10 @@ def cml_buf_1(drawing: Drawing, size: BufferSize = BufferSize(), canvas: CmlCanv
     pin_on_bar(drawing, "A_N", bar_b, _free_grid_point(canvas, bar_b, (y_n_x, y_x)))
     output_pin(drawing, "Y", y_tap, canvas)
     output_pin(drawing, "Y_N", y_n_tap, canvas)
+
+    # Label the tail node for the operating-point bench
+    tail_y, _, tail_last = pair.tail_bar
+    drawing.text("Metal2.text", "TAIL", snap((tail_last + sink.drains[0][0]) / 2), tail_y)
     return sites
 
 

@@ -19,6 +19,10 @@ CORNERS = {
     "slow_1p08V_125C": Corner("slow_1p08V_125C", "ss", 1.08, 125.0, "wcs", "wcs"),
 }
 
+# The loop bench alone also runs fast and cold. It stays out of CORNERS because the library is
+# neither characterised nor signed off there.
+FAST_COLD = Corner("fast_1p32V_m40C", "ff", 1.32, -40.0, "bcs", "bcs")
+
 
 def corner(name):
     if name not in CORNERS:

@@ -1,0 +1,313 @@
+# Toggle rate search
+import os
+import shutil
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sg13cml.characterise import corner
+from sg13cml.characterise.corners import model_lines, spiceinit_lines
+from sg13cml.characterise.ngspice import SimulationError, parse
+from sg13cml.toggle import (HIGHEST_GHZ, LOWEST_GHZ, MIN_SWING_V, SearchError, check_netlists, deck, resolution,
+                            search, simulated)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+EXTRACTED = ROOT / "build" / "extracted"
+RUNNER = ROOT / "benches" / "buf_1_toggle.py"
+STEP = resolution()
+TYPICAL = corner("typ_1p20V_25C")
+
+
+class Fake:
+    """Swing function with a pass band below threshold, recording the rates it was asked for."""
+
+    def __init__(self, threshold, passing=(0.4, 0.4), failing=(0.2, 0.2)):
+        self.threshold = threshold
+        self.passing = passing
+        self.failing = failing
+        self.rates = []
+
+    def __call__(self, rate_ghz):
+        self.rates.append(rate_ghz)
+        return self.passing if rate_ghz <= self.threshold else self.failing
+
+
+def fake_ngspice(folder, body):
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + body + "\n")
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    return str(program)
+
+
+# Answer against a known threshold
+@pytest.mark.parametrize("threshold", [LOWEST_GHZ + STEP / 3, 3.217, HIGHEST_GHZ - STEP / 3])
+def test_answer_within_one_step_of_threshold(threshold):
+    swing = Fake(threshold)
+    found = search(swing)
+    print(f"threshold {threshold:.4f} GHz, found {found.rate_ghz:.4f} GHz after {len(swing.rates)} runs")
+    assert found.rate_ghz <= threshold < found.above_ghz
+    assert found.step_ghz == pytest.approx(STEP)
+    assert (found.swing_below_v, found.swing_above_v) == (0.4, 0.2)
+    assert len(swing.rates) == 2 + 9
+
+
+@pytest.mark.parametrize("failing", [(0.29, 0.35), (0.35, 0.29)])
+def test_either_output_short_fails(failing):
+    found = search(Fake(4.0, failing=failing))
+    assert found.rate_ghz <= 4.0 < found.above_ghz
+    assert found.swing_above_v == 0.29
+
+
+@pytest.mark.parametrize("passing, passes", [((MIN_SWING_V, 0.4), True), ((0.4, MIN_SWING_V - 1e-4), False)])
+def test_swing_just_at_and_just_under_minimum(passing, passes):
+    swing = Fake(5.0, passing=passing)
+    if passes:
+        assert search(swing).rate_ghz <= 5.0
+    else:
+        with pytest.raises(SearchError, match="lowest rate"):
+            search(swing)
+
+
+# Bracket must hold
+def test_lowest_rate_failing_raises():
+    swing = Fake(LOWEST_GHZ / 2)
+    with pytest.raises(SearchError, match="lowest rate"):
+        search(swing)
+    assert swing.rates == [LOWEST_GHZ]
+
+
+def test_highest_rate_passing_raises():
+    swing = Fake(HIGHEST_GHZ)
+    with pytest.raises(SearchError, match="highest rate"):
+        search(swing)
+    assert swing.rates == [LOWEST_GHZ, HIGHEST_GHZ]
+
+
+@pytest.mark.parametrize("lowest, highest, steps", [(3.0, 3.0, 9), (4.0, 2.0, 9), (0.0, 10.0, 9), (0.5, 10.0, 0),
+                                                    (0.5, 10.0, 2.5)])
+def test_bad_range_or_steps_fail(lowest, highest, steps):
+    with pytest.raises(ValueError):
+        search(Fake(1.0), lowest, highest, steps)
+
+
+# Swing that rises again with rate
+@pytest.mark.parametrize("bands, expected", [
+    # the first midpoint (5.25 GHz) lands in the upper pass band, so the upper edge is found
+    (((0.5, 3.0), (5.0, 7.0)), 7.0),
+    # the first midpoint lands between the bands, so the lower edge is found
+    (((0.5, 3.0), (6.0, 8.0)), 3.0),
+])
+def test_non_monotonic_swing_gives_the_edge_the_midpoints_reach(bands, expected):
+    def swing(rate_ghz):
+        return (0.4, 0.4) if any(low <= rate_ghz <= high for low, high in bands) else (0.1, 0.1)
+
+    found = search(swing)
+    print(f"pass bands {bands}: found {found.rate_ghz:.4f} GHz")
+    assert found.rate_ghz <= expected < found.above_ghz
+    assert found.step_ghz == pytest.approx(STEP)
+
+
+# Failed or garbled runs
+@pytest.mark.parametrize("garbage", [None, 0.4, "0.4 0.4", (0.4,), (0.4, 0.4, 0.4), (float("nan"), 0.4),
+                                     (0.4, float("inf")), ("0.4", 0.4), (True, 0.4)])
+@pytest.mark.parametrize("at_run", [0, 4])
+def test_garbled_swing_fails(garbage, at_run):
+    rates = []
+
+    def swing(rate_ghz):
+        rates.append(rate_ghz)
+        return garbage if len(rates) > at_run else Fake(3.0)(rate_ghz)
+
+    with pytest.raises(SimulationError):
+        search(swing)
+    assert len(rates) == at_run + 1
+
+
+@pytest.mark.parametrize("at_run", [0, 1, 6])
+def test_failed_run_propagates(at_run):
+    rates = []
+
+    def swing(rate_ghz):
+        rates.append(rate_ghz)
+        if len(rates) > at_run:
+            raise SimulationError(f"run {len(rates)}: ngspice exited with 1")
+        return Fake(3.0)(rate_ghz)
+
+    with pytest.raises(SimulationError, match=f"run {at_run + 1}:"):
+        search(swing)
+
+
+# Deck and its runs
+def test_deck_samples_before_input_edges():
+    text = deck(2.0, ["* header"], [ROOT / "cells" / "cml_buf_1.spice"])
+    lines = text.splitlines()
+    assert lines[0] == "* cml_buf_1 toggling at 2 GHz"
+    assert "va A 0 dc {vdd-0.03} pulse({vdd-0.03} {vdd-0.33} 0 5e-11 5e-11 2e-10 5e-10)" in lines
+    assert "van A_N 0 dc {vdd-0.33} pulse({vdd-0.33} {vdd-0.03} 0 5e-11 5e-11 2e-10 5e-10)" in lines
+    assert "tran 0.5p 3e-09" in lines
+    assert "meas tran y_high find v(y) at=2.5e-09" in lines
+    assert "meas tran y_low find v(y) at=2.75e-09" in lines
+    assert "xbias VBIAS VDDBIAS 0 cml_bias_1" in lines
+
+
+@pytest.mark.parametrize("rate_ghz, fits", [(HIGHEST_GHZ, True), (HIGHEST_GHZ * 1.001, False), (0.0, False),
+                                            (-1.0, False)])
+def test_deck_needs_room_for_both_ramps(rate_ghz, fits):
+    if fits:
+        assert "5e-11 5e-11 0 1e-10)" in deck(rate_ghz, [], [])
+    else:
+        with pytest.raises(ValueError):
+            deck(rate_ghz, [], [])
+
+
+def test_simulated_reads_each_run_from_its_own_folder(tmp_path):
+    program = fake_ngspice(tmp_path, f"cat {CASES / 'toggle_run_passing.out'}")
+    swing = simulated(["* header"], [], tmp_path / "runs", program=program)
+    assert swing(3.0) == (0.3047613, 0.3027295)
+    assert swing(3.0) == (0.3047613, 0.3027295)
+    folders = sorted(path.name for path in (tmp_path / "runs").iterdir())
+    assert folders == ["00_3.0000ghz", "01_3.0000ghz"]
+    assert (tmp_path / "runs" / "00_3.0000ghz" / "run.sp").read_text().startswith("* cml_buf_1 toggling at 3 GHz")
+
+
+@pytest.mark.parametrize("case", ["toggle_run_nan.out", "toggle_run_missing.out", "toggle_run_meas_failed.out"])
+def test_simulated_fails_on_garbled_log(tmp_path, case):
+    program = fake_ngspice(tmp_path, f"cat {CASES / case}")
+    with pytest.raises(SimulationError):
+        simulated(["* header"], [], tmp_path / "runs", program=program)(3.0)
+
+
+def test_simulated_fails_when_ngspice_fails(tmp_path):
+    program = fake_ngspice(tmp_path, f"cat {CASES / 'toggle_run_passing.out'}; exit 1")
+    with pytest.raises(SimulationError, match="exited with 1"):
+        simulated(["* header"], [], tmp_path / "runs", program=program)(3.0)
+
+
+# Netlist checks
+def test_netlists_need_both_cells(tmp_path):
+    check_netlists([ROOT / "cells" / "cml_buf_1.spice", ROOT / "cells" / "cml_bias_1.spice"])
+    with pytest.raises(SearchError, match="cml_bias_1"):
+        check_netlists([CASES / "toggle_buf_only.spice"])
+    with pytest.raises(FileNotFoundError):
+        check_netlists([tmp_path / "nothing.spice"])
+
+
+def test_netlist_with_other_port_order_fails(tmp_path):
+    text = (ROOT / "cells" / "cml_bias_1.spice").read_text()
+    swapped = tmp_path / "cml_bias_1.spice"
+    swapped.write_text(text.replace(".subckt cml_bias_1 VBIAS VDD VSS", ".subckt cml_bias_1 VDD VBIAS VSS"))
+    assert swapped.read_text() != text
+    with pytest.raises(SearchError, match="ports of cml_bias_1"):
+        check_netlists([ROOT / "cells" / "cml_buf_1.spice", swapped])
+
+
+# Command bench runner, with a stand-in ngspice on PATH
+RATE_SCRIPT = """rate=$(head -1 run.sp | awk '{print $5}')
+awk -v rate="$rate" 'BEGIN { s = (rate <= 3.3) ? 0.35 : 0.25; printf "y_swing = %g\\nyn_swing = %g\\n", s, s + 0.01 }'"""
+
+
+def runner(tmp_path, netlist, program_body, environment=None):
+    fake_ngspice(tmp_path, program_body)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    variables = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path / "dir"),
+                 "SIGNOFF_CORNER": "typ_1p20V_25C"}
+    variables.update(environment or {})
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), PATH=f"{tmp_path}:{os.environ['PATH']}", **variables)
+    env = {name: value for name, value in env.items() if value}
+    process = subprocess.run([sys.executable, str(RUNNER)], cwd=ROOT, env=env, capture_output=True, text=True,
+                             timeout=120)
+    print(process.stdout + process.stderr)
+    return process
+
+
+@pytest.fixture
+def both_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "cells" / "cml_buf_1.spice").read_text() + (ROOT / "cells" / "cml_bias_1.spice").read_text())
+    return netlist
+
+
+def test_runner_prints_rate_and_swings(tmp_path, both_cells):
+    process = runner(tmp_path, both_cells, RATE_SCRIPT)
+    assert process.returncode == 0
+    figures = parse(process.stdout, ("toggle_ghz", "swing_below_v", "swing_above_v"), source="runner")
+    assert figures["toggle_ghz"] <= 3.3 < figures["toggle_ghz"] + STEP
+    assert (figures["swing_below_v"], figures["swing_above_v"]) == (0.35, 0.25)
+    assert len(list((tmp_path / "dir" / "toggle").iterdir())) == 11
+
+
+@pytest.mark.parametrize("netlist, body, environment", [
+    ("both", RATE_SCRIPT + "; exit 1", None),
+    ("both", "echo 'y_swing = 0.35'", None),
+    ("both", "echo 'y_swing = 0.35'; echo 'yn_swing = 0.35'", None),
+    (CASES / "toggle_buf_only.spice", RATE_SCRIPT, None),
+    ("both", RATE_SCRIPT, {"SIGNOFF_HEADER": ""}),
+    ("both", RATE_SCRIPT, {"SIGNOFF_HEADER": "/nonexistent/header.spice"}),
+])
+def test_runner_fails_without_figures(tmp_path, both_cells, netlist, body, environment):
+    process = runner(tmp_path, both_cells if netlist == "both" else netlist, body, environment)
+    assert process.returncode != 0
+    assert "toggle_ghz" not in process.stdout
+
+
+# Second method on the extracted cells
+@pytest.fixture(scope="module")
+def extracted():
+    netlists = [EXTRACTED / f"{name}.spice" for name in ("cml_buf_1", "cml_bias_1")]
+    missing = [str(path) for path in netlists if not path.is_file()]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} missing; run make extract first")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the kit's models cannot be loaded")
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    return netlists
+
+
+@pytest.fixture(scope="module")
+def searched(extracted, tmp_path_factory):
+    header = [*model_lines(TYPICAL), f".temp {TYPICAL.temp:g}", f".param vdd={TYPICAL.vdd:g}"]
+    print(f"search the extracted cml_buf_1 at {TYPICAL.name}")
+    return search(simulated(header, extracted, tmp_path_factory.mktemp("search")))
+
+
+@pytest.fixture(scope="module")
+def fixed(extracted, searched, tmp_path_factory):
+    """The separate meas deck at 0.9 and 1.1 times the rate found, by factor."""
+    template = (CASES / "toggle_fixed.sp").read_text()
+    cells = "\n".join(f'.include "{path}"' for path in extracted)
+    results = {}
+    for factor in (0.9, 1.1):
+        rate = factor * searched.rate_ghz
+        folder = tmp_path_factory.mktemp(f"fixed_{factor}")
+        text = template.replace("@MODELS@", "\n".join(model_lines(TYPICAL))).replace("@CELLS@", cells)
+        text = text.replace("@TEMP@", f"{TYPICAL.temp:g}").replace("@VDD@", f"{TYPICAL.vdd:g}")
+        (folder / "fixed.sp").write_text(text.replace("@RATE_GHZ@", f"{rate:.6g}"))
+        (folder / ".spiceinit").write_text("\n".join(spiceinit_lines()) + "\n")
+        print(f"run the fixed-rate deck at {rate:.4f} GHz")
+        process = subprocess.run(["ngspice", "-b", "fixed.sp"], cwd=folder, capture_output=True, text=True,
+                                 timeout=600, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        assert process.returncode == 0, process.stdout + process.stderr
+        results[factor] = parse(process.stdout, ("y_swing", "yn_swing", "y_peak", "yn_peak"), source=str(folder))
+        print(f"  {results[factor]}")
+    return results
+
+
+def test_fixed_rate_deck_brackets_the_search(searched, fixed):
+    print(f"search found {searched.rate_ghz:.4f} GHz")
+    below, above = fixed[0.9], fixed[1.1]
+    assert below["y_swing"] >= MIN_SWING_V and below["yn_swing"] >= MIN_SWING_V
+    assert min(above["y_swing"], above["yn_swing"]) < MIN_SWING_V
+
+
+@pytest.mark.xfail(strict=False, reason="peak to peak over a period counts the input feedthrough and the output's "
+                                        "travel after the input edge, so it stays above 0.30 V at 1.1x the rate found")
+def test_peak_to_peak_brackets_the_search(searched, fixed):
+    below, above = fixed[0.9], fixed[1.1]
+    assert below["y_peak"] >= MIN_SWING_V and below["yn_peak"] >= MIN_SWING_V
+    assert min(above["y_peak"], above["yn_peak"]) < MIN_SWING_V
