@@ -28,17 +28,17 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - A passing output may sit at levels that no characterised input covers.
      - high
      - Inputs are driven at exactly the worst passing output levels, VDD - 0.33 V and VDD - 0.03 V, in the characteriser and in sign-off.
-     - Not covered yet by a chain bench. The levels are those of signoff/cml.toml and of the characteriser.
+     - Rows buf_1_chain_low_level, buf_1_chain_high_level, buf_1_chain_swing and buf_1_chain_swing_max on bench buf_1_chain, three cml_buf_1 in a chain with the first driven at the library levels. In the clean-clone CI run of commit a7127e2, the third stage swings 0.417 V at typ_1p20V_25C and 0.369 V at slow_1p08V_125C, with its low output 0.417 V and 0.370 V and its high output 0.1 mV and 0.8 mV below VDD. The chain swings about 8 mV more than a buffer driven at the library levels, because a real high input sits almost at VDD.
    * - R4
      - The tail node was estimated with the input high at VDD and without body effect, and the replica's sink sat at another VDS than the cells' sinks.
      - medium
      - The sink is sized for the slow corner's tail node and the replica copies a two-level stack with its held-on gates at the input high level.
-     - Not covered yet by the operating-point bench. The replica's tail node and sink are copied in the bias cell, and the sinks are 8u/0.6u in both cells.
+     - Rows buf_1_sink_margin and bias_1_replica_margin (VDS less VDSAT at least 0) and the stated rows buf_1_tail_node, bias_1_replica_tail and buf_1_tail_current on bench operating_point. VDSAT is the kit model's vdss of a copy of the 8u/0.6u sink with the same gate and drain voltage. In the clean-clone CI run of commit a7127e2, the buffer's tail node is 0.502 V at typ_1p20V_25C and 0.405 V at slow_1p08V_125C, with 0.260 V and 0.111 V of margin. The replica's tail node is 0.431 V and 0.338 V, with 0.189 V and 0.043 V of margin, so at the slow corner the replica's sink, and every two-level cell's, is only 43 mV from leaving saturation.
    * - R5
      - With only one or two tails on VBIAS, the loop's second pole lies below its unity gain and VBIAS rings.
      - medium
-     - A MOS capacitor of about 1 pF from VBIAS to VSS inside cml_bias_1 sets the dominant pole.
-     - Not covered yet by the loop bench. The capacitor (five 4u/4u sg13_lv_nmos, about 0.94 pF) is drawn in cml_bias_1.
+     - A MOS capacitor of about 1 pF from VBIAS to VSS inside cml_bias_1 sets the dominant pole. The loop is designed to a phase margin of at least 60 degrees, a VBIAS excursion of at most 1 mV after an input edge (1 mV moves every tail by at most 0.8 %), and settling within a tenth of that excursion in at most 5 ns.
+     - Stated rows bias_1_phase_margin, bias_1_disturbance and bias_1_settle on bench bias_1_loop, and the same rows with the suffix _fast on bench bias_1_loop_fast at ff, 1.32 V and -40 C. The loop is opened at the gate of the replica's sink in the extracted cml_bias_1 and measured by Tian's method, with one and with 20 extracted cml_buf_1 on VBIAS. In the clean-clone CI run of commit a7127e2, the least phase margin is 71.1 degrees at typ_1p20V_25C, 78.9 degrees at slow_1p08V_125C and 69.7 degrees at the fast cold point, each with one buffer on the line, at unity-gain frequencies of 51, 23 and 90 MHz. An input edge of one buffer moves VBIAS by at most 0.22 mV, a spike coupled from the tail node that settles within 0.07 ns with no ringing.
    * - R6
      - A fixture bias cell fed from the cell's own VDD puts 250 uA into the cell's leakage.
      - medium
@@ -73,7 +73,7 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - Characterisation with 5 by 5 constraint grids and the study push CI over its budget.
      - high
      - Constraint grids of 3 by 3, the study outside the gating run, and every step's time in doc/ci_budget.rst.
-     - doc/ci_budget.rst. Sign-off of the two cells takes 68 s on 8 cores and 119 s on 2. Constraint grids are not built yet.
+     - doc/ci_budget.rst. In the clean-clone CI runs of commit a7127e2, sign-off of the two cells with their eight benches takes 66 s on 8 cores and 120 s on 2, and the whole of make check 178 s and 230 s. Constraint grids are not built yet.
    * - R13
      - Abutment of 15 row cells needs 900 junctions against 500 outside a release, and a fault built with a plain make recharacterises the library.
      - medium

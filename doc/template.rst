@@ -75,3 +75,22 @@ Pins
 ----
 
 Signal pins are Metal1 rectangles centred on the pin grid, x = n × 0.48. VDD and VSS are pins over the whole rails, and VBIAS is a pin over the whole Metal2 strip. Every port carries a label on its metal in the top cell.
+
+Operating point
+---------------
+
+Every 1x cell steers the current of one 8u/0.6u tail sink, whose gate is VBIAS. The figures below are the extracted cells' own, from the benches operating_point and bias_1 in the clean-clone CI run of commit a7127e2. They replace the hand estimates of the first plan. VDSAT is the kit model's saturation voltage (vdss) of a copy of the sink at the same gate and drain voltage.
+
+=======================================  =================  ===================
+quantity                                 typ_1p20V_25C      slow_1p08V_125C
+=======================================  =================  ===================
+tail current of the replica              150.3 uA           120.6 uA
+tail current of cml_buf_1                153.7 uA           123.9 uA
+tail node of cml_buf_1                   0.502 V            0.405 V
+tail node of the replica                 0.431 V            0.338 V
+sink VDSAT                               0.242 V            0.295 V
+sink VDS less VDSAT, cml_buf_1           0.260 V            0.111 V
+sink VDS less VDSAT, replica             0.189 V            0.043 V
+=======================================  =================  ===================
+
+The replica copies a two-level stack, so its tail node is the one that a two-level cell will have. At the slow corner its sink keeps only 43 mV of saturation margin. A one-level cell such as cml_buf_1 keeps about 0.07 V more, so its tail carries about 2 % more current than the replica's.
