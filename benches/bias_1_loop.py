@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from sg13cml import loop
+from sg13cml.characterise.cells import CELLS
 from sg13cml.characterise.corners import CORNERS, FAST_COLD, model_lines
 from sg13cml.characterise.ngspice import Run, SimulationError, run_all
 
@@ -12,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 OWN_CORNERS = {**CORNERS, FAST_COLD.name: FAST_COLD}
 LOADS = {"one": 1, "row": loop.ROW_LENGTH}
-PORTS = {"cml_bias_1": ["VBIAS", "VDD", "VSS"], "cml_buf_1": ["A", "A_N", "Y", "Y_N", "VBIAS", "VDD", "VSS"]}
+PORTS = {name: list(CELLS[name].ports) for name in ("cml_bias_1", "cml_buf_1")}
 
 
 def arguments(argv):

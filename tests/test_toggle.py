@@ -311,3 +311,9 @@ def test_peak_to_peak_brackets_the_search(searched, fixed):
     below, above = fixed[0.9], fixed[1.1]
     assert below["y_peak"] >= MIN_SWING_V and below["yn_peak"] >= MIN_SWING_V
     assert min(above["y_peak"], above["yn_peak"]) < MIN_SWING_V
+
+
+def test_netlist_defining_a_cell_twice_fails():
+    with pytest.raises(SearchError, match="holds 2 .subckt cml_bias_1"):
+        check_netlists([ROOT / "cells" / "cml_buf_1.spice", ROOT / "cells" / "cml_bias_1.spice",
+                        ROOT / "cells" / "cml_bias_1.spice"])

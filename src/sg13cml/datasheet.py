@@ -473,32 +473,26 @@ def arcs(library, cell):
     """Worst delay of each arc at every load, at the input slew nearest TARGET_SLEW_PS."""
     time_ps = time_scale_ps(library)
     load_ff = capacitance_scale_ff(library)
+    try:
+        arc_groups = liberty.delay_groups(cell)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from error
     found = []
-    for pin in cell.find("pin"):
-        for timing in pin.find("timing"):
-            related = timing.attribute("related_pin")
-            if related is None:
-                raise DatasheetError(f"{cell.names[0]}/{pin.names[0]}: timing group without related_pin")
-            tables = {}
-            for kind in ("cell_rise", "cell_fall"):
-                groups = timing.find(kind)
-                if len(groups) != 1:
-                    raise DatasheetError(f"{cell.names[0]}: arc {related} to {pin.names[0]} has "
-                                         f"{len(groups)} {kind} tables")
-                tables[kind] = (axis(groups[0], library, "index_1"), axis(groups[0], library, "index_2"),
-                                liberty.values(groups[0]))
-            slews, loads, rise = tables["cell_rise"]
-            if tables["cell_fall"][:2] != (slews, loads):
-                raise DatasheetError(f"{cell.names[0]}: arc {related} to {pin.names[0]} has rise and fall "
-                                     "tables on different indexes")
-            fall = tables["cell_fall"][2]
-            if len(rise) != len(slews) or any(len(row) != len(loads) for row in rise + fall):
-                raise DatasheetError(f"{cell.names[0]}: arc {related} to {pin.names[0]} has a table "
-                                     f"that is not {len(slews)} by {len(loads)}")
-            index = nearest([slew * time_ps for slew in slews], TARGET_SLEW_PS)
-            delays = worse(rise[index], fall[index])
-            found.append(Arc(related, pin.names[0], slews[index] * time_ps, [load * load_ff for load in loads],
-                             [delay * time_ps for delay in delays]))
+    for related, pin, groups in arc_groups:
+        tables = {kind: (axis(group, library, "index_1"), axis(group, library, "index_2"), liberty.values(group))
+                  for kind, group in groups.items()}
+        slews, loads, rise = tables["cell_rise"]
+        if tables["cell_fall"][:2] != (slews, loads):
+            raise DatasheetError(f"{cell.names[0]}: arc {related} to {pin} has rise and fall "
+                                 "tables on different indexes")
+        fall = tables["cell_fall"][2]
+        if len(rise) != len(slews) or any(len(row) != len(loads) for row in rise + fall):
+            raise DatasheetError(f"{cell.names[0]}: arc {related} to {pin} has a table "
+                                 f"that is not {len(slews)} by {len(loads)}")
+        index = nearest([slew * time_ps for slew in slews], TARGET_SLEW_PS)
+        delays = worse(rise[index], fall[index])
+        found.append(Arc(related, pin, slews[index] * time_ps, [load * load_ff for load in loads],
+                         [delay * time_ps for delay in delays]))
     return found
 
 

@@ -265,3 +265,22 @@ def values(group):
     if rows is None:
         raise ValueError(f"Liberty: {group.kind} has no values")
     return [[float(item) for item in row.split(",")] for row in rows]
+
+
+def delay_groups(cell):
+    """(related pin, pin, {"cell_rise": group, "cell_fall": group}) of each timing arc of a cell group."""
+    found = []
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            related = timing.attribute("related_pin")
+            if related is None:
+                raise ValueError(f"{cell.names[0]}/{pin.names[0]}: timing group without related_pin")
+            groups = {}
+            for kind in ("cell_rise", "cell_fall"):
+                tables = timing.find(kind)
+                if len(tables) != 1:
+                    raise ValueError(f"{cell.names[0]}: arc {related} to {pin.names[0]} has "
+                                     f"{len(tables)} {kind} tables")
+                groups[kind] = tables[0]
+            found.append((related, pin.names[0], groups))
+    return found

@@ -2,11 +2,11 @@
 import itertools
 import math
 import numbers
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from .characterise.cells import CELLS
+from .characterise.decks import ports_of
 from .characterise.ngspice import TIMEOUT_SECONDS, Run, SimulationError, run
 
 # search range and halvings of it (9 give 18.6 MHz)
@@ -96,29 +96,21 @@ def search(swing, lowest=LOWEST_GHZ, highest=HIGHEST_GHZ, steps=STEPS, minimum=M
     return Toggle(passing, below, failing, above)
 
 
-def subcircuits(paths):
-    """Port lists of every subcircuit in the files, by lower-case name."""
-    found = {}
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise FileNotFoundError(f"netlist {path} does not exist")
-        text = re.sub(r"\n\+", " ", path.read_text())
-        for line in text.splitlines():
-            words = line.split()
-            if len(words) >= 2 and words[0].lower() == ".subckt":
-                found[words[1].lower()] = [word.upper() for word in words[2:] if "=" not in word]
-    return found
-
-
 def check_netlists(paths):
-    found = subcircuits(paths)
+    """Each fixture cell is defined in exactly one of the files, with the characteriser's port order."""
     for name in FIXTURE_CELLS:
-        if name not in found:
-            raise SearchError(f"{', '.join(str(path) for path in paths)} holds no .subckt {name}")
+        found = []
+        for path in paths:
+            try:
+                found.append([port.upper() for port in ports_of(path, name)])
+            except ValueError:
+                continue
+        if len(found) != 1:
+            raise SearchError(f"{', '.join(str(path) for path in paths)} holds {len(found)} .subckt {name}, "
+                              "expected one")
         expected = list(CELLS[name].ports)
-        if found[name] != expected:
-            raise SearchError(f"ports of {name} are {' '.join(found[name])}, expected {' '.join(expected)}")
+        if found[0] != expected:
+            raise SearchError(f"ports of {name} are {' '.join(found[0])}, expected {' '.join(expected)}")
 
 
 def deck(rate_ghz, header, netlists):

@@ -18,20 +18,8 @@ def cell_group(library, name):
 
 def arcs(library, name):
     """Tables of each combinational arc of a cell: (related pin, pin) to {table name: values}."""
-    found = {}
-    for pin in cell_group(library, name).find("pin"):
-        for timing in pin.find("timing"):
-            related = timing.attribute("related_pin")
-            if related is None:
-                raise ValueError(f"{name}/{pin.names[0]}: timing group without related_pin")
-            tables = {}
-            for kind in ("cell_rise", "cell_fall"):
-                groups = timing.find(kind)
-                if len(groups) != 1:
-                    raise ValueError(f"{name}: arc {related} to {pin.names[0]} has {len(groups)} {kind} tables")
-                tables[kind] = liberty.values(groups[0])
-            found[(related, pin.names[0])] = tables
-    return found
+    return {(related, pin): {kind: liberty.values(group) for kind, group in groups.items()}
+            for related, pin, groups in liberty.delay_groups(cell_group(library, name))}
 
 
 def pick(reference, others):
