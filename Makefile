@@ -16,7 +16,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/sg13cml_%.lib)
 LAYOUT_SOURCES := $(filter-out src/sg13cml/characterise/% src/sg13cml/liberty.py src/sg13cml/verilog.py,$(shell find src/sg13cml -name '*.py'))
-CHAR_SOURCES := $(shell find src/sg13cml/characterise -name '*.py') src/sg13cml/liberty.py
+CHAR_SOURCES := $(shell find src/sg13cml/characterise -name '*.py') src/sg13cml/liberty.py src/sg13cml/records.py src/sg13cml/template.py
 
 .PHONY: all venv gds cell-gds lef extract lib views datasheets check test signoff clean
 .DELETE_ON_ERROR:
@@ -41,12 +41,17 @@ build/gds/%.gds: $(LAYOUT_SOURCES) | $(VENV)/.installed
 cell-gds: | $(VENV)/.installed
 	PYTHONPATH=src $(PY) -m sg13cml.build --out build/gds $(CELL)
 
+# port lists from the cell records
+build/ports/%.txt: src/sg13cml/records.py | $(VENV)/.installed
+	mkdir -p build/ports
+	PYTHONPATH=src $(PY) -m sg13cml.records $* > $@
+
 # abstracts from the GDS
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds scripts/lef_write.tcl
+build/lef/%.lef: build/gds/%.gds build/ports/%.txt scripts/lef_write.tcl
 	mkdir -p build/lef build/magic/$*
-	cd build/magic/$* && CELL=$* GDS=../../gds/$*.gds OUT=../../lef/$*.lef \
+	cd build/magic/$* && CELL=$* GDS=../../gds/$*.gds OUT=../../lef/$*.lef PORTS=../../ports/$*.txt \
 		magic -dnull -noconsole -rcfile $(MAGICRC) ../../../scripts/lef_write.tcl > lef_write.log 2>&1
 	test -s $@
 
@@ -86,7 +91,7 @@ check:
 	@echo "make: step times (s)" && cat build/step_times.txt
 
 test: $(VENV)/.installed
-	PYTHONPATH=src $(PY) -m pytest -q tests
+	PYTHONPATH=src $(PY) -m pytest -v tests
 
 signoff:
 	cat signoff/pending

@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from sg13cml.toggle import HIGHEST_GHZ, LOWEST_GHZ, STEPS, check_netlists, resolution, search, simulated
+from sg13cml.toggle import (HALVINGS, HIGHEST_GHZ, LOWEST_GHZ, SCAN_STEP_GHZ, check_netlists, resolution, search,
+                            simulated)
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
 
@@ -23,9 +24,10 @@ def main():
             raise FileNotFoundError(f"header {header} does not exist")
         check_netlists([netlist])
 
-        # bisect
+        # scan and bisect
         print(f"toggle search of cml_buf_1 at {os.environ['SIGNOFF_CORNER']}, {LOWEST_GHZ:g} to {HIGHEST_GHZ:g} GHz "
-              f"in {STEPS} steps of {resolution() * 1e3:.1f} MHz", flush=True)
+              f"in steps of {SCAN_STEP_GHZ:g} GHz, then {HALVINGS} halvings to {resolution() * 1e3:.1f} MHz",
+              flush=True)
         found = search(simulated([f'.include "{header.resolve()}"'], [netlist], folder),
                        report=lambda line: print(line, flush=True))
     except (RuntimeError, OSError, ValueError) as error:

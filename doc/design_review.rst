@@ -84,6 +84,26 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - low
      - Load segments lie horizontally in the upper band.
      - doc/template.rst. Four horizontal strip rows in the upper band, and checks drc and abutment of both cells pass.
+   * - R15
+     - A schematic two-level mux of the buffer's sizes, biased by cml_bias_1, has its low output 0.320 V below VDD at the slow corner at mean less three sigma, under the 0.33 V of the characterised input levels. Mismatch costs most of it, a third of it in the bias cell.
+     - high
+     - Cut the bias cell's share of the sigma and let the replica copy the off devices' leak before the two-level cells are drawn. A 0.50 V swing on lower-level pins only after its own review.
+     - Not covered yet. The bench two_level_levels and the sigma study come with the bias cell's error budget.
+   * - R16
+     - The extracted cml_buf_1 toggled at 1 GHz draws 38 uA of peak-to-peak supply current against 195 uA for sg13g2_buf_1, but its even harmonics are only 2 to 17 dB below the kit cell's.
+     - high
+     - The study measures the tail node and the output common mode beside the supply current, with an ideal source and through a stated supply network.
+     - Not covered yet. The row unbuilt:study:cml_buf_1 of signoff/pending stands for it.
+   * - R17
+     - The sampled level rows of cml_buf_1 pass with thin margins at both ends, so a change made for R15 can break the larger swing at the typical corner.
+     - medium
+     - Every change to the bias cell is measured at both ends, and the sampled rows stay in the gating run.
+     - Rows buf_1_low_level and buf_1_swing_max_mismatch of bench buf_1_levels, 30 samples at both corners.
+   * - R18
+     - The characteriser's tests passed with six wrong picks planted in a copy (least instead of greatest max_transition and max_capacitance, flip() not inverting, mean instead of worst tables, a zero delay accepted, the settle check on one output and side, a Liberty result at the wrong temperature). The benches' picks had no tests.
+     - medium
+     - A test for each pick with unequal values in both orders or a case just past the limit, and each bench's control block run on stand-in cells with unequal outputs in both orders.
+     - tests/test_characterise.py, tests/test_liberty.py and tests/test_benches.py. Each of the six changes, made by hand in a scratch copy, failed at least one of the new tests. The toggle search now stops at the first failing rate (tests/test_toggle.py).
 
 Second review
 -------------

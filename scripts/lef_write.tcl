@@ -1,8 +1,9 @@
 # Magic abstract of one cell
 # Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/lef_write.tcl
-# with CELL, GDS and OUT (the LEF to write) set in the environment.
+# with CELL, GDS, OUT (the LEF to write) and PORTS set in the environment. PORTS is the cell's port
+# list from its record, one "name direction use" line a port: python -m sg13cml.records CELL > PORTS
 
-foreach name {CELL GDS OUT} {
+foreach name {CELL GDS OUT PORTS} {
     if {![info exists env($name)]} {
         puts stderr "lef_write.tcl: $name is not set"
         exit 1
@@ -12,24 +13,23 @@ set cell $env(CELL)
 set gds $env(GDS)
 set lef $env(OUT)
 
-# Port order, direction and use of each cell
-set ports(cml_buf_1) {
-    A input signal
-    A_N input signal
-    Y output signal
-    Y_N output signal
-    VBIAS input analog
-    VDD inout power
-    VSS inout ground
+# Read the port list
+if {[catch {open $env(PORTS)} handle]} {
+    puts stderr "lef_write.tcl: cannot read $env(PORTS)"
+    exit 1
 }
-set ports(cml_bias_1) {
-    VBIAS output analog
-    VDD inout power
-    VSS inout ground
+set ports($cell) {}
+foreach line [split [read $handle] "\n"] {
+    if {[string trim $line] eq ""} { continue }
+    if {[llength $line] != 3} {
+        puts stderr "lef_write.tcl: $env(PORTS): cannot read the line '$line'"
+        exit 1
+    }
+    lappend ports($cell) {*}$line
 }
-
-if {![info exists ports($cell)]} {
-    puts stderr "lef_write.tcl: no port list for cell $cell"
+close $handle
+if {[llength $ports($cell)] == 0} {
+    puts stderr "lef_write.tcl: $env(PORTS) lists no port"
     exit 1
 }
 
@@ -45,19 +45,25 @@ port makeall
 set names {}
 foreach {name direction use} $ports($cell) { lappend names $name }
 set inner {}
+set present {}
 set port [port first]
 while {$port != -1} {
     set name [port $port name]
-    if {[lsearch -exact $names $name] < 0} { lappend inner $name }
+    if {[lsearch -exact $names $name] < 0} { lappend inner $name } else { lappend present $name }
     set port [port $port next]
 }
 foreach name $inner { port $name remove }
-set index 1
-foreach {name direction use} $ports($cell) {
-    if {[catch {port $name index $index}]} {
+
+# Check every port before numbering, because Magic only warns about an unknown port name
+foreach name $names {
+    if {[lsearch -exact $present $name] < 0} {
         puts stderr "lef_write.tcl: cell $cell has no label $name"
         exit 1
     }
+}
+set index 1
+foreach {name direction use} $ports($cell) {
+    port $name index $index
     port $name class $direction
     port $name use $use
     incr index

@@ -270,3 +270,154 @@ def test_chain_fails_on_a_missing_level(tmp_path):
     del levels["stub_gain"]
     with pytest.raises(SimulationError):
         run_chain(tmp_path, "no_level", levels)
+
+
+# Buffer with one load
+
+EDGES = ("y_fall", "y_rise", "yn_rise", "yn_fall")
+LEVELS = ("swing_v", "swing_max_v", "high_drop_v", "low_drop_v")
+BUFFER = {"buf_1": (*LEVELS, "supply_ua", "delay_ps", *EDGES), "buf_1_levels": LEVELS}
+
+# The bench keeps the A-high levels as six-digit shell variables, so a level can be 5 uV off.
+TOLERANCE = {"supply_ua": 1e-3, "delay_ps": 0.05, **{edge: 0.05e-12 for edge in EDGES}}
+LEVEL_TOLERANCE = 1e-5
+
+# Drops below VDD (Y high, Y_N high, Y low, Y_N low), each pick in both orders
+DROPS = {
+    "y_worse": (0.020, 0.010, 0.380, 0.400),
+    "y_n_worse": (0.010, 0.020, 0.400, 0.380),
+    "high_y_low_n_swing_n": (0.030, 0.010, 0.410, 0.370),
+    "high_n_low_y_swing_y": (0.010, 0.030, 0.370, 0.410),
+    "close_y_worse": (0.0201, 0.0200, 0.3800, 0.3802),
+    "close_n_worse": (0.0200, 0.0201, 0.3802, 0.3800),
+}
+
+# Edge delays in ps (y_fall, y_rise, yn_rise, yn_fall), each edge the largest once
+DELAYS = {
+    "y_fall": (40, 30, 20, 10),
+    "y_rise": (10, 40, 30, 20),
+    "yn_rise": (20, 10, 40, 30),
+    "yn_fall": (30, 20, 10, 40),
+}
+
+
+def buffer_levels(drops=DROPS["y_worse"], delays=DELAYS["y_fall"], supply=(150e-6, 170e-6)):
+    y_high, yn_high, y_low, yn_low = drops
+    levels = {
+        "stub_y_high_drop": y_high, "stub_yn_high_drop": yn_high,
+        "stub_y_low_drop": y_low, "stub_yn_low_drop": yn_low,
+        "stub_supply_a_high": supply[0], "stub_supply_a_low": supply[1],
+    }
+    levels.update({f"stub_{edge}": delay for edge, delay in zip(EDGES, delays)})
+    return levels
+
+
+def buffer_figures(levels):
+    """The stand-in buffer's figures, worked out in Python."""
+    drops = {name: levels[f"stub_{name}_drop"] for name in ("y_high", "yn_high", "y_low", "yn_low")}
+    swings = (drops["y_low"] - drops["y_high"], drops["yn_low"] - drops["yn_high"])
+    figures = {
+        "swing_v": min(swings), "swing_max_v": max(swings),
+        "high_drop_v": max(drops["y_high"], drops["yn_high"]),
+        "low_drop_v": min(drops["y_low"], drops["yn_low"]),
+        "supply_ua": 1e6 * (levels["stub_supply_a_high"] + levels["stub_supply_a_low"]) / 2,
+        "delay_ps": max(levels[f"stub_{edge}"] for edge in EDGES),
+    }
+    figures.update({edge: 1e-12 * levels[f"stub_{edge}"] for edge in EDGES})
+    return figures
+
+
+def misses(result, levels):
+    """Names of the figures in result that are off from the worked-out ones."""
+    expected = buffer_figures(levels)
+    return [name for name in result
+            if abs(result[name] - expected[name]) > TOLERANCE.get(name, LEVEL_TOLERANCE)]
+
+
+def run_buffer(tmp_path, name, bench, levels, stub=None, **options):
+    stub = stand_in("bench_buf_1_cells.sp") if stub is None else stub
+    return simulate(tmp_path, name, bench, stub, levels, BUFFER[bench], **options)
+
+
+@pytest.mark.parametrize("bench", BUFFER)
+@pytest.mark.parametrize("case", DROPS)
+def test_buffer_picks_levels_in_both_orders(tmp_path, bench, case):
+    # swap the two supply currents every other case
+    supply = (150e-6, 170e-6) if list(DROPS).index(case) % 2 else (170e-6, 150e-6)
+    levels = buffer_levels(DROPS[case], supply=supply)
+    result = run_buffer(tmp_path, case, bench, levels)
+    print(f"{bench}, {case}: {result}")
+    assert not misses(result, levels)
+
+
+@pytest.mark.parametrize("largest", DELAYS)
+def test_buf_1_picks_the_largest_delay(tmp_path, largest):
+    levels = buffer_levels(delays=DELAYS[largest])
+    result = run_buffer(tmp_path, largest, "buf_1", levels)
+    print(f"{largest} largest: delay_ps = {result['delay_ps']:.3f}")
+    assert result["delay_ps"] == pytest.approx(1e12 * result[largest], abs=0.05)
+    assert not misses(result, levels)
+
+
+# Each edit swaps one pick of the bench, and at least one case must then give a wrong figure.
+SWAPS = {
+    "swing": ("if swing_yn lt swing_y", "if swing_yn gt swing_y", ("swing_v", "swing_max_v")),
+    "high": ("if yn_high lt $y_high", "if yn_high gt $y_high", ("high_drop_v",)),
+    "low": ("if $yn_low gt y_low", "if $yn_low lt y_low", ("low_drop_v",)),
+    "y_rise": ("if y_rise gt y_fall", "if y_rise lt y_fall", ("delay_ps",)),
+    "yn_rise": ("if yn_rise gt delay_ps", "if yn_rise lt delay_ps", ("delay_ps",)),
+    "yn_fall": ("if yn_fall gt delay_ps", "if yn_fall lt delay_ps", ("delay_ps",)),
+    "supply": ("($supply_high - i(vdd)) / 2", "(-i(vdd))", ("supply_ua",)),
+}
+
+
+@pytest.mark.parametrize("bench, swap", [("buf_1", swap) for swap in SWAPS]
+                         + [("buf_1_levels", swap) for swap in ("swing", "high", "low")])
+def test_buffer_swapped_pick_is_caught(tmp_path, bench, swap):
+    old, new, figures = SWAPS[swap]
+
+    def swapped(body):
+        assert body.count(old) == 1, f"{bench} has no single line with {old!r}"
+        return body.replace(old, new)
+
+    cases = [buffer_levels(drops=drops) for drops in DROPS.values()]
+    if "delay_ps" in figures:
+        cases = [buffer_levels(delays=delays) for delays in DELAYS.values()]
+    caught = 0
+    for number, levels in enumerate(cases):
+        wrong = misses(run_buffer(tmp_path, f"case_{number}", bench, levels, edit=swapped), levels)
+        print(f"case {number}: {', '.join(wrong) or 'no figure'} off")
+        assert set(wrong) <= set(figures)
+        caught += bool(wrong)
+    assert caught
+
+
+@pytest.mark.parametrize("bench", BUFFER)
+def test_buffer_fails_without_y_n(tmp_path, bench):
+    stub = stand_in("bench_buf_1_cells.sp", "byn ")
+    ports = ".subckt cml_buf_1 A A_N Y Y_N VBIAS VDD VSS"
+    assert ports in stub
+    stub = stub.replace(ports, ".subckt cml_buf_1 A A_N Y VBIAS VDD VSS")
+    with pytest.raises(SimulationError):
+        run_buffer(tmp_path, "no_y_n", bench, buffer_levels(), stub=stub)
+
+
+@pytest.mark.parametrize("bench", BUFFER)
+def test_buffer_fails_on_a_buffer_that_leaves_y_undriven(tmp_path, bench):
+    with pytest.raises(SimulationError):
+        run_buffer(tmp_path, "no_y", bench, buffer_levels(), stub=stand_in("bench_buf_1_cells.sp", "by "))
+
+
+def test_buf_1_fails_when_y_n_does_not_switch(tmp_path):
+    levels = buffer_levels(drops=(0.020, 0.200, 0.380, 0.200))
+    with pytest.raises(SimulationError):
+        run_buffer(tmp_path, "stuck", "buf_1", levels)
+
+
+@pytest.mark.parametrize("bench", BUFFER)
+@pytest.mark.parametrize("level", ["stub_yn_low_drop", "stub_yn_fall", "stub_supply_a_low"])
+def test_buffer_fails_on_a_missing_level(tmp_path, bench, level):
+    levels = buffer_levels()
+    del levels[level]
+    with pytest.raises(SimulationError):
+        run_buffer(tmp_path, "no_level", bench, levels)

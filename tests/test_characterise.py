@@ -87,9 +87,18 @@ def test_parse_reads_expected_values():
     "k0_d_y = nan\ns0_supply = 1.8e-04\n",
     "k0_d_y = 1e-11\nk0_d_y = 2e-11\ns0_supply = 1.8e-04\n",
     "k0_d_y = 1e-11\ns0_supply = 1.8e-04\nmeas k1 failed!\n",
+    "",
+    "\x00\x01\x02\n",
+    "k0_d_y = 1e-11\ns0_supply = -inf\n",
+    "k0_d_y =\ns0_supply = 1.8e-04\n",
+    "k0_d_y = 1.5abc\ns0_supply = 1.8e-04\n",
+    "k0_d_y = 1.5.3\ns0_supply = 1.8e-04\n",
+    "k0_d_y = 1,5\ns0_supply = 1.8e-04\n",
+    "k0_d_y = 1e-11\ns0_supply = 1.8e-",
+    "k0_d_y = 1e-11\ns0_supply = 1.8e-04.5\n",
 ])
 def test_parse_fails_on_missing_or_garbled_output(text):
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="^ngspice output: .+"):
         parse(text, ("k0_d_y", "s0_supply"))
 
 
@@ -215,22 +224,23 @@ def test_swapped_outputs_fail():
 
 
 # Tables from measured values
-def edge(delay, end=None, charge=-4.2e-15):
-    """One rising edge of A at one load on both outputs."""
+def edge(delay, slew=None, charge=None, energy=0.0, rising=True):
+    """One edge of A at one load on both outputs; energy is the supply energy beyond static."""
     states = read_static(BUFFER, TYPICAL, static_values())
-    _, _, thresholds = switching(BUFFER, states, "A", True, {})
+    _, _, thresholds = switching(BUFFER, states, "A", rising, {})
     outputs, values = {}, {}
     for output in ("Y", "Y_N"):
         names = tuple(f"k0_{kind}_{output.lower()}" for kind in "dse")
         outputs[output] = names
-        values.update({names[0]: delay, names[1]: 2 * delay, names[2]: thresholds[output][1]})
-    if end is not None:
-        values["k0_e_y"] = end
-    values.update({"k0_qdd": -1.8e-4 * 2e-9 / 1.2, "k0_q_a": charge, "k0_q_a_n": -charge})
+        values.update({names[0]: delay, names[1]: 2 * delay if slew is None else slew,
+                       names[2]: thresholds[output][1]})
+    if charge is None:
+        charge = -4.2e-15 if rising else 4.2e-15
+    values.update({"k0_qdd": -(1.8e-4 * 2e-9 + energy) / 1.2, "k0_q_a": charge, "k0_q_a_n": -charge})
     plan = [{"loads": {"Y": 1e-15, "Y_N": 1e-15}, "stop": 2e-9, "middle": 1e-10, "outputs": outputs,
              "supply": "k0_qdd", "charges": {"A": "k0_q_a", "A_N": "k0_q_a_n"}}]
-    run = {"run": Run(Path("edge"), "", ()), "pin": "A", "rising": True, "before": {"A": 0}, "after": {"A": 1},
-           "thresholds": thresholds, "slew_index": 0, "plan": plan}
+    run = {"run": Run(Path("edge"), "", ()), "pin": "A", "rising": rising, "before": {"A": 1 - rising},
+           "after": {"A": int(rising)}, "thresholds": thresholds, "slew_index": 0, "plan": plan}
     return states, run, values
 
 
@@ -243,6 +253,51 @@ def test_delay_is_slowest_of_the_runs_of_an_entry(first, second):
     _, other, other_values = edge(second)
     table = assemble(BUFFER, TYPICAL, states, [run, other], [values, other_values], GRID)[0][("A", "Y", "rise")]
     assert worst(table[0][0]) == 3e-11
+
+
+@pytest.mark.parametrize("first, second", [(3e-11, 2e-11), (2e-11, 3e-11)])
+def test_tables_take_slowest_run_and_mean_energy(first, second):
+    print("two rises and two falls of A on one grid point, slower run first and last")
+    runs, results = [], []
+    for rising, scale in ((True, 1), (False, 2)):
+        for delay, energy in ((first, 1e-15), (second, 3e-15)):
+            states, run, values = edge(scale * delay, energy=energy, rising=rising)
+            runs.append(run)
+            results.append(values)
+    arcs, power, capacitance = measure.tables(BUFFER, TYPICAL, states, runs, results, GRID)
+
+    # Y rises with A, Y_N with the fall of A, which is twice as slow here
+    slowest = {"Y": {"rise": 3e-11, "fall": 6e-11}, "Y_N": {"rise": 6e-11, "fall": 3e-11}}
+    for arc in arcs:
+        for edge_name in ("rise", "fall"):
+            assert arc[f"cell_{edge_name}"] == [[slowest[arc["pin"]][edge_name]]]
+            assert arc[f"{edge_name}_transition"] == [[2 * slowest[arc["pin"]][edge_name]]]
+    [entry] = power
+    for edge_name in ("rise", "fall"):
+        assert entry[f"{edge_name}_supply_beyond_static"] == [[pytest.approx(2e-15, abs=1e-21)]]
+        assert entry[f"{edge_name}_power"] == [[pytest.approx(2e-15 - 1e-15 * 1.2 ** 2, abs=1e-21)]]
+    assert capacitance["A"]["rise"] == pytest.approx(4.2e-15 / 0.3, rel=1e-6, abs=0)
+
+
+def test_tables_invert_sense_for_each_complement():
+    runs, results = [], []
+    for rising in (True, False):
+        states, run, values = edge(2e-11, rising=rising)
+        runs.append(run)
+        results.append(values)
+    arcs, _, _ = measure.tables(BUFFER, TYPICAL, states, runs, results, GRID)
+    assert {(arc["related_pin"], arc["pin"]): arc["sense"] for arc in arcs} == {
+        ("A", "Y"): "positive_unate", ("A_N", "Y"): "negative_unate",
+        ("A", "Y_N"): "negative_unate", ("A_N", "Y_N"): "positive_unate"}
+
+
+@pytest.mark.parametrize("direction, inverted, flipped", [
+    ("positive_unate", False, "positive_unate"), ("positive_unate", True, "negative_unate"),
+    ("negative_unate", False, "negative_unate"), ("negative_unate", True, "positive_unate"),
+    ("non_unate", True, "non_unate"),
+])
+def test_flip(direction, inverted, flipped):
+    assert measure.flip(direction, inverted) == flipped
 
 
 @pytest.mark.parametrize("value, passes", [(1e-18, True), (0.0, False), (-1e-18, False)])
@@ -268,24 +323,41 @@ def test_energy_takes_off_static_and_rising_load():
     _, _, energies, supplies, charges = assemble(BUFFER, TYPICAL, states, [run], [values], GRID)
     assert supplies[("A", "Y", "rise")][0][0] == [pytest.approx(0.0, abs=1e-21)]
     assert energies[("A", "Y", "rise")][0][0] == [pytest.approx(-1e-15 * 1.2 ** 2, abs=1e-21)]
-    assert charges[("A", "rise")] == [pytest.approx((4.2e-15 + 1e-14 * 2e-9) / 0.3)]
-    assert charges[("A_N", "fall")] == [pytest.approx((4.2e-15 - 1e-14 * 2e-9) / 0.3)]
+    assert charges[("A", "rise")] == [pytest.approx((4.2e-15 + 1e-14 * 2e-9) / 0.3, rel=1e-9, abs=0)]
+    assert charges[("A_N", "fall")] == [pytest.approx((4.2e-15 - 1e-14 * 2e-9) / 0.3, rel=1e-9, abs=0)]
 
 
-@pytest.mark.parametrize("share, passes", [(measure.SETTLED_SHARE * 0.98, True), (measure.SETTLED_SHARE * 1.02, False)])
-def test_output_must_settle(share, passes):
-    states, run, values = edge(2e-11, end=1.197 - share * (1.197 - 0.79))
+@pytest.mark.parametrize("share, passes", [(measure.SETTLED_SHARE * 0.98, True), (measure.SETTLED_SHARE * 1.02, False)],
+                         ids=["inside", "past"])
+@pytest.mark.parametrize("side", [-1, 1], ids=["undershoot", "overshoot"])
+@pytest.mark.parametrize("output", ["Y", "Y_N"])
+@pytest.mark.parametrize("rising", [True, False], ids=["A_rise", "A_fall"])
+def test_output_must_settle(rising, output, side, share, passes):
+    states, run, values = edge(2e-11, rising=rising)
+    start, end = run["thresholds"][output]
+    values[f"k0_e_{output.lower()}"] = end + side * share * (end - start)
     if passes:
         assemble(BUFFER, TYPICAL, states, [run], [values], GRID)
     else:
-        with pytest.raises(CharacterisationError, match="ends at"):
+        with pytest.raises(CharacterisationError, match=f"{output} ends at"):
             assemble(BUFFER, TYPICAL, states, [run], [values], GRID)
 
 
-@pytest.mark.parametrize("delay, charge", [(-1e-12, -4.2e-15), (2e-11, 1e-15)])
-def test_negative_delay_or_charge_fails(delay, charge):
-    states, run, values = edge(delay, charge=charge)
-    with pytest.raises(CharacterisationError):
+@pytest.mark.parametrize("delay, slew, passes", [
+    (1e-18, 1e-18, True), (0.0, 2e-11, False), (2e-11, 0.0, False), (-1e-18, 2e-11, False), (2e-11, -1e-18, False),
+])
+def test_delay_and_slew_must_be_positive(delay, slew, passes):
+    states, run, values = edge(delay, slew=slew)
+    if passes:
+        assemble(BUFFER, TYPICAL, states, [run], [values], GRID)
+    else:
+        with pytest.raises(CharacterisationError, match=r"_[ds]_y(_n)? is "):
+            assemble(BUFFER, TYPICAL, states, [run], [values], GRID)
+
+
+def test_charge_against_the_edge_fails():
+    states, run, values = edge(2e-11, charge=1e-15)
+    with pytest.raises(CharacterisationError, match="charge"):
         assemble(BUFFER, TYPICAL, states, [run], [values], GRID)
 
 
@@ -299,4 +371,4 @@ def test_deck_has_fixture_levels_and_ramp():
     assert "vA_N A_N 0 pwl(0 1.17 5e-11 1.17 1.5e-10 0.87 1 0.87)" in lines
     assert any(line.startswith("meas tran k0_d_y trig v(a) val=1.02 rise=1 targ v(y) val=0.9935 rise=1")
                for line in lines)
-    assert plan[0]["middle"] == pytest.approx(1e-10)
+    assert plan[0]["middle"] == pytest.approx(1e-10, rel=1e-9, abs=0)

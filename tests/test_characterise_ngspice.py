@@ -7,7 +7,6 @@ from pathlib import Path
 import pytest
 
 from sg13cml.characterise import characterise, corner
-from sg13cml.characterise.corners import model_lines, spiceinit_lines
 from sg13cml.characterise.ngspice import parse
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,6 +14,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 NETLIST = str(ROOT / "cells" / "{cell}.spice")
 SLEW = 200e-12
 LOAD = 15e-15
+DELAY_TOLERANCE = 0.03
 
 # rppd model of the kit at res typ: sheet resistance, width growth and head resistance times width
 RPPD_SHEET_OHM = 260.0
@@ -57,34 +57,47 @@ def extracted_buffer(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def meas_deck(tmp_path_factory):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    osdi = [kit / "osdi" / f"{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    missing = [str(path) for path in [kit / "models" / "cornerMOSlv.lib", *osdi] if not path.is_file()]
+    if missing:
+        pytest.fail(f"the kit lacks {', '.join(missing)}")
+
+    # write the deck with the kit's models and OSDI files named here, not by the characteriser
     folder = tmp_path_factory.mktemp("meas")
     text = (CASES / "char_buf_1_edge.sp").read_text()
     cells = "\n".join(f'.include "{ROOT / "cells" / name}.spice"' for name in ("cml_buf_1", "cml_bias_1"))
-    text = text.replace("@MODELS@", "\n".join(model_lines(corner("typ_1p20V_25C")))).replace("@CELLS@", cells)
-    (folder / "edge.sp").write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(spiceinit_lines()) + "\n")
-    print("run the separate meas deck of the same edge")
-    process = subprocess.run(["ngspice", "-b", "edge.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / "edge.sp").write_text(text.replace("@MODELS@", str(kit / "models")).replace("@CELLS@", cells))
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
+
+    print("run the separate meas deck of a rise and a fall of A")
+    process = subprocess.run(["ngspice", "-b", "edge.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                             env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert process.returncode == 0, process.stdout + process.stderr
-    return parse(process.stdout, ("delay", "beyond"), source="meas deck")
+    return parse(process.stdout, ("rise_delay", "fall_delay", "rise_beyond", "fall_beyond"), source="meas deck")
 
 
-def test_delay_matches_meas_deck(buffer, meas_deck):
+def test_delays_match_meas_deck(buffer, meas_deck):
     arc = next(arc for arc in buffer["arcs"] if arc["related_pin"] == "A" and arc["pin"] == "Y")
     rise, fall = arc["cell_rise"][0][0], arc["cell_fall"][0][0]
-    print(f"characteriser rise {rise * 1e12:.2f} ps, fall {fall * 1e12:.2f} ps, meas deck {meas_deck['delay'] * 1e12:.2f} ps")
-    assert rise == pytest.approx(meas_deck["delay"], rel=0.03)
-    assert abs(fall / meas_deck["delay"] - 1) > 0.05
+    print(f"characteriser rise {rise * 1e12:.2f} ps, fall {fall * 1e12:.2f} ps; "
+          f"meas deck rise {meas_deck['rise_delay'] * 1e12:.2f} ps, fall {meas_deck['fall_delay'] * 1e12:.2f} ps")
+    assert rise == pytest.approx(meas_deck["rise_delay"], rel=DELAY_TOLERANCE, abs=0)
+    assert fall == pytest.approx(meas_deck["fall_delay"], rel=DELAY_TOLERANCE, abs=0)
+
+    # check that rise and fall differ by more than both tolerances, so that a swap would show
+    assert abs(meas_deck["fall_delay"] / meas_deck["rise_delay"] - 1) > 2 * DELAY_TOLERANCE
 
 
-def test_energy_beyond_static_matches_meas_deck(buffer, meas_deck):
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_energy_beyond_static_matches_meas_deck(buffer, meas_deck, edge):
     power = next(entry for entry in buffer["power"] if entry["pin"] == "Y")
-    beyond = power["rise_supply_beyond_static"][0][0]
-    print(f"characteriser {beyond * 1e15:.3f} fJ, meas deck {meas_deck['beyond'] * 1e15:.3f} fJ")
-    assert beyond == pytest.approx(meas_deck["beyond"], abs=0.05e-15)
+    beyond = power[f"{edge}_supply_beyond_static"][0][0]
+    print(f"{edge}: characteriser {beyond * 1e15:.3f} fJ, meas deck {meas_deck[f'{edge}_beyond'] * 1e15:.3f} fJ")
+    assert beyond == pytest.approx(meas_deck[f"{edge}_beyond"], abs=0.05e-15)
 
-    # the table takes the rising output's CV2 off
-    assert power["rise_power"][0][0] == pytest.approx(beyond - LOAD * 1.2 ** 2, abs=1e-21)
+    # the table takes the CV2 of whichever output rises off
+    assert power[f"{edge}_power"][0][0] == pytest.approx(beyond - LOAD * 1.2 ** 2, abs=1e-21)
 
 
 def segments(netlist, start, end):

@@ -112,6 +112,40 @@ def test_not_a_number_fails():
         liberty.write("typ_1p20V_25C", [result])
 
 
+def test_limits_are_the_largest_slew_and_load():
+    [cell] = liberty.parse(liberty.write("typ_1p20V_25C", [buffer()])).find("cell")
+    for name in ("A", "A_N"):
+        assert float(pin(cell, name).attribute("max_transition")) == pytest.approx(0.2)
+    for name in ("Y", "Y_N"):
+        assert float(pin(cell, name).attribute("max_capacitance")) == pytest.approx(0.075)
+    assert pin(cell, "VBIAS").attribute("max_transition") is None
+
+
+@pytest.mark.parametrize("slews, loads", [
+    ([200e-12, 10e-12], LOADS), (SLEWS, [75e-15, 1e-15]), ([10e-12, 10e-12], LOADS), ([0.0, 200e-12], LOADS),
+])
+def test_index_that_does_not_rise_fails(slews, loads):
+    result = buffer()
+    result["slews_s"], result["loads_f"] = slews, loads
+    with pytest.raises(ValueError, match="must be positive and rise"):
+        liberty.write("typ_1p20V_25C", [result])
+
+
+@pytest.mark.parametrize("corner, vdd, temp, passes", [
+    ("typ_1p20V_25C", 1.2, 25.0, True), ("typ_1p20V_25C", 1.2, 26.0, False), ("typ_1p20V_25C", 1.2, 125.0, False),
+    ("slow_1p08V_125C", 1.08, 125.0, True), ("slow_1p08V_125C", 1.08, 25.0, False),
+])
+def test_result_at_another_temperature_fails(corner, vdd, temp, passes):
+    result = buffer(corner, vdd, temp)
+    if passes:
+        library = liberty.parse(liberty.write(corner, [result]))
+        assert float(library.attribute("nom_temperature")) == temp
+        assert float(library.find("operating_conditions")[0].attribute("temperature")) == temp
+    else:
+        with pytest.raises(ValueError, match="another corner"):
+            liberty.write(corner, [result])
+
+
 def test_cells_of_other_corners_or_grids_fail():
     with pytest.raises(ValueError, match="corner"):
         liberty.write("typ_1p20V_25C", [buffer(), bias("slow_1p08V_125C")])
@@ -127,17 +161,80 @@ def test_cells_of_other_corners_or_grids_fail():
 
 
 @pytest.mark.parametrize("text", [
+    "",
+    "  \n/* nothing but a comment */\n",
     "library (x) { cell (a) { area : 1; }",
+    "library (x) { cell (a) { area : 1; } } }",
     "library (x) { cell (a) { area : 1; } } library (y) { }",
     "cell (a) { area : 1; }",
-    'library (x) { cell (a) { area ; 1 } }',
+    "library (x) { } area : 1;",
+    "library (x) { cell (a) { area ; 1 } }",
+    "library (x) { area : ; }",
+    "library (x) { area : }",
+    "library (x) { area :",
+    "library (x) { area",
+    "library (x) { area }",
+    "library (x) { ; }",
+    "library (x) { cell (a",
+    "library (x) { cell (a, ) { } }",
+    "library (x) { cell (a b) { } }",
+    "library (x { }",
+    "library x { }",
+    'library (x) { cell (a) { pin (Y) { function : "A&B; } } }',
+    "library (x) { /* not closed }",
+    "library (x) { pin (Y[1) { } }",
 ])
 def test_garbled_liberty_fails(text):
-    with pytest.raises((ValueError, IndexError)):
+    with pytest.raises(liberty.LibertyError, match="^Liberty.+"):
         liberty.parse(text)
 
 
-def test_table_without_values_fails():
-    library = liberty.parse('library (x) { lu_table_template (t) { index_1 ("1, 2"); } }')
-    with pytest.raises(ValueError):
+@pytest.mark.parametrize("inside, passes", [(liberty.MAX_DEPTH - 1, True), (liberty.MAX_DEPTH, False)])
+def test_groups_nested_too_deep_fail(inside, passes):
+    text = "library (x) {" + " g () {" * inside + " }" * inside + " }"
+    if passes:
+        liberty.parse(text)
+    else:
+        with pytest.raises(liberty.LibertyError, match="nest deeper"):
+            liberty.parse(text)
+
+
+def test_truncated_library_fails():
+    text = liberty.write("typ_1p20V_25C", [buffer(), bias()]).rstrip()
+    print(f"parse {len(range(1, len(text), 23))} cuts of a {len(text)}-character library")
+    for cut in range(1, len(text), 23):
+        with pytest.raises(liberty.LibertyError):
+            liberty.parse(text[:cut])
+
+
+def test_quoted_symbols_and_bus_names_read():
+    library = liberty.parse('library (x) { cell (a) { when : ")"; pin (Q[3:0]) { direction : output } } }')
+    [cell] = library.find("cell")
+    assert cell.attribute("when") == ")"
+    assert [group.names for group in cell.find("pin")] == [["Q[3:0]"]]
+
+
+@pytest.mark.parametrize("table", [
+    'lu_table_template (t) { index_1 ("1, 2"); }',
+    'cell_rise (t) { values : "1, 2"; }',
+    'cell_rise (t) { values ("1, x"); }',
+    'cell_rise (t) { values ("1, 2", "3"); }',
+    'cell_rise (t) { values ("1, nan"); }',
+    'cell_rise (t) { values ("1, "); }',
+])
+def test_garbled_table_fails(table):
+    library = liberty.parse(f"library (x) {{ {table} }}")
+    with pytest.raises(liberty.LibertyError, match=".+"):
         liberty.values(library.groups[0])
+
+
+@pytest.mark.parametrize("timing, message", [
+    ('cell_rise (t) { values ("1"); } cell_fall (t) { values ("1"); }', "without related_pin"),
+    ('related_pin : "A"; cell_rise (t) { values ("1"); }', "0 cell_fall tables"),
+    ('related_pin : "A"; cell_rise (t) { values ("1"); } cell_rise (t) { values ("1"); } '
+     'cell_fall (t) { values ("1"); }', "2 cell_rise tables"),
+])
+def test_arc_without_pin_or_tables_fails(timing, message):
+    library = liberty.parse(f"library (x) {{ cell (a) {{ pin (Y) {{ timing () {{ {timing} }} }} }} }}")
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.delay_groups(library.groups[0])

@@ -11,14 +11,15 @@ import pytest
 from sg13cml.characterise import corner
 from sg13cml.characterise.corners import model_lines, spiceinit_lines
 from sg13cml.characterise.ngspice import SimulationError, parse
-from sg13cml.toggle import (HIGHEST_GHZ, LOWEST_GHZ, MIN_SWING_V, SearchError, check_netlists, deck, resolution,
-                            search, simulated)
+from sg13cml.toggle import (HALVINGS, HIGHEST_GHZ, LOWEST_GHZ, MIN_SWING_V, SCAN_STEP_GHZ, SearchError,
+                            check_netlists, deck, resolution, scan_rates, search, simulated)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
 RUNNER = ROOT / "benches" / "buf_1_toggle.py"
 STEP = resolution()
+SCAN = scan_rates()
 TYPICAL = corner("typ_1p20V_25C")
 
 
@@ -43,8 +44,36 @@ def fake_ngspice(folder, body):
     return str(program)
 
 
+def runs_to(threshold):
+    """Runs of a search whose first failing scan rate is the first above threshold."""
+    return next(k for k, rate in enumerate(SCAN) if rate > threshold) + 1 + HALVINGS
+
+
+def bisection(swing, lowest=LOWEST_GHZ, highest=HIGHEST_GHZ, steps=9):
+    """The search as it was before the scan: nine halvings of the whole range."""
+    passing, failing = lowest, highest
+    for _ in range(steps):
+        middle = (passing + failing) / 2
+        if min(swing(middle)) >= MIN_SWING_V:
+            passing = middle
+        else:
+            failing = middle
+    return passing, failing
+
+
+def test_scan_rates_and_run_count():
+    print(f"scan {[round(rate, 4) for rate in SCAN]} GHz, then {HALVINGS} halvings to {STEP * 1e3:.1f} MHz")
+    assert SCAN[0] == LOWEST_GHZ and SCAN[-1] == HIGHEST_GHZ
+    assert all(0 < high - low <= SCAN_STEP_GHZ + 1e-9 for low, high in zip(SCAN, SCAN[1:]))
+    assert len(SCAN) + HALVINGS <= 13
+    assert STEP <= 0.020
+    assert scan_rates(1.0, 2.0, 5.0) == [1.0, 2.0]
+    assert scan_rates(1.0, 3.0, 0.5) == [1.0, 1.5, 2.0, 2.5, 3.0]
+
+
 # Answer against a known threshold
-@pytest.mark.parametrize("threshold", [LOWEST_GHZ + STEP / 3, 3.217, HIGHEST_GHZ - STEP / 3])
+@pytest.mark.parametrize("threshold", [LOWEST_GHZ + STEP / 3, 3.217, SCAN[2], SCAN[2] + STEP / 3,
+                                       HIGHEST_GHZ - STEP / 3, HIGHEST_GHZ - 1e-3])
 def test_answer_within_one_step_of_threshold(threshold):
     swing = Fake(threshold)
     found = search(swing)
@@ -52,14 +81,17 @@ def test_answer_within_one_step_of_threshold(threshold):
     assert found.rate_ghz <= threshold < found.above_ghz
     assert found.step_ghz == pytest.approx(STEP)
     assert (found.swing_below_v, found.swing_above_v) == (0.4, 0.2)
-    assert len(swing.rates) == 2 + 9
+    assert len(swing.rates) == runs_to(threshold) <= 13
+    assert swing.rates[:runs_to(threshold) - HALVINGS] == SCAN[:runs_to(threshold) - HALVINGS]
 
 
-@pytest.mark.parametrize("failing", [(0.29, 0.35), (0.35, 0.29)])
-def test_either_output_short_fails(failing):
-    found = search(Fake(4.0, failing=failing))
+@pytest.mark.parametrize("passing, failing", [((0.31, 0.45), (0.29, 0.35)), ((0.45, 0.31), (0.35, 0.29)),
+                                              ((0.31, 0.45), (0.35, 0.29)), ((0.45, 0.31), (0.29, 0.35))],
+                         ids=["y_smaller", "y_n_smaller", "y_then_y_n", "y_n_then_y"])
+def test_smaller_output_swing_counts_in_both_orders(passing, failing):
+    found = search(Fake(4.0, passing=passing, failing=failing))
     assert found.rate_ghz <= 4.0 < found.above_ghz
-    assert found.swing_above_v == 0.29
+    assert (found.swing_below_v, found.swing_above_v) == (0.31, 0.29)
 
 
 @pytest.mark.parametrize("passing, passes", [((MIN_SWING_V, 0.4), True), ((0.4, MIN_SWING_V - 1e-4), False)])
@@ -72,49 +104,76 @@ def test_swing_just_at_and_just_under_minimum(passing, passes):
             search(swing)
 
 
-# Bracket must hold
+@pytest.mark.parametrize("short", [(MIN_SWING_V - 1e-6, 0.4), (0.4, MIN_SWING_V - 1e-6)])
+def test_swing_just_under_minimum_is_the_first_failing_rate(short):
+    swing = Fake(5.0, passing=(MIN_SWING_V, MIN_SWING_V), failing=short)
+    found = search(swing)
+    assert found.rate_ghz <= 5.0 < found.above_ghz
+    assert (found.swing_below_v, found.swing_above_v) == (MIN_SWING_V, MIN_SWING_V - 1e-6)
+
+
+# Scan must find a passing and a failing rate
 def test_lowest_rate_failing_raises():
-    swing = Fake(LOWEST_GHZ / 2)
+    swing = Fake(LOWEST_GHZ - 1e-6)
     with pytest.raises(SearchError, match="lowest rate"):
         search(swing)
     assert swing.rates == [LOWEST_GHZ]
 
 
-def test_highest_rate_passing_raises():
+def test_no_failing_rate_up_to_the_highest_raises():
     swing = Fake(HIGHEST_GHZ)
     with pytest.raises(SearchError, match="highest rate"):
         search(swing)
-    assert swing.rates == [LOWEST_GHZ, HIGHEST_GHZ]
+    assert swing.rates == SCAN
 
 
-@pytest.mark.parametrize("lowest, highest, steps", [(3.0, 3.0, 9), (4.0, 2.0, 9), (0.0, 10.0, 9), (0.5, 10.0, 0),
-                                                    (0.5, 10.0, 2.5)])
-def test_bad_range_or_steps_fail(lowest, highest, steps):
-    with pytest.raises(ValueError):
-        search(Fake(1.0), lowest, highest, steps)
-
-
-# Swing that rises again with rate
-@pytest.mark.parametrize("bands, expected", [
-    # the first midpoint (5.25 GHz) lands in the upper pass band, so the upper edge is found
-    (((0.5, 3.0), (5.0, 7.0)), 7.0),
-    # the first midpoint lands between the bands, so the lower edge is found
-    (((0.5, 3.0), (6.0, 8.0)), 3.0),
+@pytest.mark.parametrize("lowest, highest, scan_step, halvings", [
+    (3.0, 3.0, 1.9, 7), (4.0, 2.0, 1.9, 7), (0.0, 10.0, 1.9, 7), (0.5, 10.0, 0.0, 7), (0.5, 10.0, -1.9, 7),
+    (0.5, 10.0, float("nan"), 7), (0.5, 10.0, "1.9", 7), (0.5, 10.0, 1.9, 0), (0.5, 10.0, 1.9, 2.5),
+    (0.5, 10.0, 1.9, True),
 ])
-def test_non_monotonic_swing_gives_the_edge_the_midpoints_reach(bands, expected):
+def test_bad_range_step_or_halvings_fail(lowest, highest, scan_step, halvings):
+    swing = Fake(1.0)
+    with pytest.raises(ValueError):
+        search(swing, lowest, highest, scan_step, halvings)
+    assert swing.rates == []
+
+
+# Swing that recovers above a failing rate
+@pytest.mark.parametrize("bands, expected", [
+    # fails from 3 to 5 GHz, so the scan stops at 4.3 GHz, where bisection's 5.25 GHz leads to the upper edge
+    (((0.5, 3.0), (5.0, 7.0)), 3.0),
+    # fails only from 4 to 4.5 GHz, which the scan meets at 4.3 GHz
+    (((0.5, 4.0), (4.5, 7.0)), 4.0),
+])
+def test_swing_that_recovers_gives_the_rate_below_the_first_failure(bands, expected):
     def swing(rate_ghz):
         return (0.4, 0.4) if any(low <= rate_ghz <= high for low, high in bands) else (0.1, 0.1)
 
     found = search(swing)
-    print(f"pass bands {bands}: found {found.rate_ghz:.4f} GHz")
+    old = bisection(swing)
+    print(f"pass bands {bands}: found {found.rate_ghz:.4f} GHz, bisection of the whole range {old[0]:.4f} GHz")
     assert found.rate_ghz <= expected < found.above_ghz
     assert found.step_ghz == pytest.approx(STEP)
+    assert old[0] <= 7.0 < old[1]
+
+
+def test_failing_window_narrower_than_the_scan_step_is_missed():
+    # fails from 2.5 to 4.0 GHz only, between the scan rates 2.4 and 4.3 GHz
+    assert any(rate < 2.5 for rate in SCAN) and not any(2.5 <= rate <= 4.0 for rate in SCAN)
+
+    def swing(rate_ghz):
+        return (0.1, 0.1) if 2.5 < rate_ghz < 4.0 or rate_ghz > 7.0 else (0.4, 0.4)
+
+    found = search(swing)
+    print(f"found {found.rate_ghz:.4f} GHz")
+    assert found.rate_ghz <= 7.0 < found.above_ghz
 
 
 # Failed or garbled runs
 @pytest.mark.parametrize("garbage", [None, 0.4, "0.4 0.4", (0.4,), (0.4, 0.4, 0.4), (float("nan"), 0.4),
                                      (0.4, float("inf")), ("0.4", 0.4), (True, 0.4)])
-@pytest.mark.parametrize("at_run", [0, 4])
+@pytest.mark.parametrize("at_run", [0, 1, 4])
 def test_garbled_swing_fails(garbage, at_run):
     rates = []
 
@@ -238,7 +297,7 @@ def test_runner_prints_rate_and_swings(tmp_path, both_cells):
     figures = parse(process.stdout, ("toggle_ghz", "swing_below_v", "swing_above_v"), source="runner")
     assert figures["toggle_ghz"] <= 3.3 < figures["toggle_ghz"] + STEP
     assert (figures["swing_below_v"], figures["swing_above_v"]) == (0.35, 0.25)
-    assert len(list((tmp_path / "dir" / "toggle").iterdir())) == 11
+    assert len(list((tmp_path / "dir" / "toggle").iterdir())) == runs_to(3.3)
 
 
 @pytest.mark.parametrize("netlist, body, environment", [

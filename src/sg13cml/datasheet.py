@@ -9,7 +9,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import liberty
+from .liberty import complement
 from .characterise.corners import FAST_COLD
+from .records import COMPLEMENT, RECORDS
 
 FAST = FAST_COLD.name
 TARGET_SLEW_PS = 50.0
@@ -78,6 +80,16 @@ LINES = {
 
 
 # Words for each cell
+SUMMARIES = {
+    "cml_bias_1": ("cml_bias_1 is the replica-biased VBIAS generator of a row. It has no logic. "
+                   "You place one in every row, and its amplifier moves VBIAS until a copy of a 1x stage "
+                   "swings VDD/3, so every tail sink on the row's bias line carries the same current."),
+    "cml_buf_1": ("cml_buf_1 is the 1x CML buffer. Y follows A and Y_N is its complement. "
+                  "Its input pair steers the current of one 1x tail sink on VBIAS between two rppd load "
+                  "resistors, so the supply current stays nearly constant while the buffer switches."),
+}
+
+
 @dataclass(frozen=True)
 class CellText:
     summary: str
@@ -85,28 +97,16 @@ class CellText:
     functions: dict
 
 
-CELLS = {
-    "cml_bias_1": CellText(
-        summary=("cml_bias_1 is the replica-biased VBIAS generator of a row. It has no logic. "
-                 "You place one in every row, and its amplifier moves VBIAS until a copy of a 1x stage "
-                 "swings VDD/3, so every tail sink on the row's bias line carries the same current."),
-        pins={"VBIAS": "bias line of every tail sink in the row",
-              "VDD": "supply",
-              "VSS": "ground"},
-        functions={}),
-    "cml_buf_1": CellText(
-        summary=("cml_buf_1 is the 1x CML buffer. Y follows A and Y_N is its complement. "
-                 "Its input pair steers the current of one 1x tail sink on VBIAS between two rppd load "
-                 "resistors, so the supply current stays nearly constant while the buffer switches."),
-        pins={"A": "data input",
-              "A_N": "complement of A",
-              "Y": "output, equal to A",
-              "Y_N": "complement of Y",
-              "VBIAS": "tail bias, from the row's cml_bias_1",
-              "VDD": "supply",
-              "VSS": "ground"},
-        functions={"Y": "A", "Y_N": "!A"}),
-}
+def cell_text(name):
+    """Summary, pin descriptions and functions of a cell, the last two from its record."""
+    if name not in SUMMARIES or name not in LINES or name not in RECORDS:
+        raise DatasheetError(f"no datasheet text for cell {name}; add it to SUMMARIES and LINES")
+    record = RECORDS[name]
+    functions = {}
+    for output, function in record.functions.items():
+        functions[output] = function
+        functions[output + COMPLEMENT] = complement(function)
+    return CellText(SUMMARIES[name], {port.name: port.about for port in record.ports}, functions)
 
 
 # Configuration
@@ -421,7 +421,7 @@ def read_library(path):
         raise DatasheetError(f"no Liberty file {path}")
     try:
         return liberty.parse(path.read_text())
-    except (ValueError, IndexError) as error:
+    except ValueError as error:
         raise DatasheetError(f"{path}: {error}") from error
 
 
@@ -674,11 +674,9 @@ def delay_section(name, corners, cells, libraries):
 
 def render(name, config, values, libraries, run, values_path):
     """Text of one cell's datasheet."""
-    if name not in CELLS or name not in LINES:
-        raise DatasheetError(f"no datasheet text for cell {name}; add it to CELLS and LINES")
+    text = cell_text(name)
     if name not in config.ports:
         raise DatasheetError(f"cell {name} has no ports in the configuration")
-    text = CELLS[name]
     corners = config.corners
 
     # collect the rows that the datasheet needs
@@ -702,16 +700,16 @@ def render(name, config, values, libraries, run, values_path):
         check_conditions(library, corner, ", ".join(str(path) for path, _ in libraries[corner.name]))
         cells[corner.name] = (library, cell)
 
-    # check the pins against the configuration and CELLS
+    # check the pins against the configuration and the record
     found = liberty_read(pins, *cells[corners[0].name], libraries[corners[0].name])
     ports = config.ports[name]
     if set(found) != set(ports):
         raise DatasheetError(f"{name}: the Liberty has pins {' '.join(found)}, the configuration {' '.join(ports)}")
     if set(text.pins) != set(ports):
-        raise DatasheetError(f"{name}: CELLS describes pins {' '.join(text.pins)}, the cell has {' '.join(ports)}")
+        raise DatasheetError(f"{name}: the record has pins {' '.join(text.pins)}, the cell has {' '.join(ports)}")
     functions = {pin.name: pin.function for pin in found.values() if pin.function is not None}
     if functions != text.functions:
-        raise DatasheetError(f"{name}: the Liberty gives functions {functions}, CELLS {text.functions}")
+        raise DatasheetError(f"{name}: the Liberty gives functions {functions}, the record {text.functions}")
 
     # write the sections
     lines = [".. Generated by python -m sg13cml.datasheet. Edit its inputs or the generator, not this file.", ""]
@@ -748,7 +746,7 @@ def main(argv=None):
     parser.add_argument("--values", default="build/signoff/cml/spec/values.csv")
     parser.add_argument("--out", default="doc/cells")
     options = parser.parse_args(argv)
-    names = options.cells or list(CELLS)
+    names = options.cells or list(SUMMARIES)
     try:
         texts = generate(names, options.config, options.values, options.run)
     except (ValueError, KeyError, OSError) as error:

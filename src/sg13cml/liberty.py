@@ -1,4 +1,6 @@
 # Liberty writer and reader
+import bisect
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -153,6 +155,9 @@ def write(corner_name, results):
     if len(grids) > 1:
         raise ValueError("cells of one library use different grids")
     slews, loads = next(iter(grids)) if grids else ((), ())
+    for name, axis in (("input slews", slews), ("output loads", loads)):
+        if any(value <= 0 for value in axis) or any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+            raise ValueError(f"{name} of a Liberty index must be positive and rise: {list(axis)}")
     corner = find_corner(corner_name)
     for result in results:
         if result["corner"] != corner.name or result["vdd"] != corner.vdd or result["temp"] != corner.temp:
@@ -165,6 +170,10 @@ def write(corner_name, results):
 
 
 # Reader
+class LibertyError(ValueError):
+    pass
+
+
 @dataclass
 class Group:
     kind: str
@@ -182,26 +191,37 @@ class Group:
         return [group for group in self.groups if group.kind == kind and (name is None or name in group.names)]
 
 
-LEXEME = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))', re.S)
+MAX_DEPTH = 50
+
+# A bus range such as A[8:0] is one word, colon included.
+LEXEME = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([{}();:,])|((?:\[[^\]\s{}();,"]*\]|[^\s{}();:,"\[])+))',
+                    re.S)
 
 
 def lex(text):
+    """Tokens of a Liberty text as (kind, text, line)."""
+    breaks = [index for index, character in enumerate(text) if character == "\n"]
     position = 0
     found = []
     while position < len(text):
         match = LEXEME.match(text, position)
         if not match or match.end() == position:
-            if text[position:].strip():
-                raise ValueError(f"cannot read Liberty at character {position}")
+            rest = text[position:].lstrip()
+            if rest:
+                line = bisect.bisect(breaks, len(text) - len(rest)) + 1
+                raise LibertyError(f"Liberty line {line}: cannot read {rest[:20]!r}")
             break
         position = match.end()
         comment, string, joined, symbol, word = match.groups()
+        line = bisect.bisect(breaks, match.start(match.lastindex)) + 1
+        if word is not None and word.startswith("/*"):
+            raise LibertyError(f"Liberty line {line}: comment is not closed")
         if string is not None:
-            found.append(("string", string[1:-1]))
+            found.append(("string", string[1:-1], line))
         elif symbol is not None:
-            found.append(("symbol", symbol))
+            found.append(("symbol", symbol, line))
         elif word is not None:
-            found.append(("word", word))
+            found.append(("word", word, line))
     return found
 
 
@@ -210,61 +230,101 @@ def parse(text):
     items = lex(text)
     position = 0
 
-    def expect(symbol):
-        nonlocal position
-        if position >= len(items) or items[position] != ("symbol", symbol):
-            got = items[position][1] if position < len(items) else "the end"
-            raise ValueError(f"Liberty: expected {symbol!r}, found {got!r}")
-        position += 1
+    def at(symbol):
+        return position < len(items) and items[position][:2] == ("symbol", symbol)
 
-    def statement(parent):
+    def take(wanted):
         nonlocal position
-        kind, word = items[position]
-        if kind != "word":
-            raise ValueError(f"Liberty: unexpected {word!r}")
+        if position >= len(items):
+            raise LibertyError(f"Liberty ends where {wanted} was expected")
         position += 1
-        if items[position] == ("symbol", ":"):
+        return items[position - 1]
+
+    def value(wanted):
+        kind, found, line = take(wanted)
+        if kind == "symbol":
+            raise LibertyError(f"Liberty line {line}: expected {wanted}, found {found!r}")
+        return found
+
+    # Take the semicolon that ends an attribute where there is one; the kit's own
+    # Liberty files leave it off at the end of a line.
+    def end():
+        nonlocal position
+        if at(";"):
             position += 1
-            value = items[position][1]
+
+    def statement(parent, depth):
+        nonlocal position
+        kind, word, line = take("a statement")
+        if kind != "word":
+            raise LibertyError(f"Liberty line {line}: expected a statement, found {word!r}")
+
+        # simple attribute
+        if at(":"):
             position += 1
-            if position < len(items) and items[position] == ("symbol", ";"):
-                position += 1
-            parent.attributes.append((word, value))
+            parent.attributes.append((word, value(f"a value of {word}")))
+            end()
             return
-        expect("(")
+        kind, found, after = take(f"':' or '(' after {word}")
+        if (kind, found) != ("symbol", "("):
+            raise LibertyError(f"Liberty line {after}: expected ':' or '(' after {word}, found {found!r}")
+
+        # arguments of a group or complex attribute
         arguments = []
-        while items[position] != ("symbol", ")"):
-            if items[position] != ("symbol", ","):
-                arguments.append(items[position][1])
+        if at(")"):
             position += 1
-        expect(")")
-        if position < len(items) and items[position] == ("symbol", "{"):
-            position += 1
-            group = Group(word, arguments)
-            while items[position] != ("symbol", "}"):
-                statement(group)
-            expect("}")
-            parent.groups.append(group)
         else:
-            if position < len(items) and items[position] == ("symbol", ";"):
-                position += 1
+            while True:
+                arguments.append(value(f"an argument of {word}"))
+                kind, found, after = take(f"')' after the arguments of {word}")
+                if (kind, found) == ("symbol", ")"):
+                    break
+                if (kind, found) != ("symbol", ","):
+                    raise LibertyError(f"Liberty line {after}: expected ',' or ')' in {word} (...), found {found!r}")
+
+        # group body up to its closing brace
+        if not at("{"):
+            end()
             parent.attributes.append((word, arguments))
+            return
+        position += 1
+        group = Group(word, arguments)
+        if depth >= MAX_DEPTH:
+            raise LibertyError(f"Liberty line {line}: groups nest deeper than {MAX_DEPTH}")
+        while not at("}"):
+            if position >= len(items):
+                raise LibertyError(f"Liberty ends inside {word} ({', '.join(arguments)}) of line {line}")
+            statement(group, depth + 1)
+        position += 1
+        parent.groups.append(group)
 
     root = Group("root", [])
     while position < len(items):
-        statement(root)
-    libraries = root.find("library")
-    if len(libraries) != 1:
-        raise ValueError(f"Liberty: {len(libraries)} library groups, expected one")
-    return libraries[0]
+        statement(root, 0)
+    if root.attributes or [group.kind for group in root.groups] != ["library"]:
+        kinds = [key for key, _ in root.attributes] + [group.kind for group in root.groups]
+        raise LibertyError(f"Liberty: expected one library group at the top, found {', '.join(kinds) or 'nothing'}")
+    return root.groups[0]
 
 
 def values(group):
     """Table of floats from a values (...) attribute."""
     rows = group.attribute("values")
     if rows is None:
-        raise ValueError(f"Liberty: {group.kind} has no values")
-    return [[float(item) for item in row.split(",")] for row in rows]
+        raise LibertyError(f"Liberty: {group.kind} has no values")
+    if not isinstance(rows, list) or not rows:
+        raise LibertyError(f"Liberty: values of {group.kind} are not a list of rows")
+    table = []
+    for row in rows:
+        try:
+            table.append([float(item) for item in row.split(",")])
+        except ValueError:
+            raise LibertyError(f"could not convert {row!r} of {group.kind} values to numbers") from None
+        if not all(map(math.isfinite, table[-1])):
+            raise LibertyError(f"Liberty: {group.kind} values hold {row!r}, which is not finite")
+    if len({len(row) for row in table}) != 1:
+        raise LibertyError(f"Liberty: rows of {group.kind} values differ in length")
+    return table
 
 
 def delay_groups(cell):
@@ -274,12 +334,12 @@ def delay_groups(cell):
         for timing in pin.find("timing"):
             related = timing.attribute("related_pin")
             if related is None:
-                raise ValueError(f"{cell.names[0]}/{pin.names[0]}: timing group without related_pin")
+                raise LibertyError(f"{cell.names[0]}/{pin.names[0]}: timing group without related_pin")
             groups = {}
             for kind in ("cell_rise", "cell_fall"):
                 tables = timing.find(kind)
                 if len(tables) != 1:
-                    raise ValueError(f"{cell.names[0]}: arc {related} to {pin.names[0]} has "
+                    raise LibertyError(f"{cell.names[0]}: arc {related} to {pin.names[0]} has "
                                      f"{len(tables)} {kind} tables")
                 groups[kind] = tables[0]
             found.append((related, pin.names[0], groups))

@@ -2,11 +2,12 @@
 import pya
 
 from . import params
-from .cells import BiasSize, BufferSize, cml_bias_1, cml_buf_1
+from .cells import MODULES
 from .draw import Drawing, snap
 from .primitives import (
     PAIR_MIN_FINGER, differential_pair, latch_pair, load_pair, metal2_bar, resistor_tail, stacked_pair, upright_sink,
 )
+from .records import parameters
 from .template import CANVAS
 
 LIBRARY = "SG13CML"
@@ -115,79 +116,13 @@ class LoadPair(_StringPCell):
         load_pair(drawing, width, lengths, 0.0, rows, -0.30)
 
 
-class BufferCell(_StringPCell):
-    title = "cml_buf_1"
-    defaults = {
-        "pair_w": "8u", "pair_l": "0.13u", "pair_fingers": "4",
-        "sink_w": "8u", "sink_l": "0.6u", "sink_fingers": "2",
-        "load_w": "0.5u", "load_l": "2.38u", "segments": "2",
-    }
-
-    @staticmethod
-    def draw(drawing, values):
-        cml_buf_1(drawing, buffer_size(values))
-
-
-class BiasCell(_StringPCell):
-    title = "cml_bias_1"
-    defaults = {
-        "pair_w": "8u", "pair_l": "0.13u", "pair_fingers": "4",
-        "sink_w": "8u", "sink_l": "0.6u", "sink_fingers": "2",
-        "amp_w": "4u", "amp_l": "2u",
-        "mirror_w": "8u", "mirror_l": "1u", "mirror_fingers": "4",
-        "cap_w": "4u", "cap_l": "4u", "caps": "5",
-        "load_l": "2.38u",
-    }
-
-    @staticmethod
-    def draw(drawing, values):
-        cml_bias_1(drawing, bias_size(values))
-
-
-def buffer_size(values) -> BufferSize:
-    """Parse the buffer's string parameters; the load strips keep the
-    template's width and rows."""
-    pair_fingers = params.count("pair_fingers", values["pair_fingers"], 2, params.MAX_FINGERS, even=True)
-    sink_fingers = params.count("sink_fingers", values["sink_fingers"], 1, params.MAX_FINGERS)
-    segments = params.count("segments", values["segments"], 1, CANVAS.strips // 2)
-    load_w = params.length("load_w", values["load_w"], CANVAS.strip_width, CANVAS.strip_width)
-    return BufferSize(
-        pair_w=round(params.finger_width("pair_w", values["pair_w"], pair_fingers, minimum=PAIR_MIN_FINGER) * pair_fingers, 6),
-        pair_l=params.mos_length("pair_l", values["pair_l"]),
-        pair_fingers=pair_fingers,
-        sink_w=round(params.finger_width("sink_w", values["sink_w"], sink_fingers) * sink_fingers, 6),
-        sink_l=params.mos_length("sink_l", values["sink_l"]),
-        sink_fingers=sink_fingers,
-        load_w=load_w,
-        load_l=params.rppd_length("load_l", values["load_l"]),
-        segments=segments,
-    )
-
-
-def bias_size(values) -> BiasSize:
-    """Parse the bias cell's string parameters."""
-    pair_fingers = params.count("pair_fingers", values["pair_fingers"], 2, params.MAX_FINGERS, even=True)
-    sink_fingers = params.count("sink_fingers", values["sink_fingers"], 1, params.MAX_FINGERS)
-    mirror_fingers = params.count("mirror_fingers", values["mirror_fingers"], 1, params.MAX_FINGERS)
-    caps = params.count("caps", values["caps"], 1, params.MAX_FINGERS)
-    return BiasSize(
-        pair_w=round(params.finger_width("pair_w", values["pair_w"], pair_fingers, minimum=PAIR_MIN_FINGER) * pair_fingers, 6),
-        pair_l=params.mos_length("pair_l", values["pair_l"]),
-        pair_fingers=pair_fingers,
-        sink_w=round(params.finger_width("sink_w", values["sink_w"], sink_fingers) * sink_fingers, 6),
-        sink_l=params.mos_length("sink_l", values["sink_l"]),
-        sink_fingers=sink_fingers,
-        amp_w=params.finger_width("amp_w", values["amp_w"], 1),
-        amp_l=params.mos_length("amp_l", values["amp_l"]),
-        mirror_w=round(params.finger_width("mirror_w", values["mirror_w"], mirror_fingers) * mirror_fingers, 6),
-        mirror_l=params.mos_length("mirror_l", values["mirror_l"]),
-        mirror_fingers=mirror_fingers,
-        cap_w=params.finger_width("cap_w", values["cap_w"], 1),
-        cap_l=params.mos_length("cap_l", values["cap_l"]),
-        caps=caps,
-        load_w=CANVAS.strip_width,
-        load_l=params.rppd_length("load_l", values["load_l"]),
-    )
+def cell_pcell(module):
+    """A PCell of a library cell, its defaults taken from the cell's record."""
+    return type(module.RECORD.name, (_StringPCell,), {
+        "title": module.RECORD.name,
+        "defaults": parameters(module.RECORD.sizes),
+        "draw": staticmethod(lambda drawing, values: module.draw(drawing, module.size_from(values))),
+    })
 
 
 PCELLS = {
@@ -196,8 +131,7 @@ PCELLS = {
     "resistor_tail": ResistorTail,
     "load_pair": LoadPair,
     "latch_pair": LatchPair,
-    "cml_buf_1": BufferCell,
-    "cml_bias_1": BiasCell,
+    **{name: cell_pcell(module) for name, module in MODULES.items()},
 }
 
 

@@ -24,6 +24,8 @@ POLY_SPACE = 0.18
 GATE_ROW_A = 0.265
 GATE_ROW_B = 0.655
 IMPLANT_ENCLOSURE = 0.18
+HEAD_PAD_WIDTH = 0.26
+HEAD_PAD_HEIGHT = 0.36
 SINK_GATE_DROP = 0.32
 SINK_ROW_FINGERS = 2
 SINK_ROW_SPACE = 0.21
@@ -321,7 +323,7 @@ def head_pads(drawing: Drawing, strip: RppdStrip) -> Tuple[Box, Box]:
     """Metal1 pads over both heads, large enough for Metal1's area rule."""
     pads = []
     for head in strip.head_x:
-        pads.append(drawing.centred("Metal1", head, strip.y, 0.26, 0.36))
+        pads.append(drawing.centred("Metal1", head, strip.y, HEAD_PAD_WIDTH, HEAD_PAD_HEIGHT))
     return pads[0], pads[1]
 
 
@@ -389,7 +391,8 @@ def load_pair(
     # Tie both supply heads with Metal2
     for side in ("p", "n"):
         x, y = supply[side]
-        drawing.box("Metal1", min(x, supply_x) - VIA_PAD_SHORT / 2, y - 0.18, max(x, supply_x) + VIA_PAD_SHORT / 2, y + 0.18)
+        half = HEAD_PAD_HEIGHT / 2
+        drawing.box("Metal1", min(x, supply_x) - VIA_PAD_SHORT / 2, y - half, max(x, supply_x) + VIA_PAD_SHORT / 2, y + half)
         via1(drawing, supply_x, y)
     metal2_line(drawing, supply_x, supply["p"][1], supply["n"][1])
 
@@ -412,7 +415,8 @@ def _join_heads(drawing: Drawing, first: RppdStrip, second: RppdStrip, end: int)
         short_x, short_y, long_x, long_y = x_first, y_first, x_second, y_second
     else:
         short_x, short_y, long_x, long_y = x_second, y_second, x_first, y_first
-    drawing.box("Metal1", min(short_x, long_x) - half, short_y - 0.18, max(short_x, long_x) + half, short_y + 0.18)
+    strap = HEAD_PAD_HEIGHT / 2
+    drawing.box("Metal1", min(short_x, long_x) - half, short_y - strap, max(short_x, long_x) + half, short_y + strap)
     drawing.box("Metal1", long_x - half, min(short_y, long_y), long_x + half, max(short_y, long_y))
 
 

@@ -42,6 +42,7 @@ class CmlCanvas:
     ntap_activ_top: float = 9.53
     ntap_edge_inset: float = 0.24
     ntap_metal_bottom: float = 9.25
+    pmos_activ_bottom: float = 6.65
     pmos_implant_top: float = 9.20
 
     # horizontal rppd load strips of the upper band

@@ -9,10 +9,11 @@ from .characterise.cells import CELLS
 from .characterise.decks import ports_of
 from .characterise.ngspice import TIMEOUT_SECONDS, Run, SimulationError, run
 
-# search range and halvings of it (9 give 18.6 MHz)
+# search range, scan step and halvings of the last step (14.8 MHz, at most 6 + 7 runs)
 LOWEST_GHZ = 0.5
 HIGHEST_GHZ = 10.0
-STEPS = 9
+SCAN_STEP_GHZ = 1.9
+HALVINGS = 7
 MIN_SWING_V = 0.30
 
 # Two 50 ps ramps fill a period at 10 GHz. Faster rates would give the pulse a negative
@@ -40,8 +41,14 @@ class Toggle:
         return self.above_ghz - self.rate_ghz
 
 
-def resolution(lowest=LOWEST_GHZ, highest=HIGHEST_GHZ, steps=STEPS):
-    return (highest - lowest) / 2 ** steps
+def resolution(scan_step=SCAN_STEP_GHZ, halvings=HALVINGS):
+    return scan_step / 2 ** halvings
+
+
+def scan_rates(lowest=LOWEST_GHZ, highest=HIGHEST_GHZ, scan_step=SCAN_STEP_GHZ):
+    """lowest, lowest + scan_step and so on, ending on highest."""
+    count = math.ceil((highest - lowest) / scan_step - 1e-9)
+    return [lowest + k * scan_step for k in range(count)] + [highest]
 
 
 def checked(swings, rate_ghz):
@@ -57,17 +64,22 @@ def checked(swings, rate_ghz):
     return tuple(float(value) for value in values)
 
 
-def search(swing, lowest=LOWEST_GHZ, highest=HIGHEST_GHZ, steps=STEPS, minimum=MIN_SWING_V, report=print):
-    """Highest rate at which both swings that swing(rate_ghz) returns are at least minimum.
+def search(swing, lowest=LOWEST_GHZ, highest=HIGHEST_GHZ, scan_step=SCAN_STEP_GHZ, halvings=HALVINGS,
+           minimum=MIN_SWING_V, report=print):
+    """Highest rate below the first failing one at which both swings from swing(rate_ghz) are at least minimum.
 
-    The lowest rate must pass and the highest must fail, or the search raises. Each step halves the
-    bracket, so the answer passed and a rate (highest - lowest) / 2**steps above it failed. Where the
-    swing rises again with rate, the answer is whichever pass-to-fail edge the midpoints lead to.
+    The rates from lowest up are tried in steps of scan_step until one fails, and the step between the
+    last passing rate and that failing one is then halved halvings times. The answer passed, a rate at
+    most scan_step / 2**halvings above it failed, and every scan rate below it passed. A failing window
+    narrower than the scan step can fall between two scan rates and be missed. The lowest rate must pass
+    and some rate up to the highest must fail, or the search raises.
     """
     if not 0 < lowest < highest:
         raise ValueError(f"rates {lowest} to {highest} GHz are not an increasing positive range")
-    if not isinstance(steps, int) or steps < 1:
-        raise ValueError(f"steps must be a whole number of at least 1, not {steps!r}")
+    if not (isinstance(scan_step, numbers.Real) and math.isfinite(scan_step) and scan_step > 0):
+        raise ValueError(f"scan step must be a positive number of GHz, not {scan_step!r}")
+    if not isinstance(halvings, int) or isinstance(halvings, bool) or halvings < 1:
+        raise ValueError(f"halvings must be a whole number of at least 1, not {halvings!r}")
 
     def measure(rate_ghz):
         values = checked(swing(rate_ghz), rate_ghz)
@@ -76,17 +88,23 @@ def search(swing, lowest=LOWEST_GHZ, highest=HIGHEST_GHZ, steps=STEPS, minimum=M
                f"{'passes' if passes else 'falls short'}")
         return passes, min(values)
 
-    # check the bracket
+    # scan up to the first failing rate
+    rates = scan_rates(lowest, highest, scan_step)
     passes, below = measure(lowest)
     if not passes:
         raise SearchError(f"the lowest rate {lowest:g} GHz already swings only {below:.4f} V, under {minimum:g} V")
-    passes, above = measure(highest)
-    if passes:
-        raise SearchError(f"the highest rate {highest:g} GHz still swings {above:.4f} V, not under {minimum:g} V")
+    passing = lowest
+    for rate in rates[1:]:
+        passes, smaller = measure(rate)
+        if not passes:
+            failing, above = rate, smaller
+            break
+        passing, below = rate, smaller
+    else:
+        raise SearchError(f"the highest rate {highest:g} GHz still swings {below:.4f} V, not under {minimum:g} V")
 
-    # halve it
-    passing, failing = lowest, highest
-    for _ in range(steps):
+    # halve the last step
+    for _ in range(halvings):
         middle = (passing + failing) / 2
         passes, smaller = measure(middle)
         if passes:

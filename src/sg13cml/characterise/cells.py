@@ -3,15 +3,13 @@ import itertools
 import re
 from dataclasses import dataclass, field
 
-# Fixture of every cell with a VBIAS input, as signoff/cml.toml states it
-FIXTURE = ("xbias VBIAS VDDBIAS VSS cml_bias_1", "vbias VDDBIAS 0 {vdd}")
+from ..records import BIAS, FIXTURE, GROUND, RECORDS, SUPPLY
 
 # Drive levels below VDD
 LOW_OFFSET = 0.33
 HIGH_OFFSET = 0.03
 
-SUPPLIES = ("VDD", "VSS")
-BIAS = "VBIAS"
+SUPPLIES = (SUPPLY, GROUND)
 
 
 @dataclass(frozen=True)
@@ -21,10 +19,7 @@ class Cell:
     inputs: tuple = ()
     functions: dict = field(default_factory=dict)
     bias_output: bool = False
-
-    @property
-    def fixture(self):
-        return () if self.bias_output else FIXTURE
+    fixture: tuple = FIXTURE
 
     def input_pins(self):
         return [pin for true in self.inputs for pin in (true, true + "_N")]
@@ -49,10 +44,12 @@ class Cell:
         return evaluate(self.functions[output], state)
 
 
-CELLS = {
-    "cml_bias_1": Cell("cml_bias_1", ("VBIAS", "VDD", "VSS"), bias_output=True),
-    "cml_buf_1": Cell("cml_buf_1", ("A", "A_N", "Y", "Y_N", "VBIAS", "VDD", "VSS"), ("A",), {"Y": "A"}),
-}
+def from_record(record):
+    return Cell(record.name, record.port_names, record.inputs, dict(record.functions), record.bias_output,
+                record.fixture)
+
+
+CELLS = {name: from_record(record) for name, record in RECORDS.items()}
 
 
 def cell(name):

@@ -3,13 +3,14 @@ import json
 import re
 from pathlib import Path
 
+from ..template import CANVAS
 from . import decks
 from .cells import BIAS, cell as describe, sense, side_states, when
 from .ngspice import TIMEOUT_SECONDS, Run, run_all
 
 SLEWS = (10e-12, 25e-12, 50e-12, 100e-12, 200e-12)
 LOADS = (1e-15, 5e-15, 15e-15, 35e-15, 75e-15)
-HEIGHT_UM = 10.08
+HEIGHT_UM = CANVAS.cell_height
 MIN_SWING = 0.1
 SETTLED_SHARE = 0.05
 

@@ -9,7 +9,9 @@ from pathlib import Path
 
 from .corners import spiceinit_lines
 
-VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\b", re.I)
+NAMED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=", re.I)
+VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)(?=\s|$)",
+                   re.I)
 FAILURE = re.compile(r"\berror\b|\bfailed\b|aborted|timestep too small|no convergence", re.I)
 TIMEOUT_SECONDS = 900
 
@@ -33,12 +35,13 @@ def parse(text, expected, source="ngspice output"):
     expected = [name.lower() for name in expected]
     values = {}
     for line in text.splitlines():
+        named = NAMED.match(line)
+        if not named or named.group(1).lower() not in expected:
+            continue
         match = VALUE.match(line)
         if not match:
-            continue
+            raise SimulationError(f"{source}: cannot read a number in {line.strip()!r}")
         name, number = match.group(1).lower(), float(match.group(2))
-        if name not in expected:
-            continue
         if name in values:
             raise SimulationError(f"{source}: {name} printed twice")
         values[name] = number
