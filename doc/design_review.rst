@@ -103,7 +103,7 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - The characteriser's tests passed with six wrong picks planted in a copy (least instead of greatest max_transition and max_capacitance, flip() not inverting, mean instead of worst tables, a zero delay accepted, the settle check on one output and side, a Liberty result at the wrong temperature). The benches' picks had no tests.
      - medium
      - A test for each pick with unequal values in both orders or a case just past the limit, and each bench's control block run on stand-in cells with unequal outputs in both orders.
-     - tests/test_characterise.py, tests/test_liberty.py and tests/test_benches.py. Each of the six changes, made by hand in a scratch copy, failed at least one of the new tests. The toggle search now stops at the first failing rate (tests/test_toggle.py).
+     - tests/test_characterise.py, tests/test_liberty.py and tests/test_benches.py. Each of the six changes, written into a scratch copy of the characteriser, failed at least one of the new tests. The toggle search now stops at the first failing rate (tests/test_toggle.py).
 
 Second review
 -------------

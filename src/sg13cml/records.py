@@ -40,8 +40,8 @@ def fixed(default):
 
 
 @dataclass(frozen=True)
-class BufferSize:
-    """Device sizes of cml_buf_1, in um."""
+class TailSize:
+    """Steering pair and tail sink, in um."""
 
     pair_w: float = 8.0
     pair_l: float = 0.13
@@ -49,21 +49,21 @@ class BufferSize:
     sink_w: float = 8.0
     sink_l: float = 0.60
     sink_fingers: int = 2
+
+
+@dataclass(frozen=True)
+class BufferSize(TailSize):
+    """Device sizes of cml_buf_1, in um."""
+
     load_w: float = 0.50
     load_l: float = 2.38
     segments: int = 2
 
 
 @dataclass(frozen=True)
-class BiasSize:
+class BiasSize(TailSize):
     """Device sizes of cml_bias_1, in um."""
 
-    pair_w: float = 8.0
-    pair_l: float = 0.13
-    pair_fingers: int = 4
-    sink_w: float = 8.0
-    sink_l: float = 0.60
-    sink_fingers: int = 2
     amp_w: float = 4.0
     amp_l: float = 2.0
     mirror_w: float = 8.0

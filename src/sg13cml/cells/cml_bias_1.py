@@ -3,14 +3,14 @@ from ..devices import CONTACT, RPPD_HEAD_CONTACT, mos_string, rppd_extent, strin
 from ..draw import Drawing, snap
 from ..params import MAX_FINGERS, ParameterError, count, finger_width, mos_length, rppd_length
 from ..primitives import (
-    GATE_BAR, GATE_PAD, GATE_ROW_A, IMPLANT_ENCLOSURE, METAL1_SPACE, PAIR_MIN_FINGER, VIA_PAD_LONG, metal2_bar,
+    GATE_BAR, GATE_PAD, GATE_ROW_A, IMPLANT_ENCLOSURE, METAL1_SPACE, VIA_PAD_LONG, metal2_bar,
     metal2_line, via1,
 )
 from ..records import BiasSize, record
 from ..template import CANVAS, CmlCanvas
 from .routing import (
     METAL2_SPACE, Segment, check_fits, drop, gate_stub, label_rails, output_tap, pair_beside_sink, resistor_chains,
-    serpentine, sink_right, stack_limit, supply_stub, tail_bias_via,
+    serpentine, sink_right, stack_limit, supply_stub, tail_bias_via, tail_sizes,
 )
 
 RECORD = record("cml_bias_1")
@@ -215,17 +215,10 @@ def chain_head(columns, segment: Segment, size: BiasSize, canvas: CmlCanvas, out
 
 def size_from(values) -> BiasSize:
     """Parse the PCell's string parameters."""
-    pair_fingers = count("pair_fingers", values["pair_fingers"], 2, MAX_FINGERS, even=True)
-    sink_fingers = count("sink_fingers", values["sink_fingers"], 1, MAX_FINGERS)
     mirror_fingers = count("mirror_fingers", values["mirror_fingers"], 1, MAX_FINGERS)
     caps = count("caps", values["caps"], 1, MAX_FINGERS)
     return BiasSize(
-        pair_w=round(finger_width("pair_w", values["pair_w"], pair_fingers, minimum=PAIR_MIN_FINGER) * pair_fingers, 6),
-        pair_l=mos_length("pair_l", values["pair_l"]),
-        pair_fingers=pair_fingers,
-        sink_w=round(finger_width("sink_w", values["sink_w"], sink_fingers) * sink_fingers, 6),
-        sink_l=mos_length("sink_l", values["sink_l"]),
-        sink_fingers=sink_fingers,
+        **tail_sizes(values),
         amp_w=finger_width("amp_w", values["amp_w"], 1),
         amp_l=mos_length("amp_l", values["amp_l"]),
         mirror_w=round(finger_width("mirror_w", values["mirror_w"], mirror_fingers) * mirror_fingers, 6),

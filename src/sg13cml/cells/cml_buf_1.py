@@ -1,12 +1,12 @@
 # CML buffer
 from ..draw import Drawing, snap
-from ..params import ParameterError, count, finger_width, length, mos_length, rppd_length, MAX_FINGERS
-from ..primitives import PAIR_MIN_FINGER, load_pair, load_width, metal2_line
+from ..params import count, length, rppd_length
+from ..primitives import load_pair, load_width, metal2_line
 from ..records import BufferSize, record
 from ..template import CANVAS, CmlCanvas
 from .routing import (
     SUPPLY_LINE_CLEARANCE, free_grid_point, label_rails, output_pin, output_tap, pair_beside_sink, pin_on_bar,
-    sink_right, tail_bias_via,
+    sink_right, tail_bias_via, tail_sizes,
 )
 
 RECORD = record("cml_buf_1")
@@ -73,17 +73,10 @@ def draw(drawing: Drawing, size: BufferSize = RECORD.sizes, canvas: CmlCanvas = 
 def size_from(values) -> BufferSize:
     """Parse the PCell's string parameters; the load strips keep the
     template's width and rows."""
-    pair_fingers = count("pair_fingers", values["pair_fingers"], 2, MAX_FINGERS, even=True)
-    sink_fingers = count("sink_fingers", values["sink_fingers"], 1, MAX_FINGERS)
     segments = count("segments", values["segments"], 1, CANVAS.strips // 2)
     load_w = length("load_w", values["load_w"], CANVAS.strip_width, CANVAS.strip_width)
     return BufferSize(
-        pair_w=round(finger_width("pair_w", values["pair_w"], pair_fingers, minimum=PAIR_MIN_FINGER) * pair_fingers, 6),
-        pair_l=mos_length("pair_l", values["pair_l"]),
-        pair_fingers=pair_fingers,
-        sink_w=round(finger_width("sink_w", values["sink_w"], sink_fingers) * sink_fingers, 6),
-        sink_l=mos_length("sink_l", values["sink_l"]),
-        sink_fingers=sink_fingers,
+        **tail_sizes(values),
         load_w=load_w,
         load_l=rppd_length("load_l", values["load_l"]),
         segments=segments,

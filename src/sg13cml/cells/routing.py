@@ -4,9 +4,9 @@ from typing import Dict, List, Sequence, Tuple
 
 from ..devices import POLY_ENDCAP, rppd_strip, string_extent
 from ..draw import Drawing, snap
-from ..params import ParameterError
+from ..params import MAX_FINGERS, ParameterError, count, finger_width, mos_length
 from ..primitives import (
-    HEAD_PAD_HEIGHT, SINK_ROW_FINGERS, VIA_PAD_LONG, VIA_PAD_SHORT, PairLayout, UprightSinkLayout,
+    HEAD_PAD_HEIGHT, PAIR_MIN_FINGER, SINK_ROW_FINGERS, VIA_PAD_LONG, VIA_PAD_SHORT, PairLayout, UprightSinkLayout,
     differential_pair, head_pads, metal2_bar, metal2_line, pair_height, pair_width, resistor_implant,
     upright_height, upright_sink, via1,
 )
@@ -18,6 +18,20 @@ SALBLOCK_EXTENSION = 0.20
 SALBLOCK_SPACE = 0.20
 METAL2_SPACE = 0.21
 SUPPLY_LINE_CLEARANCE = 0.46
+
+
+def tail_sizes(values) -> dict:
+    """Parse the steering pair's and the tail sink's string parameters."""
+    pair_fingers = count("pair_fingers", values["pair_fingers"], 2, MAX_FINGERS, even=True)
+    sink_fingers = count("sink_fingers", values["sink_fingers"], 1, MAX_FINGERS)
+    return {
+        "pair_w": round(finger_width("pair_w", values["pair_w"], pair_fingers, minimum=PAIR_MIN_FINGER) * pair_fingers, 6),
+        "pair_l": mos_length("pair_l", values["pair_l"]),
+        "pair_fingers": pair_fingers,
+        "sink_w": round(finger_width("sink_w", values["sink_w"], sink_fingers) * sink_fingers, 6),
+        "sink_l": mos_length("sink_l", values["sink_l"]),
+        "sink_fingers": sink_fingers,
+    }
 
 
 def check_fits(name: str, top: float, limit: float, what: str):
