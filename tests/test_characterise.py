@@ -1,5 +1,4 @@
 # Characteriser parts without ngspice
-import stat
 import tomllib
 from pathlib import Path
 
@@ -10,6 +9,7 @@ from sg13cml.characterise import decks, measure
 from sg13cml.characterise.cells import Cell, evaluate, sense, side_states, when
 from sg13cml.characterise.measure import CharacterisationError, assemble, mean, read_static, switching, worst
 from sg13cml.characterise.ngspice import Run, SimulationError, parse, run, run_all
+from stand_ins import fake_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = corner("typ_1p20V_25C")
@@ -100,13 +100,6 @@ def test_parse_reads_expected_values():
 def test_parse_fails_on_missing_or_garbled_output(text):
     with pytest.raises(SimulationError, match="^ngspice output: .+"):
         parse(text, ("k0_d_y", "s0_supply"))
-
-
-def fake_ngspice(folder, body):
-    program = folder / "fake_ngspice"
-    program.write_text("#!/bin/sh\n" + body + "\n")
-    program.chmod(program.stat().st_mode | stat.S_IEXEC)
-    return str(program)
 
 
 def test_run_past_time_out_fails(tmp_path):

@@ -1,7 +1,6 @@
 # Toggle rate search
 import os
 import shutil
-import stat
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ import pytest
 from sg13cml.characterise import corner
 from sg13cml.characterise.corners import model_lines, spiceinit_lines
 from sg13cml.characterise.ngspice import SimulationError, parse
+from stand_ins import fake_ngspice
 from sg13cml.toggle import (HALVINGS, HIGHEST_GHZ, LOWEST_GHZ, MIN_SWING_V, SCAN_STEP_GHZ, SearchError,
                             check_netlists, deck, resolution, scan_rates, search, simulated)
 
@@ -35,13 +35,6 @@ class Fake:
     def __call__(self, rate_ghz):
         self.rates.append(rate_ghz)
         return self.passing if rate_ghz <= self.threshold else self.failing
-
-
-def fake_ngspice(folder, body):
-    program = folder / "ngspice"
-    program.write_text("#!/bin/sh\n" + body + "\n")
-    program.chmod(program.stat().st_mode | stat.S_IEXEC)
-    return str(program)
 
 
 def runs_to(threshold):

@@ -7,10 +7,11 @@ from .draw import Drawing, snap
 from .primitives import (
     PAIR_MIN_FINGER, differential_pair, latch_pair, load_pair, metal2_bar, resistor_tail, stacked_pair, upright_sink,
 )
-from .records import parameters
+from .records import TailSize, parameters
 from .template import CANVAS
 
 LIBRARY = "SG13CML"
+TAIL = parameters(TailSize())
 
 
 class _StringPCell(pya.PCellDeclarationHelper):
@@ -50,7 +51,7 @@ def _pair_sizes(values, minimum_finger=PAIR_MIN_FINGER):
 
 class DifferentialPair(_StringPCell):
     title = "differential_pair"
-    defaults = {"w": "8u", "l": "0.13u", "fingers": "4"}
+    defaults = {"w": TAIL["pair_w"], "l": TAIL["pair_l"], "fingers": TAIL["pair_fingers"]}
 
     @staticmethod
     def draw(drawing, values):
@@ -80,7 +81,7 @@ class LatchPair(_StringPCell):
 
 class ResistorTail(_StringPCell):
     title = "resistor_tail"
-    defaults = {"form": "mos", "w": "8u", "l": "0.6u", "fingers": "2"}
+    defaults = {"form": "mos", "w": TAIL["sink_w"], "l": TAIL["sink_l"], "fingers": TAIL["sink_fingers"]}
 
     @staticmethod
     def draw(drawing, values):
