@@ -18,7 +18,7 @@ LIBS := $(CORNERS:%=build/lib/sg13cml_%.lib)
 LAYOUT_SOURCES := $(filter-out src/sg13cml/characterise/% src/sg13cml/liberty.py src/sg13cml/verilog.py,$(shell find src/sg13cml -name '*.py'))
 CHAR_SOURCES := $(shell find src/sg13cml/characterise -name '*.py') src/sg13cml/liberty.py src/sg13cml/records.py src/sg13cml/template.py
 
-.PHONY: all venv gds cell-gds lef extract lib views datasheets check test signoff clean
+.PHONY: all venv gds cell-gds lef extract lib views datasheets study-levels check test signoff clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib
@@ -78,6 +78,13 @@ views: lef lib
 datasheets: | $(VENV)/.installed
 	@test -n "$(RUN)" || { echo 'make datasheets: name the sign-off run, e.g. RUN="the clean-clone CI run of commit 1a2b3c4"'; exit 1; }
 	PYTHONPATH=src $(PY) -m sg13cml.datasheet --run "$(RUN)" --values build/signoff/cml/spec/values.csv --out doc/cells $(CELLS)
+
+# sigma shares of the two-level stack's levels, outside CI
+study-levels: | $(VENV)/.installed
+	PYTHONPATH=src $(PY) -m sg13cml.study.shares --corner slow_1p08V_125C --samples 100 --figure low_drop_v \
+		--out build/study/levels_slow --jobs $(JOBS)
+	PYTHONPATH=src $(PY) -m sg13cml.study.shares --corner typ_1p20V_25C --samples 100 --figure swing_max_v \
+		--out build/study/levels_typ --jobs $(JOBS)
 
 # every step timed, for doc/ci_budget.rst
 check:

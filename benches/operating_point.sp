@@ -12,11 +12,12 @@ van A_N 0 dc {vdd-0.33}
 xdut A A_N Y Y_N VBIAS VDD 0 cml_buf_1
 xload Y Y_N Z Z_N VBIAS VDDLOAD 0 cml_buf_1
 
-* copy each tail sink with its drain held at the probed tail node
+* copy each tail sink with its drain held at the probed drain node
 * Extraction renumbers the cells' own devices, so their model variables cannot be read. These copies
 * carry the same size, gate and drain voltage, and the kit model's vdss of a copy stands for VDSAT.
+* The buffer's sink drains into FOOT, below the always-on series device, and not into TAIL.
 xbufsink BUFSINK VBIAS 0 0 sg13_lv_nmos w=8u l=0.6u ng=2
-ebufsink BUFSINK 0 xdut.tail 0 1
+ebufsink BUFSINK 0 xdut.foot 0 1
 xrepsink REPSINK VBIAS 0 0 sg13_lv_nmos w=8u l=0.6u ng=2
 erepsink REPSINK 0 xbias.rtail 0 1
 
@@ -30,6 +31,8 @@ let level = v(vdd) - 0.33
 set low = "$&level"
 let level = v(xdut.tail)
 set tail_high = "$&level"
+let level = v(xdut.foot)
+set foot_high = "$&level"
 let level = @n.xbufsink.nsg13_lv_nmos[vdss]
 set vdsat_high = "$&level"
 let level = -1e6 * i(vdd)
@@ -49,6 +52,7 @@ alter va dc = $low
 alter van dc = $high
 op
 let tail_low = v(xdut.tail)
+let foot_low = v(xdut.foot)
 let vdsat_low = @n.xbufsink.nsg13_lv_nmos[vdss]
 let supply_low = -1e6 * i(vdd)
 let copy_low = -1e6 * i(ebufsink)
@@ -62,19 +66,21 @@ if ($tail_high) lt tail_low
 end
 
 * pick the state with the lesser margin
-let margin_high = ($tail_high) - ($vdsat_high)
-let margin_low = tail_low - vdsat_low
+let margin_high = ($foot_high) - ($vdsat_high)
+let margin_low = foot_low - vdsat_low
 let buf_margin_v = margin_low
+let buf_foot_v = foot_low
 let buf_vdsat_v = vdsat_low
 let buf_tail_ua = supply_low
 let copy_ua = copy_low
 if margin_high lt margin_low
   let buf_margin_v = margin_high
+  let buf_foot_v = ($foot_high)
   let buf_vdsat_v = ($vdsat_high)
   let buf_tail_ua = ($supply_high)
   let copy_ua = ($copy_high)
 end
-print buf_tail_v buf_vdsat_v buf_margin_v buf_tail_ua
+print buf_tail_v buf_foot_v buf_vdsat_v buf_margin_v buf_tail_ua
 
 * pick the lesser margin of the buffer and the replica
 let margin_v = buf_margin_v

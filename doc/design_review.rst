@@ -87,8 +87,8 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
    * - R15
      - A schematic two-level mux of the buffer's sizes, biased by cml_bias_1, has its low output 0.320 V below VDD at the slow corner at mean less three sigma, under the 0.33 V of the characterised input levels. Mismatch costs most of it, a third of it in the bias cell.
      - high
-     - Cut the bias cell's share of the sigma and let the replica copy the off devices' leak before the two-level cells are drawn. A 0.50 V swing on lower-level pins only after its own review.
-     - Not covered yet. The bench two_level_levels and the sigma study come with the bias cell's error budget.
+     - The divider has 36 segments instead of 12. The replica copies two cells, with two sink units, and copies the off devices of both two-level stacks (off upper device, off lower device and the upper device above it, 16u a unit, gates on VREF), so that the loop adds their leak to the tail. A larger amplifier pair lowered the mean and was not kept. The steps and the sigma shares are in doc/study/levels.rst. The 0.50 V lower-level class is not drawn.
+     - Rows two_level_low_level, two_level_high_level, two_level_swing_mismatch and two_level_swing_max_mismatch of bench two_level_levels, 30 samples at both corners. CIFIGURES15
    * - R16
      - The extracted cml_buf_1 toggled at 1 GHz draws 38 uA of peak-to-peak supply current against 195 uA for sg13g2_buf_1, but its even harmonics are only 2 to 17 dB below the kit cell's.
      - high
@@ -97,8 +97,8 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
    * - R17
      - The sampled level rows of cml_buf_1 pass with thin margins at both ends, so a change made for R15 can break the larger swing at the typical corner.
      - medium
-     - Every change to the bias cell is measured at both ends, and the sampled rows stay in the gating run.
-     - Rows buf_1_low_level and buf_1_swing_max_mismatch of bench buf_1_levels, 30 samples at both corners.
+     - Every change to the bias cell was measured at both ends (doc/study/levels.rst), and the sampled rows stay in the gating run. cml_buf_1 has an always-on series device in its tail, gate on VDD, which puts its sink at the replica's VDS, so that it no longer runs about 2 % above the replica's current.
+     - Rows buf_1_low_level and buf_1_swing_max_mismatch of bench buf_1_levels, 30 samples at both corners. CIFIGURES17
    * - R18
      - The characteriser's tests passed with six wrong picks planted in a copy (least instead of greatest max_transition and max_capacitance, flip() not inverting, mean instead of worst tables, a zero delay accepted, the settle check on one output and side, a Liberty result at the wrong temperature). The benches' picks had no tests.
      - medium
@@ -129,3 +129,26 @@ A second reading of the plan and the specification added two cases. Nothing was 
      - medium
      - The kit block gets the same ports, serial seed load and comparator from further kit cells, and both blocks' states and MATCH are checked against the Python reference at each clock rate before any current is recorded.
      - Not covered yet. The row unbuilt:study:cml_lfsr5 of signoff/pending carries the rule.
+
+Changes to the template
+-----------------------
+
+Two changes of this library's layout depart from the slice template in doc/template.rst. They are listed here so that a review can take them up; neither has been reviewed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - change
+     - reason
+     - checked by
+   * - T1
+     - The always-on series device of cml_buf_1 (an 8u/0.13u sg13_lv_nmos) sits in the upper band, right of the loads and above the sink, although the band table allows only rppd strips or PMOS in an NWell there.
+     - In the device band it needs 21 sites instead of 15, which makes the buffer 40 % larger.
+     - DRC, LVS and abutment of signoff, which place the cell beside itself and the bias cell in flipped rows.
+   * - T2
+     - cml_bias_1 uses Metal3 for two lines: RLOW over the copy of the off lower devices, and VREF to the amplifier and to the copies' gates.
+     - Both lines cross Metal2 bars of the device band that no Metal2 or Metal1 route can pass at 147 sites.
+     - DRC, LVS and the LEF check of signoff. The LEF carries the Metal3 as an obstruction, so the router loses two horizontal tracks over the bias cell.
+

@@ -35,6 +35,8 @@ upper band             6.30 to 9.66        rppd strips, or PMOS in an NWell
 
 The band edge is y = 6.30. Poly of the device band stays at or below y = 6.06, which keeps it 0.20 from the SalBlock of the lowest strip.
 
+Two cells depart from this table, and doc/design_review.rst lists both as T1 and T2 for review. cml_buf_1 has its always-on series device (8u/0.13u, gate on VDD) in the upper band, right of its loads. cml_bias_1 runs two lines on Metal3, which its LEF declares as obstructions.
+
 Each cell's tail sink sits next to the bias line. Its Activ starts at y = 1.26 and its gate reaches VBIAS with a short Metal1 stub and one Via1 at y = 0.84.
 
 Load strips
@@ -79,18 +81,6 @@ Signal pins are Metal1 rectangles centred on the pin grid, x = n × 0.48. VDD an
 Operating point
 ---------------
 
-Every 1x cell steers the current of one 8u/0.6u tail sink, whose gate is VBIAS. The figures below are the extracted cells' own, from the benches operating_point and bias_1 in the clean-clone CI run of commit a7127e2. They replace the hand estimates of the first plan. VDSAT is the kit model's saturation voltage (vdss) of a copy of the sink at the same gate and drain voltage.
+Every 1x cell steers the current of one 8u/0.6u tail sink, whose gate is VBIAS. The replica in cml_bias_1 copies two cells at once, with two such sinks. The figures below are the extracted cells' own, from the benches operating_point and bias_1 in CIRUNOP. VDSAT is the kit model's saturation voltage (vdss) of a copy of the sink at the same gate and drain voltage.
 
-=======================================  =================  ===================
-quantity                                 typ_1p20V_25C      slow_1p08V_125C
-=======================================  =================  ===================
-tail current of the replica              150.3 uA           120.6 uA
-tail current of cml_buf_1                153.7 uA           123.9 uA
-tail node of cml_buf_1                   0.502 V            0.405 V
-tail node of the replica                 0.431 V            0.338 V
-sink VDSAT                               0.242 V            0.295 V
-sink VDS less VDSAT, cml_buf_1           0.260 V            0.111 V
-sink VDS less VDSAT, replica             0.189 V            0.043 V
-=======================================  =================  ===================
-
-The replica copies a two-level stack, so its tail node is the one that a two-level cell will have. At the slow corner its sink keeps only 43 mV of saturation margin. A one-level cell such as cml_buf_1 keeps about 0.07 V more, so its tail carries about 2 % more current than the replica's.
+CITABLEOP

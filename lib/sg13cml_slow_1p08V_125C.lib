@@ -39,8 +39,8 @@ library (sg13cml_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
   }
   cell (cml_bias_1) {
-    area : 387.072;
-    cell_leakage_power : 217605;
+    area : 711.245;
+    cell_leakage_power : 318838;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -58,14 +58,14 @@ library (sg13cml_slow_1p08V_125C) {
   }
   cell (cml_buf_1) {
     area : 72.576;
-    cell_leakage_power : 133854;
+    cell_leakage_power : 139206;
     leakage_power () {
       when : "!A&A_N";
-      value : 133854;
+      value : 139206;
     }
     leakage_power () {
       when : "A&!A_N";
-      value : 133854;
+      value : 139206;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -79,18 +79,18 @@ library (sg13cml_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0146712;
-      rise_capacitance : 0.0146742;
-      fall_capacitance : 0.0146683;
+      capacitance : 0.0148815;
+      rise_capacitance : 0.0148841;
+      fall_capacitance : 0.014879;
       max_transition : 0.2;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0146919;
-      rise_capacitance : 0.0146953;
-      fall_capacitance : 0.0146885;
+      capacitance : 0.014924;
+      rise_capacitance : 0.014927;
+      fall_capacitance : 0.0149211;
       max_transition : 0.2;
     }
     pin (VBIAS) {
@@ -98,9 +98,9 @@ library (sg13cml_slow_1p08V_125C) {
       is_analog : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0429902;
-      rise_capacitance : 0.0429902;
-      fall_capacitance : 0.0429902;
+      capacitance : 0.0449297;
+      rise_capacitance : 0.0449297;
+      fall_capacitance : 0.0449297;
     }
     pin (Y) {
       direction : output;
@@ -116,41 +116,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0246965, 0.0328619, 0.0532925, 0.0941348, 0.175746", \
-            "0.0248211, 0.0319524, 0.0512927, 0.0914909, 0.172716", \
-            "0.0243033, 0.0327922, 0.051701, 0.0900131, 0.170249", \
-            "0.0249199, 0.0335905, 0.0538239, 0.0919503, 0.168874", \
-            "0.0250223, 0.034453, 0.0566379, 0.0967905, 0.172301");
+            "0.0244878, 0.0326296, 0.0530056, 0.0937659, 0.175239", \
+            "0.0241353, 0.0312738, 0.0505842, 0.0906602, 0.171797", \
+            "0.0220854, 0.0308926, 0.0502684, 0.0883878, 0.168437", \
+            "0.0220053, 0.0309734, 0.0516887, 0.0899656, 0.166309", \
+            "0.0231527, 0.0324956, 0.0546956, 0.0950129, 0.170204");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0360189, 0.0522773, 0.0930343, 0.174383, 0.337376", \
-            "0.0426938, 0.0561742, 0.0934048, 0.174341, 0.337374", \
-            "0.0588369, 0.0683148, 0.100822, 0.176448, 0.337345", \
-            "0.0934235, 0.100058, 0.121288, 0.187062, 0.340371", \
-            "0.156929, 0.161393, 0.177526, 0.223988, 0.357883");
+            "0.0362661, 0.0524225, 0.0930169, 0.17431, 0.337067", \
+            "0.0436083, 0.05695, 0.093834, 0.174323, 0.337016", \
+            "0.0610521, 0.0702904, 0.10211, 0.176826, 0.337005", \
+            "0.100294, 0.106165, 0.125741, 0.189196, 0.340694", \
+            "0.169877, 0.173088, 0.18674, 0.229851, 0.360385");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0212855, 0.0287647, 0.0489155, 0.090347, 0.171986", \
-            "0.0230044, 0.0283491, 0.0456527, 0.0865887, 0.168672", \
-            "0.026641, 0.0330756, 0.0469188, 0.0835088, 0.165722", \
-            "0.0288812, 0.0371089, 0.0550817, 0.0863952, 0.16322", \
-            "0.0307355, 0.0402187, 0.062095, 0.100092, 0.167693");
+            "0.021424, 0.0284579, 0.0473324, 0.0878912, 0.169957", \
+            "0.0236933, 0.0289289, 0.0447479, 0.0833242, 0.165677", \
+            "0.0280149, 0.0340932, 0.0468463, 0.0795512, 0.160927", \
+            "0.0303137, 0.0382456, 0.0553479, 0.0844122, 0.156437", \
+            "0.031481, 0.0408478, 0.0622933, 0.0991251, 0.163293");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.032214, 0.0511091, 0.0952661, 0.178532, 0.341001", \
-            "0.025028, 0.0419802, 0.0883868, 0.175331, 0.340416", \
-            "0.0343287, 0.04232, 0.0836132, 0.169503, 0.338169", \
-            "0.0656551, 0.0709512, 0.0907669, 0.169893, 0.332364", \
-            "0.131649, 0.135274, 0.14862, 0.193052, 0.340467");
+            "0.0297654, 0.0476779, 0.0929228, 0.178324, 0.342661", \
+            "0.0236256, 0.037473, 0.0828212, 0.172681, 0.34063", \
+            "0.0327831, 0.0388508, 0.0736366, 0.163379, 0.3359", \
+            "0.062818, 0.0673009, 0.0821508, 0.159098, 0.326876", \
+            "0.128118, 0.131318, 0.143193, 0.179938, 0.331775");
         }
       }
       timing () {
@@ -161,41 +161,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0246965, 0.0328619, 0.0532925, 0.0941348, 0.175746", \
-            "0.0248211, 0.0319524, 0.0512927, 0.0914909, 0.172716", \
-            "0.0243033, 0.0327922, 0.051701, 0.0900131, 0.170249", \
-            "0.0249199, 0.0335905, 0.0538239, 0.0919503, 0.168874", \
-            "0.0250223, 0.034453, 0.0566379, 0.0967905, 0.172301");
+            "0.0244878, 0.0326296, 0.0530056, 0.0937659, 0.175239", \
+            "0.0241353, 0.0312738, 0.0505842, 0.0906602, 0.171797", \
+            "0.0220854, 0.0308926, 0.0502684, 0.0883878, 0.168437", \
+            "0.0220053, 0.0309734, 0.0516887, 0.0899656, 0.166309", \
+            "0.0231527, 0.0324956, 0.0546956, 0.0950129, 0.170204");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0360189, 0.0522773, 0.0930343, 0.174383, 0.337376", \
-            "0.0426938, 0.0561742, 0.0934048, 0.174341, 0.337374", \
-            "0.0588369, 0.0683148, 0.100822, 0.176448, 0.337345", \
-            "0.0934235, 0.100058, 0.121288, 0.187062, 0.340371", \
-            "0.156929, 0.161393, 0.177526, 0.223988, 0.357883");
+            "0.0362661, 0.0524225, 0.0930169, 0.17431, 0.337067", \
+            "0.0436083, 0.05695, 0.093834, 0.174323, 0.337016", \
+            "0.0610521, 0.0702904, 0.10211, 0.176826, 0.337005", \
+            "0.100294, 0.106165, 0.125741, 0.189196, 0.340694", \
+            "0.169877, 0.173088, 0.18674, 0.229851, 0.360385");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0212855, 0.0287647, 0.0489155, 0.090347, 0.171986", \
-            "0.0230044, 0.0283491, 0.0456527, 0.0865887, 0.168672", \
-            "0.026641, 0.0330756, 0.0469188, 0.0835088, 0.165722", \
-            "0.0288812, 0.0371089, 0.0550817, 0.0863952, 0.16322", \
-            "0.0307355, 0.0402187, 0.062095, 0.100092, 0.167693");
+            "0.021424, 0.0284579, 0.0473324, 0.0878912, 0.169957", \
+            "0.0236933, 0.0289289, 0.0447479, 0.0833242, 0.165677", \
+            "0.0280149, 0.0340932, 0.0468463, 0.0795512, 0.160927", \
+            "0.0303137, 0.0382456, 0.0553479, 0.0844122, 0.156437", \
+            "0.031481, 0.0408478, 0.0622933, 0.0991251, 0.163293");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.032214, 0.0511091, 0.0952661, 0.178532, 0.341001", \
-            "0.025028, 0.0419802, 0.0883868, 0.175331, 0.340416", \
-            "0.0343287, 0.04232, 0.0836132, 0.169503, 0.338169", \
-            "0.0656551, 0.0709512, 0.0907669, 0.169893, 0.332364", \
-            "0.131649, 0.135274, 0.14862, 0.193052, 0.340467");
+            "0.0297654, 0.0476779, 0.0929228, 0.178324, 0.342661", \
+            "0.0236256, 0.037473, 0.0828212, 0.172681, 0.34063", \
+            "0.0327831, 0.0388508, 0.0736366, 0.163379, 0.3359", \
+            "0.062818, 0.0673009, 0.0821508, 0.159098, 0.326876", \
+            "0.128118, 0.131318, 0.143193, 0.179938, 0.331775");
         }
       }
       internal_power () {
@@ -204,21 +204,21 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.00117668, -0.00582747, -0.0174523, -0.040703, -0.0872076", \
-            "-0.00123984, -0.00589063, -0.0175165, -0.0407672, -0.0872708", \
-            "-0.00134062, -0.00599141, -0.0176195, -0.0408712, -0.0873748", \
-            "-0.00152757, -0.00618267, -0.017815, -0.0410711, -0.0875758", \
-            "-0.00188798, -0.00654849, -0.0181873, -0.0414542, -0.0879664");
+            "-0.00118074, -0.00583247, -0.0174596, -0.0407161, -0.0872312", \
+            "-0.00124162, -0.00589227, -0.0175183, -0.0407748, -0.0872889", \
+            "-0.0013418, -0.00599244, -0.0176196, -0.0408761, -0.0873901", \
+            "-0.00152765, -0.0061837, -0.0178163, -0.041076, -0.0875911", \
+            "-0.00188793, -0.00654722, -0.0181895, -0.0414579, -0.0879816");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.00114428, -0.00579399, -0.0174188, -0.0406695, -0.0871741", \
-            "-0.00120852, -0.00585823, -0.017483, -0.0407337, -0.0872362", \
-            "-0.0013093, -0.00596009, -0.0175871, -0.0408378, -0.0873402", \
-            "-0.00149733, -0.00615135, -0.0177837, -0.0410387, -0.0875423", \
-            "-0.00185666, -0.00651609, -0.018156, -0.0414218, -0.087933");
+            "-0.0011343, -0.00578495, -0.0174121, -0.0406686, -0.0871826", \
+            "-0.00119626, -0.00584583, -0.0174708, -0.0407262, -0.0872403", \
+            "-0.00129644, -0.00594708, -0.0175732, -0.0408286, -0.0873415", \
+            "-0.00148445, -0.00613942, -0.0177709, -0.0410295, -0.0875436", \
+            "-0.00184365, -0.00650294, -0.0181441, -0.0414125, -0.087933");
         }
       }
     }
@@ -236,41 +236,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0259525, 0.0341148, 0.0545496, 0.0954084, 0.177002", \
-            "0.0259523, 0.0331411, 0.0525363, 0.0927599, 0.174059", \
-            "0.0256685, 0.0341382, 0.0528363, 0.0912635, 0.171579", \
-            "0.0261399, 0.0347756, 0.0549751, 0.0930578, 0.170119", \
-            "0.0262023, 0.0356107, 0.0577483, 0.0978663, 0.173376");
+            "0.0256891, 0.0338276, 0.0542021, 0.0949537, 0.176457", \
+            "0.0252364, 0.0324325, 0.0517747, 0.0918672, 0.172972", \
+            "0.0234927, 0.0322435, 0.0513927, 0.0895702, 0.169622", \
+            "0.0233341, 0.032236, 0.0528611, 0.0910724, 0.167509", \
+            "0.0244663, 0.0337745, 0.0558865, 0.0961179, 0.171289");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0377698, 0.0541007, 0.0948958, 0.176374, 0.339306", \
-            "0.0438125, 0.0575363, 0.0950066, 0.176327, 0.339282", \
-            "0.0593163, 0.0692582, 0.102261, 0.178124, 0.339267", \
-            "0.093739, 0.100337, 0.122337, 0.188516, 0.342144", \
-            "0.157144, 0.161588, 0.178201, 0.225083, 0.359453");
+            "0.0379491, 0.0541523, 0.0947888, 0.176122, 0.338835", \
+            "0.0448479, 0.058333, 0.0953651, 0.176098, 0.338855", \
+            "0.0618054, 0.0713973, 0.103571, 0.178556, 0.338799", \
+            "0.100874, 0.106576, 0.126763, 0.190719, 0.342425", \
+            "0.170095, 0.173432, 0.18755, 0.230992, 0.361989");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0224274, 0.0299325, 0.0500438, 0.0913636, 0.172904", \
-            "0.0237307, 0.029242, 0.0467431, 0.0876025, 0.16962", \
-            "0.027531, 0.0339012, 0.0477541, 0.0845734, 0.166628", \
-            "0.0299151, 0.038067, 0.0559393, 0.0872493, 0.164221", \
-            "0.0318574, 0.0413044, 0.06308, 0.100977, 0.16862");
+            "0.0224715, 0.0295478, 0.0484901, 0.0890695, 0.171094", \
+            "0.024423, 0.0297745, 0.0457779, 0.0844689, 0.166786", \
+            "0.0289115, 0.0349074, 0.047612, 0.0806437, 0.162053", \
+            "0.0314079, 0.0392489, 0.0562274, 0.0851876, 0.157566", \
+            "0.0327172, 0.0420312, 0.0633627, 0.100064, 0.164233");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0333905, 0.0519341, 0.0957535, 0.178877, 0.341358", \
-            "0.0262334, 0.0432183, 0.0892545, 0.175864, 0.340797", \
-            "0.0346747, 0.0433813, 0.0846672, 0.170223, 0.338699", \
-            "0.0659579, 0.0714426, 0.0919528, 0.170824, 0.333069", \
-            "0.131796, 0.135565, 0.14911, 0.194214, 0.341281");
+            "0.0315688, 0.0494089, 0.0943696, 0.179584, 0.343833", \
+            "0.0248397, 0.0390979, 0.0845263, 0.174119, 0.341857", \
+            "0.0330823, 0.0397542, 0.075358, 0.164931, 0.337248", \
+            "0.0631863, 0.0677939, 0.0831755, 0.160679, 0.328267", \
+            "0.128304, 0.131667, 0.143795, 0.181293, 0.333216");
         }
       }
       timing () {
@@ -281,41 +281,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0259525, 0.0341148, 0.0545496, 0.0954084, 0.177002", \
-            "0.0259523, 0.0331411, 0.0525363, 0.0927599, 0.174059", \
-            "0.0256685, 0.0341382, 0.0528363, 0.0912635, 0.171579", \
-            "0.0261399, 0.0347756, 0.0549751, 0.0930578, 0.170119", \
-            "0.0262023, 0.0356107, 0.0577483, 0.0978663, 0.173376");
+            "0.0256891, 0.0338276, 0.0542021, 0.0949537, 0.176457", \
+            "0.0252364, 0.0324325, 0.0517747, 0.0918672, 0.172972", \
+            "0.0234927, 0.0322435, 0.0513927, 0.0895702, 0.169622", \
+            "0.0233341, 0.032236, 0.0528611, 0.0910724, 0.167509", \
+            "0.0244663, 0.0337745, 0.0558865, 0.0961179, 0.171289");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0377698, 0.0541007, 0.0948958, 0.176374, 0.339306", \
-            "0.0438125, 0.0575363, 0.0950066, 0.176327, 0.339282", \
-            "0.0593163, 0.0692582, 0.102261, 0.178124, 0.339267", \
-            "0.093739, 0.100337, 0.122337, 0.188516, 0.342144", \
-            "0.157144, 0.161588, 0.178201, 0.225083, 0.359453");
+            "0.0379491, 0.0541523, 0.0947888, 0.176122, 0.338835", \
+            "0.0448479, 0.058333, 0.0953651, 0.176098, 0.338855", \
+            "0.0618054, 0.0713973, 0.103571, 0.178556, 0.338799", \
+            "0.100874, 0.106576, 0.126763, 0.190719, 0.342425", \
+            "0.170095, 0.173432, 0.18755, 0.230992, 0.361989");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0224274, 0.0299325, 0.0500438, 0.0913636, 0.172904", \
-            "0.0237307, 0.029242, 0.0467431, 0.0876025, 0.16962", \
-            "0.027531, 0.0339012, 0.0477541, 0.0845734, 0.166628", \
-            "0.0299151, 0.038067, 0.0559393, 0.0872493, 0.164221", \
-            "0.0318574, 0.0413044, 0.06308, 0.100977, 0.16862");
+            "0.0224715, 0.0295478, 0.0484901, 0.0890695, 0.171094", \
+            "0.024423, 0.0297745, 0.0457779, 0.0844689, 0.166786", \
+            "0.0289115, 0.0349074, 0.047612, 0.0806437, 0.162053", \
+            "0.0314079, 0.0392489, 0.0562274, 0.0851876, 0.157566", \
+            "0.0327172, 0.0420312, 0.0633627, 0.100064, 0.164233");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0333905, 0.0519341, 0.0957535, 0.178877, 0.341358", \
-            "0.0262334, 0.0432183, 0.0892545, 0.175864, 0.340797", \
-            "0.0346747, 0.0433813, 0.0846672, 0.170223, 0.338699", \
-            "0.0659579, 0.0714426, 0.0919528, 0.170824, 0.333069", \
-            "0.131796, 0.135565, 0.14911, 0.194214, 0.341281");
+            "0.0315688, 0.0494089, 0.0943696, 0.179584, 0.343833", \
+            "0.0248397, 0.0390979, 0.0845263, 0.174119, 0.341857", \
+            "0.0330823, 0.0397542, 0.075358, 0.164931, 0.337248", \
+            "0.0631863, 0.0677939, 0.0831755, 0.160679, 0.328267", \
+            "0.128304, 0.131667, 0.143795, 0.181293, 0.333216");
         }
       }
     }

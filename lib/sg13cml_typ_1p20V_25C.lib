@@ -39,8 +39,8 @@ library (sg13cml_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
   }
   cell (cml_bias_1) {
-    area : 387.072;
-    cell_leakage_power : 302222;
+    area : 711.245;
+    cell_leakage_power : 427112;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -58,14 +58,14 @@ library (sg13cml_typ_1p20V_25C) {
   }
   cell (cml_buf_1) {
     area : 72.576;
-    cell_leakage_power : 184472;
+    cell_leakage_power : 183398;
     leakage_power () {
       when : "!A&A_N";
-      value : 184472;
+      value : 183398;
     }
     leakage_power () {
       when : "A&!A_N";
-      value : 184472;
+      value : 183398;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -79,18 +79,18 @@ library (sg13cml_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0158767;
-      rise_capacitance : 0.0158789;
-      fall_capacitance : 0.0158744;
+      capacitance : 0.015846;
+      rise_capacitance : 0.0158484;
+      fall_capacitance : 0.0158435;
       max_transition : 0.2;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0159051;
-      rise_capacitance : 0.0159087;
-      fall_capacitance : 0.0159014;
+      capacitance : 0.0158939;
+      rise_capacitance : 0.0158974;
+      fall_capacitance : 0.0158904;
       max_transition : 0.2;
     }
     pin (VBIAS) {
@@ -98,9 +98,9 @@ library (sg13cml_typ_1p20V_25C) {
       is_analog : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0446557;
-      rise_capacitance : 0.0446557;
-      fall_capacitance : 0.0446557;
+      capacitance : 0.0452598;
+      rise_capacitance : 0.0452598;
+      fall_capacitance : 0.0452598;
     }
     pin (Y) {
       direction : output;
@@ -116,41 +116,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0216966, 0.0290531, 0.0475949, 0.0847877, 0.159139", \
-            "0.0222455, 0.0285135, 0.0459153, 0.0824342, 0.156442", \
-            "0.0217921, 0.0292626, 0.0468163, 0.0814016, 0.15437", \
-            "0.022648, 0.0305254, 0.0488206, 0.0837102, 0.153243", \
-            "0.0225418, 0.0311755, 0.0515211, 0.0882345, 0.156691");
+            "0.0216909, 0.0290374, 0.0475497, 0.0846964, 0.159061", \
+            "0.0216122, 0.0278829, 0.0452281, 0.0816575, 0.155617", \
+            "0.0196258, 0.0274691, 0.0454889, 0.0798137, 0.152654", \
+            "0.0205239, 0.0285432, 0.0471546, 0.0820671, 0.151171", \
+            "0.0218325, 0.0303471, 0.0505357, 0.0872135, 0.155387");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0325778, 0.0474068, 0.0845607, 0.158834, 0.307326", \
-            "0.0396752, 0.0517182, 0.0856253, 0.158762, 0.307349", \
-            "0.0553472, 0.0634493, 0.092413, 0.161078, 0.307291", \
-            "0.0868128, 0.0930698, 0.112587, 0.171472, 0.310591", \
-            "0.14949, 0.153313, 0.167282, 0.208825, 0.328528");
+            "0.0328302, 0.0475774, 0.0846613, 0.158896, 0.307515", \
+            "0.0407885, 0.0526267, 0.0861663, 0.158802, 0.307499", \
+            "0.0585373, 0.0661293, 0.0940965, 0.161812, 0.30741", \
+            "0.0949762, 0.100058, 0.117384, 0.173973, 0.311355", \
+            "0.159532, 0.162658, 0.174857, 0.213866, 0.331027");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0185857, 0.0253448, 0.043878, 0.0817399, 0.15613", \
-            "0.0208504, 0.0252965, 0.0408198, 0.0783619, 0.153172", \
-            "0.0234927, 0.0295988, 0.0429727, 0.075799, 0.150636", \
-            "0.0254011, 0.0330578, 0.0499341, 0.0796851, 0.148546", \
-            "0.0270259, 0.0356839, 0.0558687, 0.0912274, 0.154262");
+            "0.0190229, 0.0253108, 0.0425451, 0.079878, 0.154948", \
+            "0.0216242, 0.0259408, 0.0397694, 0.0751294, 0.150656", \
+            "0.0248738, 0.0305757, 0.042699, 0.0714485, 0.14615", \
+            "0.0264915, 0.0338847, 0.0499254, 0.07742, 0.141922", \
+            "0.0272714, 0.0358567, 0.0557087, 0.0900481, 0.150057");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0288618, 0.0463436, 0.0865219, 0.162355, 0.310447", \
-            "0.0230525, 0.0386436, 0.0805558, 0.159611, 0.310075", \
-            "0.0344838, 0.0407909, 0.0777484, 0.154881, 0.307962", \
-            "0.0653237, 0.0701287, 0.0871125, 0.15701, 0.303582", \
-            "0.130623, 0.133662, 0.14541, 0.182971, 0.313879");
+            "0.0260106, 0.0427244, 0.0844943, 0.162595, 0.312823", \
+            "0.0207349, 0.0327524, 0.0744806, 0.157104, 0.311114", \
+            "0.0316734, 0.036151, 0.0665003, 0.148699, 0.306324", \
+            "0.0608455, 0.0649905, 0.0780401, 0.145991, 0.298564", \
+            "0.124745, 0.12752, 0.138259, 0.169579, 0.304919");
         }
       }
       timing () {
@@ -161,41 +161,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0216966, 0.0290531, 0.0475949, 0.0847877, 0.159139", \
-            "0.0222455, 0.0285135, 0.0459153, 0.0824342, 0.156442", \
-            "0.0217921, 0.0292626, 0.0468163, 0.0814016, 0.15437", \
-            "0.022648, 0.0305254, 0.0488206, 0.0837102, 0.153243", \
-            "0.0225418, 0.0311755, 0.0515211, 0.0882345, 0.156691");
+            "0.0216909, 0.0290374, 0.0475497, 0.0846964, 0.159061", \
+            "0.0216122, 0.0278829, 0.0452281, 0.0816575, 0.155617", \
+            "0.0196258, 0.0274691, 0.0454889, 0.0798137, 0.152654", \
+            "0.0205239, 0.0285432, 0.0471546, 0.0820671, 0.151171", \
+            "0.0218325, 0.0303471, 0.0505357, 0.0872135, 0.155387");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0325778, 0.0474068, 0.0845607, 0.158834, 0.307326", \
-            "0.0396752, 0.0517182, 0.0856253, 0.158762, 0.307349", \
-            "0.0553472, 0.0634493, 0.092413, 0.161078, 0.307291", \
-            "0.0868128, 0.0930698, 0.112587, 0.171472, 0.310591", \
-            "0.14949, 0.153313, 0.167282, 0.208825, 0.328528");
+            "0.0328302, 0.0475774, 0.0846613, 0.158896, 0.307515", \
+            "0.0407885, 0.0526267, 0.0861663, 0.158802, 0.307499", \
+            "0.0585373, 0.0661293, 0.0940965, 0.161812, 0.30741", \
+            "0.0949762, 0.100058, 0.117384, 0.173973, 0.311355", \
+            "0.159532, 0.162658, 0.174857, 0.213866, 0.331027");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0185857, 0.0253448, 0.043878, 0.0817399, 0.15613", \
-            "0.0208504, 0.0252965, 0.0408198, 0.0783619, 0.153172", \
-            "0.0234927, 0.0295988, 0.0429727, 0.075799, 0.150636", \
-            "0.0254011, 0.0330578, 0.0499341, 0.0796851, 0.148546", \
-            "0.0270259, 0.0356839, 0.0558687, 0.0912274, 0.154262");
+            "0.0190229, 0.0253108, 0.0425451, 0.079878, 0.154948", \
+            "0.0216242, 0.0259408, 0.0397694, 0.0751294, 0.150656", \
+            "0.0248738, 0.0305757, 0.042699, 0.0714485, 0.14615", \
+            "0.0264915, 0.0338847, 0.0499254, 0.07742, 0.141922", \
+            "0.0272714, 0.0358567, 0.0557087, 0.0900481, 0.150057");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0288618, 0.0463436, 0.0865219, 0.162355, 0.310447", \
-            "0.0230525, 0.0386436, 0.0805558, 0.159611, 0.310075", \
-            "0.0344838, 0.0407909, 0.0777484, 0.154881, 0.307962", \
-            "0.0653237, 0.0701287, 0.0871125, 0.15701, 0.303582", \
-            "0.130623, 0.133662, 0.14541, 0.182971, 0.313879");
+            "0.0260106, 0.0427244, 0.0844943, 0.162595, 0.312823", \
+            "0.0207349, 0.0327524, 0.0744806, 0.157104, 0.311114", \
+            "0.0316734, 0.036151, 0.0665003, 0.148699, 0.306324", \
+            "0.0608455, 0.0649905, 0.0780401, 0.145991, 0.298564", \
+            "0.124745, 0.12752, 0.138259, 0.169579, 0.304919");
         }
       }
       internal_power () {
@@ -204,21 +204,21 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.00145005, -0.00719481, -0.0215513, -0.0502679, -0.107707", \
-            "-0.00152705, -0.00726941, -0.0216271, -0.0503425, -0.107779", \
-            "-0.00164257, -0.00738853, -0.0217462, -0.0504616, -0.107897", \
-            "-0.00185808, -0.00760765, -0.0219714, -0.0506904, -0.108125", \
-            "-0.00227463, -0.00802659, -0.0223999, -0.0511273, -0.108567");
+            "-0.00145993, -0.00721035, -0.0215786, -0.05032, -0.107806", \
+            "-0.00152087, -0.0072677, -0.021636, -0.0503749, -0.107859", \
+            "-0.00161202, -0.00736124, -0.0217295, -0.0504684, -0.107951", \
+            "-0.00178118, -0.007534, -0.0219083, -0.0506484, -0.10813", \
+            "-0.00210503, -0.00786026, -0.0222417, -0.0509891, -0.108473");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.00142605, -0.00717081, -0.0215273, -0.0502427, -0.107682", \
-            "-0.00150425, -0.00724661, -0.0216031, -0.0503173, -0.107754", \
-            "-0.00161977, -0.00736453, -0.0217234, -0.0504376, -0.107872", \
-            "-0.00183528, -0.00758365, -0.0219486, -0.0506676, -0.108101", \
-            "-0.00225063, -0.00800259, -0.0223759, -0.0511033, -0.108543");
+            "-0.00141313, -0.00716115, -0.0215294, -0.0502696, -0.107756", \
+            "-0.00147287, -0.0072197, -0.0215868, -0.0503257, -0.10781", \
+            "-0.00156522, -0.00731324, -0.0216815, -0.0504192, -0.107902", \
+            "-0.00173558, -0.0074872, -0.0218603, -0.0505992, -0.108081", \
+            "-0.00205823, -0.00781346, -0.0221937, -0.0509411, -0.108425");
         }
       }
     }
@@ -236,41 +236,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0228073, 0.0301625, 0.048711, 0.08591, 0.16025", \
-            "0.0231998, 0.0295387, 0.0470067, 0.0835518, 0.157568", \
-            "0.0229185, 0.0303618, 0.0477916, 0.0824875, 0.155524", \
-            "0.0236887, 0.0315344, 0.0497958, 0.0846724, 0.154375", \
-            "0.0235616, 0.0321876, 0.0524969, 0.089161, 0.157676");
+            "0.0227601, 0.0301111, 0.0486193, 0.0857789, 0.160119", \
+            "0.0225673, 0.0288999, 0.0462933, 0.0827425, 0.156696", \
+            "0.0208445, 0.0286181, 0.0464711, 0.0808694, 0.15375", \
+            "0.0216844, 0.029643, 0.0481675, 0.0831114, 0.152228", \
+            "0.022996, 0.0314768, 0.0515964, 0.0881948, 0.15639");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0341933, 0.0490821, 0.0862955, 0.160567, 0.309119", \
-            "0.0406688, 0.0529776, 0.0871399, 0.160454, 0.30913", \
-            "0.0557349, 0.064287, 0.0937549, 0.162644, 0.309058", \
-            "0.0871091, 0.093713, 0.113476, 0.172828, 0.312184", \
-            "0.149703, 0.1537, 0.167801, 0.209781, 0.329919");
+            "0.03438, 0.0491492, 0.086262, 0.160569, 0.309148", \
+            "0.0418924, 0.0539146, 0.0876034, 0.160479, 0.309142", \
+            "0.0591052, 0.0670678, 0.0954397, 0.163286, 0.309023", \
+            "0.09538, 0.100802, 0.118289, 0.175337, 0.312954", \
+            "0.159706, 0.162985, 0.17545, 0.21484, 0.332443");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0195488, 0.0263479, 0.0448288, 0.0825647, 0.156882", \
-            "0.0214171, 0.026016, 0.0417403, 0.0792016, 0.153887", \
-            "0.0242813, 0.0303284, 0.0436231, 0.0766952, 0.151397", \
-            "0.0263181, 0.0339135, 0.0506859, 0.0804267, 0.149371", \
-            "0.0280139, 0.0366303, 0.0567254, 0.0919874, 0.155051");
+            "0.0199332, 0.02627, 0.0435729, 0.080896, 0.155887", \
+            "0.0221985, 0.0266288, 0.0406678, 0.0761429, 0.151618", \
+            "0.0256889, 0.0313124, 0.043311, 0.0724286, 0.147112", \
+            "0.0274868, 0.0348003, 0.0507198, 0.0781699, 0.14291", \
+            "0.0283806, 0.0369253, 0.0566703, 0.0908848, 0.150878");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0298824, 0.0470354, 0.0869858, 0.162736, 0.310761", \
-            "0.0240977, 0.0397109, 0.0812147, 0.160097, 0.31042", \
-            "0.0348654, 0.041649, 0.0786621, 0.15552, 0.308425", \
-            "0.0655668, 0.0705413, 0.0880857, 0.157863, 0.304203", \
-            "0.130711, 0.133847, 0.145881, 0.183956, 0.31458");
+            "0.0276677, 0.0443053, 0.0857776, 0.163673, 0.31388", \
+            "0.0217355, 0.0342187, 0.0759962, 0.158331, 0.312222", \
+            "0.0320543, 0.036818, 0.0680887, 0.150109, 0.307538", \
+            "0.061143, 0.0654078, 0.0787618, 0.147427, 0.299856", \
+            "0.124922, 0.127834, 0.138738, 0.17061, 0.306251");
         }
       }
       timing () {
@@ -281,41 +281,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0228073, 0.0301625, 0.048711, 0.08591, 0.16025", \
-            "0.0231998, 0.0295387, 0.0470067, 0.0835518, 0.157568", \
-            "0.0229185, 0.0303618, 0.0477916, 0.0824875, 0.155524", \
-            "0.0236887, 0.0315344, 0.0497958, 0.0846724, 0.154375", \
-            "0.0235616, 0.0321876, 0.0524969, 0.089161, 0.157676");
+            "0.0227601, 0.0301111, 0.0486193, 0.0857789, 0.160119", \
+            "0.0225673, 0.0288999, 0.0462933, 0.0827425, 0.156696", \
+            "0.0208445, 0.0286181, 0.0464711, 0.0808694, 0.15375", \
+            "0.0216844, 0.029643, 0.0481675, 0.0831114, 0.152228", \
+            "0.022996, 0.0314768, 0.0515964, 0.0881948, 0.15639");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0341933, 0.0490821, 0.0862955, 0.160567, 0.309119", \
-            "0.0406688, 0.0529776, 0.0871399, 0.160454, 0.30913", \
-            "0.0557349, 0.064287, 0.0937549, 0.162644, 0.309058", \
-            "0.0871091, 0.093713, 0.113476, 0.172828, 0.312184", \
-            "0.149703, 0.1537, 0.167801, 0.209781, 0.329919");
+            "0.03438, 0.0491492, 0.086262, 0.160569, 0.309148", \
+            "0.0418924, 0.0539146, 0.0876034, 0.160479, 0.309142", \
+            "0.0591052, 0.0670678, 0.0954397, 0.163286, 0.309023", \
+            "0.09538, 0.100802, 0.118289, 0.175337, 0.312954", \
+            "0.159706, 0.162985, 0.17545, 0.21484, 0.332443");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0195488, 0.0263479, 0.0448288, 0.0825647, 0.156882", \
-            "0.0214171, 0.026016, 0.0417403, 0.0792016, 0.153887", \
-            "0.0242813, 0.0303284, 0.0436231, 0.0766952, 0.151397", \
-            "0.0263181, 0.0339135, 0.0506859, 0.0804267, 0.149371", \
-            "0.0280139, 0.0366303, 0.0567254, 0.0919874, 0.155051");
+            "0.0199332, 0.02627, 0.0435729, 0.080896, 0.155887", \
+            "0.0221985, 0.0266288, 0.0406678, 0.0761429, 0.151618", \
+            "0.0256889, 0.0313124, 0.043311, 0.0724286, 0.147112", \
+            "0.0274868, 0.0348003, 0.0507198, 0.0781699, 0.14291", \
+            "0.0283806, 0.0369253, 0.0566703, 0.0908848, 0.150878");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0298824, 0.0470354, 0.0869858, 0.162736, 0.310761", \
-            "0.0240977, 0.0397109, 0.0812147, 0.160097, 0.31042", \
-            "0.0348654, 0.041649, 0.0786621, 0.15552, 0.308425", \
-            "0.0655668, 0.0705413, 0.0880857, 0.157863, 0.304203", \
-            "0.130711, 0.133847, 0.145881, 0.183956, 0.31458");
+            "0.0276677, 0.0443053, 0.0857776, 0.163673, 0.31388", \
+            "0.0217355, 0.0342187, 0.0759962, 0.158331, 0.312222", \
+            "0.0320543, 0.036818, 0.0680887, 0.150109, 0.307538", \
+            "0.061143, 0.0654078, 0.0787618, 0.147427, 0.299856", \
+            "0.124922, 0.127834, 0.138738, 0.17061, 0.306251");
         }
       }
     }

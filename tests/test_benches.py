@@ -14,7 +14,7 @@ VDD = 1.2
 
 OPERATING_POINT = (
     "replica_tail_v", "replica_vdsat_v", "replica_margin_v", "replica_tail_ua",
-    "buf_tail_v", "buf_vdsat_v", "buf_margin_v", "buf_tail_ua", "margin_v",
+    "buf_tail_v", "buf_foot_v", "buf_vdsat_v", "buf_margin_v", "buf_tail_ua", "margin_v",
 )
 CHAIN = ("third_high_drop_v", "third_low_drop_v", "third_swing_v", "third_swing_max_v")
 
@@ -66,6 +66,7 @@ def op_levels(**changes):
         "stub_tail_a_high": 0.45, "stub_tail_a_low": 0.45,
         "stub_supply_a_high": 150e-6, "stub_supply_a_low": 150e-6,
         "stub_pull_a_high": 0.0, "stub_pull_a_low": 0.0,
+        "stub_series_drop": 0.0,
     }
     levels.update(changes)
     return levels
@@ -155,6 +156,14 @@ def test_op_margin_just_below_zero(tmp_path, vdsat, level, figure):
     assert result["margin_v"] == pytest.approx(result[figure], abs=1e-5)
 
 
+def test_op_margin_is_taken_at_the_foot(tmp_path):
+    result = run_op(tmp_path, "foot", op_levels(stub_series_drop=0.05))
+    print(f"tail {result['buf_tail_v']:.4f} V, foot {result['buf_foot_v']:.4f} V, margin {result['buf_margin_v']:.4f} V")
+    assert result["buf_tail_v"] == pytest.approx(0.45, abs=1e-6)
+    assert result["buf_foot_v"] == pytest.approx(0.40, abs=1e-6)
+    assert result["buf_margin_v"] == pytest.approx(0.40 - result["buf_vdsat_v"], abs=1e-5)
+
+
 def test_op_margin_just_above_zero(tmp_path, vdsat):
     result = run_op(tmp_path, "inside", op_levels(stub_rtail=round(vdsat + 0.002, 6)))
     assert 0.0015 < result["margin_v"] < 0.0025
@@ -162,9 +171,12 @@ def test_op_margin_just_above_zero(tmp_path, vdsat):
 
 @pytest.mark.parametrize("left_out, deck_edit", [
     (("btail ",), None),
+    (("bfoot ",), None),
     (("vrtail ",), None),
     ((), lambda body: body.replace("xdut.tail", "xdut.tial")),
-], ids=["buffer_without_tail", "bias_without_rtail", "deck_probes_a_missing_net"])
+    ((), lambda body: body.replace("xdut.foot", "xdut.fout")),
+], ids=["buffer_without_tail", "buffer_without_foot", "bias_without_rtail", "deck_probes_a_missing_net",
+        "deck_probes_a_missing_foot"])
 def test_op_fails_on_a_missing_net(tmp_path, left_out, deck_edit):
     with pytest.raises(SimulationError):
         run_op(tmp_path, "missing", op_levels(), stub=stand_in("bench_op_cells.sp", *left_out), edit=deck_edit)

@@ -162,7 +162,7 @@ def test_open_loop_moves_both_sinks():
 
 def test_open_loop_on_schematic():
     _, sinks = loop.open_loop((ROOT / "cells" / "cml_bias_1.spice").read_text())
-    assert sinks == ["XM3"]
+    assert sinks == ["XM3", "XM4"]
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -164,6 +164,7 @@ def test_unknown_parameter_and_cell_raise():
     ({"segments": "3"}, "segments"),
     ({"sink_l": "0.125u"}, "sink_l"),
     ({"pair_fingers": "5"}, "pair_fingers"),
+    ({"pair_w": "15.96u", "sink_w": "1.2u"}, "sink_w"),
 ])
 def test_buffer_bad_parameter_raises(values, parameter):
     with raises_for(parameter):
@@ -178,8 +179,11 @@ def test_buffer_just_inside_limits():
 
 @pytest.mark.parametrize("values, parameter", [
     ({"mirror_w": "8.24u"}, "mirror_w"),
-    ({"mirror_w": "4.8u"}, "mirror_w"),
+    ({"mirror_w": "5.2u"}, "mirror_w"),
     ({"cap_w": "4.5u"}, "cap_w"),
+    ({"leak_w": "16u", "leak_fingers": "16"}, "leak_w"),
+    ({"leak_fingers": "15"}, "leak_fingers"),
+    ({"sink_units": "0"}, "sink_units"),
     ({"amp_w": "4.39u"}, "amp_w"),
     ({"caps": "0"}, "caps"),
 ])
@@ -190,7 +194,8 @@ def test_bias_bad_parameter_raises(values, parameter):
 
 def test_bias_just_inside_limits():
     assert drawn("cml_bias_1", {"mirror_w": "8.2u", "cap_w": "4.48u", "amp_w": "4.38u"})
-    assert drawn("cml_bias_1", {"mirror_w": "4.84u"})
+    assert drawn("cml_bias_1", {"mirror_w": "5.24u"})
+    assert drawn("cml_bias_1", {"sink_units": "1"})
 
 
 # Library

@@ -42,6 +42,19 @@ def via1(drawing: Drawing, x: float, y: float, vertical_metal1: bool = True):
     drawing.centred("Metal2", x, y, VIA_PAD_SHORT, VIA_PAD_LONG)
 
 
+def via2(drawing: Drawing, x: float, y: float):
+    """One Via2 with its Metal2 and Metal3 pads, both long along y."""
+    drawing.centred("Via2", x, y, VIA, VIA)
+    drawing.centred("Metal2", x, y, VIA_PAD_SHORT, VIA_PAD_LONG)
+    drawing.centred("Metal3", x, y, VIA_PAD_SHORT, VIA_PAD_LONG)
+
+
+def metal3_bar(drawing: Drawing, y: float, x0: float, x1: float):
+    """A horizontal Metal3 bar between two Via2 pads."""
+    left, right = min(x0, x1), max(x0, x1)
+    drawing.box("Metal3", left - VIA_PAD_SHORT / 2, y - METAL2_WIDTH / 2, right + VIA_PAD_SHORT / 2, y + METAL2_WIDTH / 2)
+
+
 def gate_contact(drawing: Drawing, x: float, y: float):
     """A contact on a GatPoly pad with its Metal1."""
     drawing.centred("GatPoly", x, y, GATE_PAD, GATE_PAD)

@@ -62,8 +62,14 @@ class BufferSize(TailSize):
 
 @dataclass(frozen=True)
 class BiasSize(TailSize):
-    """Device sizes of cml_bias_1, in um."""
+    """Device sizes of cml_bias_1, in um; the replica's pair and sinks copy
+    sink_units cells at once."""
 
+    pair_w: float = 16.0
+    pair_fingers: int = 8
+    sink_units: int = 2
+    leak_w: float = 32.0
+    leak_fingers: int = 16
     amp_w: float = 4.0
     amp_l: float = 2.0
     mirror_w: float = 8.0

@@ -3,14 +3,14 @@ from ..devices import CONTACT, RPPD_HEAD_CONTACT, mos_string, rppd_extent, strin
 from ..draw import Drawing, snap
 from ..params import MAX_FINGERS, ParameterError, count, finger_width, mos_length, rppd_length
 from ..primitives import (
-    GATE_BAR, GATE_PAD, GATE_ROW_A, IMPLANT_ENCLOSURE, METAL1_SPACE, VIA_PAD_LONG, metal2_bar,
-    metal2_line, via1,
+    GATE_BAR, GATE_PAD, GATE_ROW_A, IMPLANT_ENCLOSURE, METAL1_SPACE, VIA_PAD_LONG, metal2_bar, metal2_line,
+    differential_pair, metal3_bar, pair_height, upright_sink, via1, via2,
 )
 from ..records import BiasSize, record
 from ..template import CANVAS, CmlCanvas
 from .routing import (
     METAL2_SPACE, Segment, check_fits, drop, gate_stub, label_rails, output_tap, pair_beside_sink, resistor_chains,
-    serpentine, sink_right, stack_limit, supply_stub, tail_bias_via, tail_sizes,
+    serpentine, stack_limit, supply_stub, tail_bias_via, tail_sizes,
 )
 
 RECORD = record("cml_bias_1")
@@ -20,6 +20,14 @@ AMP_SPACE = 0.21
 CAP_SPACE = 0.44
 CAP_ACTIV_BOTTOM = 1.50
 JOG = 0.20
+SINK_UNIT_SPACE = 0.42
+LEAK_SPACE = 0.42
+METAL3_Y = 6.20
+GAP_COLUMNS = 6
+DIVIDER_COLUMNS = 9
+DIVIDER_TAP = 12
+AMP_TAIL_COLUMNS = 3
+AMP_TAIL_SEGMENTS = 9
 
 
 def draw(drawing: Drawing, size: BiasSize = RECORD.sizes, canvas: CmlCanvas = CANVAS) -> int:
@@ -27,11 +35,13 @@ def draw(drawing: Drawing, size: BiasSize = RECORD.sizes, canvas: CmlCanvas = CA
     margin = canvas.edge_margin
     implant = canvas.resistor_implant_enclosure
     mirror_finger = snap(size.mirror_w / size.mirror_fingers)
+    pair_finger = snap(size.pair_w / size.pair_fingers)
+    leak_finger = snap(size.leak_w / size.leak_fingers)
     limit = stack_limit(canvas)
     well_limit = snap(canvas.well_edge_height - NWELL_ACTIV_SPACE)
     amp_y = canvas.device_band_bottom
     mirror_y = canvas.pmos_activ_bottom
-    vhigh_y = snap(mirror_y + 0.45)
+    vhigh_y = snap(mirror_y + 0.55)
     vbias_bar_y = snap(vhigh_y + VIA_PAD_LONG + METAL2_SPACE + 0.04)
     check_fits("amp_w", snap(amp_y + size.amp_w), well_limit, "the amplifier's Activ")
     check_fits("amp_w", snap(amp_y + size.amp_w + GATE_ROW_A + GATE_PAD / 2), limit, "the amplifier's gate pads")
@@ -40,6 +50,8 @@ def draw(drawing: Drawing, size: BiasSize = RECORD.sizes, canvas: CmlCanvas = CA
         "mirror_w", snap(mirror_y + mirror_finger + GATE_ROW_A + GATE_BAR / 2),
         snap(canvas.ntap_metal_bottom - METAL1_SPACE), "the mirror and its gate bar",
     )
+    if abs(leak_finger - pair_finger) > 1e-9:
+        raise ParameterError("leak_w", f"{leak_finger:g} um leak fingers differ from the {pair_finger:g} um pair fingers")
     # The mirror's VBIAS columns meet above its VHIGH bar, so short fingers would lose that Via1.
     lowest_top = snap(vbias_bar_y + VIA_PAD_LONG / 2 + 0.07)
     if mirror_y + mirror_finger < lowest_top - 1e-9:
@@ -49,32 +61,99 @@ def draw(drawing: Drawing, size: BiasSize = RECORD.sizes, canvas: CmlCanvas = CA
     strip_extent = rppd_extent(size.load_l)
     column_pitch = snap(strip_extent + 2 * implant)
 
-    # Place the devices from left to right
-    pair_x = margin
-    amp_x = snap(sink_right(size, pair_x) + AMP_SPACE)
-    amp_extent = string_extent(size.amp_w, size.amp_l, 2)
-    cap_x = snap(amp_x + amp_extent + CAP_SPACE)
-    cap_extent = string_extent(size.cap_w, size.cap_l, size.caps)
-    replica_left = snap(margin + implant)
-    nwell_left = snap(replica_left + strip_extent + implant + NWELL_ACTIV_SPACE)
-    mirror_left = snap(nwell_left + NWELL_ACTIV_SPACE)
-    mirror_extent = string_extent(mirror_finger, size.mirror_l, 2 * size.mirror_fingers)
-    nwell = (nwell_left, snap(mirror_left + mirror_extent + NWELL_ACTIV_SPACE))
-    first_column = snap(nwell[1] + NWELL_ACTIV_SPACE + implant)
-    columns = {0: replica_left}
-    for index in range(1, 7):
-        columns[index] = snap(first_column + (index - 1) * column_pitch)
-    needed = max(columns[6] + strip_extent + implant + margin, cap_x + cap_extent + margin)
-    sites = canvas.sites_for(needed)
-    width = canvas.width(sites)
-    canvas.draw(drawing, sites, nwell=nwell)
+    # Draw the off upper device's copy at the left edge: sources on RCS, drains on VHIGH, gates on VREF
+    pair_y = snap(limit - pair_height(pair_finger))
+    upper = mos_string(drawing, "sg13_lv_nmos", leak_finger, size.pair_l, size.leak_fingers, margin, pair_y)
+    upper_sources, upper_drains = upper.columns[0::2], upper.columns[1::2]
 
-    # Draw the replica stack as a pair beside its sink: drain a is RLOW, tail RCS, drain b RTAIL
+    # Draw the replica stack as a pair beside its first sink unit: drain a is RLOW, tail RCS, drain b RTAIL
+    pair_x = snap(upper.active[2] + LEAK_SPACE)
     replica, sink, rtail_bar = pair_beside_sink(drawing, size, pair_x, ("b", "tail", "a"), canvas)
     tail_bias_via(drawing, sink.gate[0], canvas)
     bar_a, bar_b = replica.gate_bars["a"], replica.gate_bars["b"]
     tie_x = replica.columns["tail"][len(replica.columns["tail"]) // 2]
     drawing.box("Metal1", tie_x - 0.08, bar_a[1], tie_x + 0.08, bar_b[3])
+    rtail_y = rtail_bar[0]
+    gate_row_a = snap((bar_a[1] + bar_a[3]) / 2)
+    gate_row_b = snap((bar_b[1] + bar_b[3]) / 2)
+
+    # Stand the other sink units beside the first and join their drains
+    units = [sink]
+    sink_finger = snap(size.sink_w / size.sink_fingers)
+    for _ in range(1, size.sink_units):
+        unit = upright_sink(
+            drawing, sink_finger, size.sink_l, size.sink_fingers, snap(units[-1].right + SINK_UNIT_SPACE),
+            canvas.device_band_bottom, stub_bottom=canvas.vbias_y - VIA_PAD_LONG / 2, rail_y=canvas.tap_y,
+            drain_y=rtail_y,
+        )
+        tail_bias_via(drawing, unit.gate[0], canvas)
+        metal2_bar(drawing, unit.drains[0][1], units[-1].drains[-1][0], unit.drains[0][0])
+        units.append(unit)
+    drain_row = units[-1].drains[0][1]
+
+    # Draw the copy of the off lower device and the upper device above it as a pair on OFFTOP:
+    # drain a is VHIGH with its gate, drain b RTAIL with its gate on VREF
+    lower = differential_pair(
+        drawing, leak_finger, size.pair_l, size.leak_fingers, snap(units[-1].right + LEAK_SPACE), pair_y,
+        bar_order=("b", "tail", "a"),
+    )
+    metal2_bar(drawing, drain_row, units[-1].drains[-1][0], lower.drain_bars["b"][1])
+    for column in lower.columns["a"]:
+        drawing.box("Metal1", column - 0.08, snap(lower.string.contact_span[1] - CONTACT), column + 0.08, gate_row_a)
+
+    # Gate the upper copy on VREF and join its sources to RCS
+    upper_top = upper.active[3]
+    half = size.pair_l / 2
+    for gate in upper.gates:
+        drawing.box("GatPoly", gate - half, upper_top, gate + half, gate_row_b)
+    drawing.box("GatPoly", upper.gates[0] - half, gate_row_b - GATE_PAD / 2, upper.gates[-1] + half, gate_row_b + GATE_PAD / 2)
+    for column in upper_sources[1:-1]:
+        drawing.centred("Cont", column, gate_row_b, CONTACT, CONTACT)
+    drawing.box("Metal1", upper_sources[0] - 0.13, bar_b[1], upper_sources[-1] + 0.13, bar_b[3])
+    rcs_y = replica.tail_bar[0]
+    for column in upper_sources:
+        via1(drawing, column, rcs_y)
+    metal2_bar(drawing, rcs_y, upper_sources[0], replica.tail_bar[1])
+
+    # Run VHIGH along gate row a from the upper copy's drains to the lower copy's gates
+    for column in upper_drains:
+        drawing.box("Metal1", column - 0.08, snap(upper.contact_span[1] - CONTACT), column + 0.08, bar_a[3])
+    lower_bar_a = lower.gate_bars["a"]
+    drawing.box("Metal1", upper_drains[0] - 0.08, bar_a[1], bar_a[0] + 0.05, bar_a[3])
+    drawing.box("Metal1", bar_a[2] - 0.05, bar_a[1], lower_bar_a[0] + 0.05, bar_a[3])
+
+    # Place the amplifier and the capacitor to the right
+    amp_x = snap(lower.string.active[2] + AMP_SPACE)
+    amp_extent = string_extent(size.amp_w, size.amp_l, 2)
+    cap_extent = string_extent(size.cap_w, size.cap_l, size.caps)
+
+    # Lay out the upper band: VHIGH resistor, replica loads, the divider's first columns, then the mirror's
+    # NWell over the amplifier and the rest of the chains
+    rlow_x = replica.drain_bars["a"][1]
+    columns = {1: snap(rlow_x - RPPD_HEAD_CONTACT)}
+    columns[0] = snap(columns[1] - column_pitch)
+    if columns[0] < margin + implant - 1e-9:
+        raise ParameterError("leak_fingers", "the upper band's first column would cross the cell's left edge")
+    for index in range(2, 2 + GAP_COLUMNS):
+        columns[index] = snap(columns[index - 1] + column_pitch)
+    mirror_extent = string_extent(mirror_finger, size.mirror_l, 2 * size.mirror_fingers)
+    nwell_left = snap(max(
+        columns[1 + GAP_COLUMNS] + strip_extent + implant + NWELL_ACTIV_SPACE,
+        amp_x + amp_extent / 2 - mirror_extent / 2 - NWELL_ACTIV_SPACE,
+    ))
+    mirror_left = snap(nwell_left + NWELL_ACTIV_SPACE)
+    nwell = (nwell_left, snap(mirror_left + mirror_extent + NWELL_ACTIV_SPACE))
+    first_column = snap(nwell[1] + NWELL_ACTIV_SPACE + implant)
+    chain_columns = DIVIDER_COLUMNS + AMP_TAIL_COLUMNS
+    for index in range(GAP_COLUMNS, chain_columns):
+        columns[2 + index] = snap(first_column + (index - GAP_COLUMNS) * column_pitch)
+    last_column = 2 + chain_columns - 1
+    upper_right = snap(columns[last_column] + strip_extent + implant)
+    cap_x = snap(max(amp_x + amp_extent + CAP_SPACE, upper_right - cap_extent))
+    needed = max(upper_right, cap_x + cap_extent) + margin
+    sites = canvas.sites_for(needed)
+    width = canvas.width(sites)
+    canvas.draw(drawing, sites, nwell=nwell)
 
     # Draw the amplifier's input pair: RLOW and VREF on AMPT
     amp = mos_string(drawing, "sg13_lv_nmos", size.amp_w, size.amp_l, 2, amp_x, amp_y)
@@ -135,52 +214,72 @@ def draw(drawing: Drawing, size: BiasSize = RECORD.sizes, canvas: CmlCanvas = CA
 
     # Lay the resistor chains in the upper band
     top_row = canvas.strips - 1
+    divider = []
+    for index in range(DIVIDER_COLUMNS):
+        rows = range(top_row, -1, -1) if index % 2 == 0 else range(0, top_row + 1)
+        divider += serpentine(2 + index, rows, "L")
+    amp_tail = []
+    for index in range(AMP_TAIL_COLUMNS):
+        rows = range(0, top_row + 1) if index % 2 == 0 else range(top_row, -1, -1)
+        amp_tail += serpentine(2 + DIVIDER_COLUMNS + index, rows, "L")
+    amp_tail = amp_tail[:AMP_TAIL_SEGMENTS]
     chains = {
         "replica": [Segment(0, top_row, "L")],
-        "load": [Segment(0, top_row - 1, "L"), Segment(0, top_row - 2, "R")],
-        "divider": (
-            serpentine(1, range(top_row, -1, -1), "L")
-            + serpentine(2, range(0, top_row + 1), "L")
-            + serpentine(3, range(top_row, -1, -1), "L")
-        ),
-        "amp_tail": (
-            serpentine(4, range(0, top_row + 1), "L")
-            + serpentine(5, range(top_row, -1, -1), "L")
-            + [Segment(6, 0, "L")]
-        ),
+        **{f"load{row}": [Segment(1, row, "L")] for row in range(canvas.strips)},
+        "divider": divider,
+        "amp_tail": amp_tail,
     }
     ends = resistor_chains(drawing, size.load_w, size.load_l, columns, chains, canvas)
+
+    # Join the loads: the upper two from VDD to RMID, the lower two from RMID to RLOW
+    def join(first, second):
+        drawing.box("Metal1", first[0] - 0.13, min(first[1], second[1]), first[0] + 0.13, max(first[1], second[1]))
+
+    join(ends[f"load{top_row}"][0], ends[f"load{top_row - 1}"][0])
+    join(ends[f"load{top_row}"][1], ends["load0"][1])
+    join(ends["load1"][0], ends["load0"][0])
 
     # Tie the chains' supply ends to VDD
     vhigh_head = ends["replica"][1]
     supply_stub(drawing, ends["replica"][0], canvas)
-    drawing.box("Metal1", ends["load"][0][0] - 0.13, ends["load"][0][1], ends["load"][0][0] + 0.13, ends["replica"][0][1])
+    supply_stub(drawing, ends[f"load{top_row}"][0], canvas)
     supply_stub(drawing, ends["divider"][0], canvas)
 
-    # Find the reference tap at the end of the divider's first column
-    vref_index = canvas.strips - 1
-    vref_head = chain_head(columns, chains["divider"][vref_index], size, canvas, out=True)
+    # Find the reference tap a third of the way down the divider
+    vref_head = chain_head(columns, chains["divider"][DIVIDER_TAP - 1], size, canvas, out=True)
 
     # Route VHIGH down to the replica's gates and across to the mirror's sources
     vhigh_x = vhigh_head[0]
-    gate_row_b = snap((bar_b[1] + bar_b[3]) / 2)
+    if not upper_drains[0] <= vhigh_x <= bar_a[0]:
+        raise ParameterError("leak_fingers", f"VHIGH at x = {vhigh_x:.3f} um misses the run along gate row a")
     via1(drawing, vhigh_x, vhigh_head[1])
-    via1(drawing, vhigh_x, gate_row_b, vertical_metal1=False)
-    metal2_line(drawing, vhigh_x, vhigh_head[1], gate_row_b)
+    via1(drawing, vhigh_x, gate_row_a, vertical_metal1=False)
+    metal2_line(drawing, vhigh_x, vhigh_head[1], gate_row_a)
     for column in mirror.columns[1::2]:
         via1(drawing, column, vhigh_y)
     metal2_bar(drawing, vhigh_y, vhigh_x, mirror.columns[-2])
 
     # Route RLOW down to the replica's drain bar and over to the amplifier
-    row_a, rlow_x, _ = replica.drain_bars["a"]
-    rlow_tap = output_tap(drawing, ends["load"][1], rlow_x, canvas)
+    row_a, _, rlow_last = replica.drain_bars["a"]
+    rlow_tap = output_tap(drawing, ends["load0"][0], rlow_x, canvas)
     metal2_line(drawing, rlow_x, rlow_tap[1], row_a)
-    metal2_bar(drawing, row_a, rlow_x, rlow_gate)
+    via2(drawing, rlow_last, row_a)
+    via2(drawing, rlow_gate, row_a)
+    metal3_bar(drawing, row_a, rlow_last, rlow_gate)
     metal2_line(drawing, rlow_gate, row_a, amp_gate_y)
 
-    # Route VREF down and over to the amplifier
-    drop(drawing, vref_head, amp_gate_y)
-    metal2_bar(drawing, amp_gate_y, vref_gate, vref_head[0])
+    # Route VREF on Metal3 to the amplifier and to the copies' gates
+    drop(drawing, vref_head, METAL3_Y)
+    via2(drawing, vref_gate, METAL3_Y)
+    metal2_line(drawing, vref_gate, METAL3_Y, amp_gate_y)
+    lower_bar_b = lower.gate_bars["b"]
+    taps = (upper_sources[1], snap((lower_bar_b[0] + lower_bar_b[2]) / 2))
+    for tap in taps:
+        via1(drawing, tap, gate_row_b, vertical_metal1=False)
+        drawing.box("Metal2", tap - VIA_PAD_LONG / 2, gate_row_b - VIA_PAD_LONG / 2, tap + VIA_PAD_LONG / 2, METAL3_Y + VIA_PAD_LONG / 2)
+        via2(drawing, tap, METAL3_Y)
+    via2(drawing, vref_head[0], METAL3_Y)
+    metal3_bar(drawing, METAL3_Y, taps[0], max(vref_head[0], vref_gate))
 
     # Route AMPT through the amplifier's middle to its source
     drop(drawing, ends["amp_tail"][0], amp_middle)
@@ -193,11 +292,11 @@ def draw(drawing: Drawing, size: BiasSize = RECORD.sizes, canvas: CmlCanvas = CA
         column = min(caps.columns, key=lambda x: abs(x - end[0]))
         drop(drawing, end, vss_y, column)
         via1(drawing, column, vss_y)
+        drawing.box("Metal2", min(end[0], column) - 0.105, vss_y - 0.145, max(end[0], column) + 0.105, vss_y + 0.145)
 
     # Label the ports and the nets that the bias bench probes
     label_rails(drawing, width, canvas)
-    rtail_y, rtail_left, rtail_right = rtail_bar
-    drawing.text("Metal2.text", "RTAIL", snap((rtail_left + rtail_right) / 2), rtail_y)
+    drawing.text("Metal2.text", "RTAIL", snap((units[0].drains[-1][0] + units[-1].drains[0][0]) / 2), drain_row)
     drawing.text("Metal2.text", "RLOW", rlow_x, snap((rlow_tap[1] + row_a) / 2))
     drawing.text("Metal2.text", "VHIGH", vhigh_x, snap((vhigh_head[1] + vhigh_y) / 2))
     return sites
@@ -217,8 +316,12 @@ def size_from(values) -> BiasSize:
     """Parse the PCell's string parameters."""
     mirror_fingers = count("mirror_fingers", values["mirror_fingers"], 1, MAX_FINGERS)
     caps = count("caps", values["caps"], 1, MAX_FINGERS)
+    leak_fingers = count("leak_fingers", values["leak_fingers"], 2, 2 * MAX_FINGERS, even=True)
     return BiasSize(
         **tail_sizes(values),
+        sink_units=count("sink_units", values["sink_units"], 1, MAX_FINGERS),
+        leak_w=round(finger_width("leak_w", values["leak_w"], leak_fingers) * leak_fingers, 6),
+        leak_fingers=leak_fingers,
         amp_w=finger_width("amp_w", values["amp_w"], 1),
         amp_l=mos_length("amp_l", values["amp_l"]),
         mirror_w=round(finger_width("mirror_w", values["mirror_w"], mirror_fingers) * mirror_fingers, 6),

@@ -1,15 +1,27 @@
 # CML buffer
+from dataclasses import dataclass
+from typing import Dict, Tuple
+
+from ..devices import ACTIV_CONTACT_ENCLOSURE, CONTACT, POLY_ENDCAP, MosString, mos_string, pitch, string_extent
 from ..draw import Drawing, snap
-from ..params import count, length, rppd_length
-from ..primitives import load_pair, load_width, metal2_line
+from ..params import ParameterError, count, length, rppd_length
+from ..primitives import (
+    GATE_BAR, GATE_PAD, GATE_ROW_A, PAIR_BAR_INSET, PAIR_BAR_PITCH, POLY_SPACE, VIA_PAD_LONG, PairLayout,
+    UprightSinkLayout, differential_pair, load_pair, load_width, metal2_bar, metal2_line, pair_height, pair_width,
+    upright_height, upright_sink, via1,
+)
 from ..records import BufferSize, record
 from ..template import CANVAS, CmlCanvas
 from .routing import (
-    SUPPLY_LINE_CLEARANCE, free_grid_point, label_rails, output_pin, output_tap, pair_beside_sink, pin_on_bar,
-    sink_right, tail_bias_via, tail_sizes,
+    SINK_SPACE, SUPPLY_LINE_CLEARANCE, check_fits, free_grid_point, label_rails, output_pin, output_tap, pin_on_bar,
+    sink_left, sink_right, stack_limit, tail_bias_via, tail_sizes,
 )
 
 RECORD = record("cml_buf_1")
+
+ACTIV_SPACE = 0.21
+GATE_ACTIV_SPACE = 0.07
+LOAD_SPACE = 0.31
 
 
 def draw(drawing: Drawing, size: BufferSize = RECORD.sizes, canvas: CmlCanvas = CANVAS) -> int:
@@ -24,16 +36,20 @@ def draw(drawing: Drawing, size: BufferSize = RECORD.sizes, canvas: CmlCanvas = 
     margin = canvas.edge_margin
     pair_x = margin
     load_left = snap(margin + canvas.resistor_implant_enclosure)
+    load_right = snap(load_left + load_width(load_lengths) + canvas.resistor_implant_enclosure)
+    series_x, series_y, above = series_place(size, pair_x, load_right, canvas)
     needed = max(
         sink_right(size, pair_x) + margin,
-        load_left + load_width(load_lengths) + canvas.resistor_implant_enclosure + margin,
+        load_right + margin,
+        series_x + string_extent(0.0, size.pair_l, size.pair_fingers) + margin,
     )
     sites = canvas.sites_for(needed)
     width = canvas.width(sites)
     canvas.draw(drawing, sites)
 
     # Place the differential pair with the tail sink at its right
-    pair, sink, _ = pair_beside_sink(drawing, size, pair_x, ("tail", "a", "b"), canvas)
+    foot_row = snap(series_y + (PAIR_BAR_INSET if above else series_finger(size) - PAIR_BAR_INSET))
+    pair, sink = pair_and_sink(drawing, size, pair_x, foot_row, canvas)
     columns = pair.columns
 
     # Tie the tail gate to VBIAS
@@ -64,10 +80,134 @@ def draw(drawing: Drawing, size: BufferSize = RECORD.sizes, canvas: CmlCanvas = 
     output_pin(drawing, y, y_tap, canvas)
     output_pin(drawing, y_n, y_n_tap, canvas)
 
-    # Label the tail node for the operating-point bench
+    # Put the series device between the pair's tail and the sink's drain
+    series = series_device(drawing, size, series_x, series_y, "foot" if above else "tail", canvas)
     tail_y, _, tail_last = pair.tail_bar
-    drawing.text("Metal2.text", "TAIL", snap((tail_last + sink.drains[0][0]) / 2), tail_y)
+    tail_x = series.string.columns[0]
+    series_tail_y = series.bars["tail"][0]
+    metal2_bar(drawing, tail_y, tail_last, tail_x)
+    if abs(series_tail_y - tail_y) > 1e-6:
+        metal2_line(drawing, tail_x, tail_y, series_tail_y)
+    drain_x, drain_y = sink.drains[0]
+    series_foot_y, foot_first, _ = series.bars["foot"]
+    if not above and drain_y < tail_y + PAIR_BAR_PITCH - 1e-9:
+        raise ParameterError(
+            "sink_w", f"the sink's drain reaches only y = {drain_y:.3f} um, too near the tail bar at {tail_y:.3f} um",
+        )
+    if abs(series_foot_y - drain_y) > 1e-6:
+        metal2_line(drawing, drain_x, drain_y, series_foot_y)
+    metal2_bar(drawing, series_foot_y, drain_x, foot_first)
+
+    # Label the tail and foot nodes for the operating-point bench
+    if above:
+        drawing.text("Metal2.text", "TAIL", tail_x, snap((tail_y + series_tail_y) / 2))
+        drawing.text("Metal2.text", "FOOT", drain_x, snap((drain_y + series_foot_y) / 2))
+    else:
+        drawing.text("Metal2.text", "TAIL", snap((tail_last + drain_x) / 2), tail_y)
+        drawing.text("Metal2.text", "FOOT", snap((drain_x + foot_first) / 2), series_foot_y)
     return sites
+
+
+# Tail stack
+
+@dataclass
+class SeriesLayout:
+    """The always-on series device: its string and its Metal2 bars (y, x0, x1)
+    on the tail (outer columns) and the foot (inner columns)."""
+
+    string: MosString
+    bars: Dict[str, Tuple[float, float, float]]
+
+
+def series_finger(size: BufferSize) -> float:
+    return snap(size.pair_w / size.pair_fingers)
+
+
+def series_place(size: BufferSize, pair_x: float, load_right: float, canvas: CmlCanvas = CANVAS):
+    """Lower left corner of the series device's Activ, and whether it stands
+    above the sink rather than at its right."""
+    finger = series_finger(size)
+    pair_y = snap(stack_limit(canvas) - pair_height(finger))
+    pair_right = snap(pair_x + pair_width(size.pair_l, size.pair_fingers))
+    pair_poly = snap(pair_right - CONTACT / 2 - ACTIV_CONTACT_ENCLOSURE - pitch(size.pair_l) / 2 + size.pair_l / 2)
+    sink_finger = snap(size.sink_w / size.sink_fingers)
+    sink_top = snap(canvas.device_band_bottom + upright_height(sink_finger, size.sink_fingers))
+
+    # Try the free corner right of the loads, above the sink and the pair
+    x = snap(pair_poly + GATE_ACTIV_SPACE)
+    y = snap(max(sink_top + 2 * POLY_ENDCAP + POLY_SPACE, pair_y + finger + ACTIV_SPACE))
+    top = y + finger + GATE_ROW_A + GATE_PAD / 2
+    rail = canvas.cell_height - canvas.m1_vddrail_width / 2
+    if top <= rail + 1e-9 and load_right + LOAD_SPACE <= x + 1e-9:
+        return x, y, True
+
+    # Otherwise stand it level with the pair at the sink's right
+    x = snap(max(sink_right(size, pair_x) + SINK_SPACE, load_right + LOAD_SPACE))
+    return x, pair_y, False
+
+
+def pair_and_sink(
+    drawing: Drawing, size: BufferSize, x: float, drain_y: float, canvas: CmlCanvas = CANVAS,
+) -> Tuple[PairLayout, UprightSinkLayout]:
+    """Draw the steering pair at x, as high as the device band allows, and
+    its tail sink of upright fingers on its right, with the sink's drain
+    bar as near to drain_y as its columns allow."""
+    pair_finger = series_finger(size)
+    sink_finger = snap(size.sink_w / size.sink_fingers)
+    limit = stack_limit(canvas)
+    bottom = canvas.device_band_bottom
+    check_fits("pair_w", snap(bottom + pair_height(pair_finger)), limit, "the pair")
+    check_fits(
+        "sink_w", snap(bottom + upright_height(sink_finger, size.sink_fingers) + POLY_ENDCAP), limit,
+        "the sink's poly",
+    )
+
+    # Hang the pair from the band's top
+    pair_y = snap(limit - pair_height(pair_finger))
+    pair = differential_pair(drawing, pair_finger, size.pair_l, size.pair_fingers, x, pair_y, bar_order=("tail", "a", "b"))
+
+    # Stand the sink on the bias band at the pair's right
+    sink = upright_sink(
+        drawing, sink_finger, size.sink_l, size.sink_fingers, sink_left(size, x), bottom,
+        stub_bottom=canvas.vbias_y - VIA_PAD_LONG / 2, rail_y=canvas.tap_y, drain_y=drain_y,
+    )
+    return pair, sink
+
+
+def series_device(
+    drawing: Drawing, size: BufferSize, x: float, y: float, lower: str, canvas: CmlCanvas = CANVAS,
+) -> SeriesLayout:
+    """Draw the series device, the size of one side of the pair, with its
+    Activ's lower left corner at (x, y) and its gates joined above the Activ
+    and tied up to the VDD rail. The net named by lower takes the lower
+    Metal2 bar."""
+    finger = series_finger(size)
+    string = mos_string(drawing, "sg13_lv_nmos", finger, size.pair_l, size.pair_fingers, x, y)
+    top = string.active[3]
+
+    # Join the gates above the Activ and tie them to VDD
+    gate_y = snap(top + GATE_ROW_A)
+    half = size.pair_l / 2
+    for gate in string.gates:
+        drawing.box("GatPoly", gate - half, top, gate + half, gate_y)
+        drawing.centred("Cont", gate, gate_y, CONTACT, CONTACT)
+    drawing.box(
+        "GatPoly", string.gates[0] - GATE_PAD / 2, gate_y - GATE_PAD / 2, string.gates[-1] + GATE_PAD / 2,
+        gate_y + GATE_PAD / 2,
+    )
+    drawing.box("Metal1", string.gates[0] - 0.13, gate_y - GATE_BAR / 2, string.gates[-1] + 0.13, canvas.cell_height)
+
+    # Lift the tail and foot columns to Metal2
+    rows = {lower: snap(y + PAIR_BAR_INSET)}
+    rows["tail" if lower == "foot" else "foot"] = snap(y + finger - PAIR_BAR_INSET)
+    nets = {"tail": string.columns[0::2], "foot": string.columns[1::2]}
+    bars = {}
+    for net, row in rows.items():
+        for column in nets[net]:
+            via1(drawing, column, row)
+        metal2_bar(drawing, row, nets[net][0], nets[net][-1])
+        bars[net] = (row, nets[net][0], nets[net][-1])
+    return SeriesLayout(string, bars)
 
 
 def size_from(values) -> BufferSize:

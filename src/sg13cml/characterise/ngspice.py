@@ -27,9 +27,12 @@ class Run:
     expected: tuple
 
 
-def parse(text, expected, source="ngspice output"):
-    """Values printed as 'name = number'; each expected name must be there, finite and unique."""
+def parse(text, expected, source="ngspice output", tolerated=None):
+    """Values printed as 'name = number'; each expected name must be there, finite and unique.
+    Lines that the regular expression tolerated matches are not taken as failures."""
     for line in text.splitlines():
+        if tolerated is not None and tolerated.search(line):
+            continue
         if FAILURE.search(line):
             raise SimulationError(f"{source}: {line.strip()}")
     expected = [name.lower() for name in expected]
@@ -54,7 +57,7 @@ def parse(text, expected, source="ngspice output"):
     return {name: values[name] for name in expected}
 
 
-def run(job, timeout=TIMEOUT_SECONDS, program="ngspice"):
+def run(job, timeout=TIMEOUT_SECONDS, program="ngspice", tolerated=None):
     folder = job.folder
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("run.log", "run.sp"):
@@ -73,10 +76,10 @@ def run(job, timeout=TIMEOUT_SECONDS, program="ngspice"):
     text = (folder / "run.log").read_text(errors="replace")
     if process.returncode != 0:
         raise SimulationError(f"{folder}: ngspice exited with {process.returncode}")
-    return parse(text, job.expected, source=str(folder / "run.log"))
+    return parse(text, job.expected, source=str(folder / "run.log"), tolerated=tolerated)
 
 
-def run_all(jobs, workers=2, timeout=TIMEOUT_SECONDS, program="ngspice", report=print):
+def run_all(jobs, workers=2, timeout=TIMEOUT_SECONDS, program="ngspice", report=print, tolerated=None):
     """Runs each job in its own folder, at most workers at once; the first failure raises."""
     if workers < 1:
         raise ValueError("workers must be at least 1")
@@ -85,7 +88,7 @@ def run_all(jobs, workers=2, timeout=TIMEOUT_SECONDS, program="ngspice", report=
         raise ValueError("two runs share a folder")
     results = []
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run, job, timeout, program): job for job in jobs}
+        futures = {pool.submit(run, job, timeout, program, tolerated): job for job in jobs}
         try:
             for number, (future, job) in enumerate(futures.items(), 1):
                 results.append(future.result())

@@ -1,0 +1,1 @@
+# Mismatch studies

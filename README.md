@@ -8,6 +8,7 @@ sg13cml is a library of fully differential MOS current-mode logic (CML) cells fo
 make          # build the library: layout, LEF, extracted netlists and Liberty
 make check    # run the tests, then signoff run signoff/cml.toml
 make datasheets RUN="the clean-clone CI run of commit 1a2b3c4"   # doc/cells/ from the last sign-off run
+make study-levels   # sigma shares of a two-level stack's levels by device group (doc/study/levels.rst)
 ```
 
 `make check` ends with the output of `signoff run signoff/cml.toml`. Only its last line `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which `make check` prints first.
@@ -48,6 +49,7 @@ Sign-off runs every bench at both corners on the extracted netlists. The benches
 | bias_1_loop_fast | the same at ff, 1.32 V and -40 C, on models that the runner sets itself |
 | buf_1 | DC swing, levels, supply current and delay of cml_buf_1 |
 | buf_1_levels | levels and swing of cml_buf_1 under device mismatch |
+| two_level_levels | levels and swing under device mismatch, and the off lower device's share, of a schematic two-level stack of cml_buf_1's devices on cml_bias_1, until cml_mux2_1 is drawn |
 | buf_1_toggle | highest input rate below the first rate at which an output swings less than 0.30 V, found by a scan in 1.9 GHz steps and seven halvings |
 | buf_1_chain | levels and swing of the third of three cml_buf_1 in a chain |
 | operating_point | tail node, VDS less VDSAT and current of the tail sinks of cml_buf_1 and of the replica |
@@ -97,12 +99,13 @@ The steps below are drawn with klayout.db instead.
 | path | contents |
 |---|---|
 | src/sg13cml/ | the package: template, primitives, cell records, PCell library, characteriser, Liberty and Verilog writers |
+| src/sg13cml/study/ | studies run outside CI, such as the sigma shares of the levels |
 | src/sg13cml/cells/ | one module a cell, and the routing that the cells share |
 | cells/ | hand-written SPICE schematics and Verilog models |
 | lef/, lib/ | committed LEF abstracts and Liberty, compared with the rebuilt ones by sign-off |
 | benches/ | ngspice decks and runners of the specification table |
 | signoff/ | cml.toml, the locked cml.limits.toml, and pending |
 | tests/ | pytest, with tests/cases/ for inputs written here and tests/faults/ for the planted faults |
-| doc/ | template, design review, CI budget, and the generated datasheets in doc/cells/ |
+| doc/ | template, design review, CI budget, the studies in doc/study/ and the generated datasheets in doc/cells/ |
 
 The plan, the design review and the references are kept outside this repository. The template is described in doc/template.rst, the review table in doc/design_review.rst and the CI times in doc/ci_budget.rst.
