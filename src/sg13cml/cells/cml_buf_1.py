@@ -6,15 +6,14 @@ from ..devices import ACTIV_CONTACT_ENCLOSURE, CONTACT, POLY_ENDCAP, MosString, 
 from ..draw import Drawing, snap
 from ..params import ParameterError, count, length, rppd_length
 from ..primitives import (
-    GATE_BAR, GATE_PAD, GATE_ROW_A, PAIR_BAR_INSET, PAIR_BAR_PITCH, POLY_SPACE, VIA_PAD_LONG, PairLayout,
-    UprightSinkLayout, differential_pair, load_pair, load_width, metal2_bar, metal2_line, pair_height, pair_width,
-    upright_height, upright_sink, via1,
+    GATE_BAR, GATE_PAD, GATE_ROW_A, PAIR_BAR_INSET, PAIR_BAR_PITCH, POLY_SPACE, load_pair, load_width, metal2_bar,
+    metal2_line, pair_height, pair_width, upright_height, via1,
 )
 from ..records import BufferSize, record
 from ..template import CANVAS, CmlCanvas
 from .routing import (
-    SINK_SPACE, SUPPLY_LINE_CLEARANCE, check_fits, free_grid_point, label_rails, output_pin, output_tap, pin_on_bar,
-    sink_left, sink_right, stack_limit, tail_bias_via, tail_sizes,
+    SINK_SPACE, SUPPLY_LINE_CLEARANCE, free_grid_point, label_rails, output_pin, output_tap, pair_beside_sink,
+    pin_on_bar, sink_right, stack_limit, tail_bias_via, tail_sizes,
 )
 
 RECORD = record("cml_buf_1")
@@ -49,7 +48,7 @@ def draw(drawing: Drawing, size: BufferSize = RECORD.sizes, canvas: CmlCanvas = 
 
     # Place the differential pair with the tail sink at its right
     foot_row = snap(series_y + (PAIR_BAR_INSET if above else series_finger(size) - PAIR_BAR_INSET))
-    pair, sink = pair_and_sink(drawing, size, pair_x, foot_row, canvas)
+    pair, sink, _ = pair_beside_sink(drawing, size, pair_x, ("tail", "a", "b"), canvas, drain_y=foot_row)
     columns = pair.columns
 
     # Tie the tail gate to VBIAS
@@ -144,34 +143,6 @@ def series_place(size: BufferSize, pair_x: float, load_right: float, canvas: Cml
     # Otherwise stand it level with the pair at the sink's right
     x = snap(max(sink_right(size, pair_x) + SINK_SPACE, load_right + LOAD_SPACE))
     return x, pair_y, False
-
-
-def pair_and_sink(
-    drawing: Drawing, size: BufferSize, x: float, drain_y: float, canvas: CmlCanvas = CANVAS,
-) -> Tuple[PairLayout, UprightSinkLayout]:
-    """Draw the steering pair at x, as high as the device band allows, and
-    its tail sink of upright fingers on its right, with the sink's drain
-    bar as near to drain_y as its columns allow."""
-    pair_finger = series_finger(size)
-    sink_finger = snap(size.sink_w / size.sink_fingers)
-    limit = stack_limit(canvas)
-    bottom = canvas.device_band_bottom
-    check_fits("pair_w", snap(bottom + pair_height(pair_finger)), limit, "the pair")
-    check_fits(
-        "sink_w", snap(bottom + upright_height(sink_finger, size.sink_fingers) + POLY_ENDCAP), limit,
-        "the sink's poly",
-    )
-
-    # Hang the pair from the band's top
-    pair_y = snap(limit - pair_height(pair_finger))
-    pair = differential_pair(drawing, pair_finger, size.pair_l, size.pair_fingers, x, pair_y, bar_order=("tail", "a", "b"))
-
-    # Stand the sink on the bias band at the pair's right
-    sink = upright_sink(
-        drawing, sink_finger, size.sink_l, size.sink_fingers, sink_left(size, x), bottom,
-        stub_bottom=canvas.vbias_y - VIA_PAD_LONG / 2, rail_y=canvas.tap_y, drain_y=drain_y,
-    )
-    return pair, sink
 
 
 def series_device(

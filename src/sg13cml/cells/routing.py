@@ -57,11 +57,14 @@ def sink_right(size, x: float) -> float:
 
 def pair_beside_sink(
     drawing: Drawing, size, x: float, bar_order: Sequence[str], canvas: CmlCanvas = CANVAS,
+    drain_y: float = None,
 ) -> Tuple[PairLayout, UprightSinkLayout, Tuple[float, float, float]]:
     """Draw the steering pair at x, as high as the device band allows, and
     its tail sink of upright fingers on its right, and join the pair's
     lowest Metal2 bar, bar_order[0], to the sink's drain. Returns the pair,
-    the sink and the joining bar (y, x0, x1)."""
+    the sink and the joining bar (y, x0, x1). Given drain_y, the sink's
+    drain bar goes as near to it as its columns allow, nothing is joined
+    and the bar returned is None."""
     pair_finger = snap(size.pair_w / size.pair_fingers)
     sink_finger = snap(size.sink_w / size.sink_fingers)
     limit = stack_limit(canvas)
@@ -81,8 +84,10 @@ def pair_beside_sink(
     # Stand the sink on the bias band at the pair's right
     sink = upright_sink(
         drawing, sink_finger, size.sink_l, size.sink_fingers, sink_left(size, x), bottom,
-        stub_bottom=canvas.vbias_y - VIA_PAD_LONG / 2, rail_y=canvas.tap_y, drain_y=row,
+        stub_bottom=canvas.vbias_y - VIA_PAD_LONG / 2, rail_y=canvas.tap_y, drain_y=row if drain_y is None else drain_y,
     )
+    if drain_y is not None:
+        return pair, sink, None
 
     # Join the lowest bar to the drain
     drain_x, drain_row = sink.drains[0]

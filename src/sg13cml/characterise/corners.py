@@ -40,12 +40,14 @@ def kit_ngspice():
     return folder
 
 
-def model_lines(corner):
+def model_lines(corner, mismatch=False):
+    """The corner's .lib lines, with the kit's mismatch sections if asked."""
     models = kit_ngspice() / "models"
+    tail = "_mismatch" if mismatch else ""
     return [
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
-        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}{tail}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.res}{tail}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}{tail}",
     ]
 
 

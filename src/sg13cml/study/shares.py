@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..characterise.corners import CORNERS, kit_ngspice
+from ..characterise.corners import CORNERS, model_lines
 from ..characterise.ngspice import Run, run_all
 
 BENCH = "benches/two_level_levels.sp"
@@ -88,12 +88,7 @@ def mismatch_lines(corner):
     """The corner's model lines with the kit's mismatch sections."""
     # These sections give a held rppd the mean of its varying value, about 0.6 % above the plain res_typ
     # section at w=0.5u l=2.38u, so absolute levels sit a little off those of the plain corners.
-    models = kit_ngspice() / "models"
-    return [
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}_mismatch",
-        f".lib {models / 'cornerRES.lib'} res_{corner.res}_mismatch",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}_mismatch",
-    ]
+    return model_lines(corner, mismatch=True)
 
 
 def uncommented(text):
