@@ -88,7 +88,7 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - A schematic two-level mux of the buffer's sizes, biased by cml_bias_1, has its low output 0.320 V below VDD at the slow corner at mean less three sigma, under the 0.33 V of the characterised input levels. Mismatch costs most of it, a third of it in the bias cell.
      - high
      - The divider has 36 segments instead of 12. The replica copies two cells, with two sink units, and copies the off devices of both two-level stacks (off upper device, off lower device and the upper device above it, 16u a unit, gates on VREF), so that the loop adds their leak to the tail. A larger amplifier pair lowered the mean and was not kept. The steps and the sigma shares are in doc/study/levels.rst. The 0.50 V lower-level class is not drawn.
-     - Rows two_level_low_level, two_level_high_level, two_level_swing_mismatch and two_level_swing_max_mismatch of bench two_level_levels, 30 samples at both corners. CIFIGURES15
+     - Rows two_level_low_level, two_level_high_level, two_level_swing_mismatch and two_level_swing_max_mismatch of bench two_level_levels, 30 samples at both corners. In the clean-clone CI run of commit cb03502, on the extracted cml_bias_1 with the schematic stack, mean less three sigma of the low output is 0.342 V below VDD at slow_1p08V_125C and 0.378 V at typ_1p20V_25C. The high output stays within 0.021 V of VDD, and the swings lie between 0.329 V and 0.414 V. The off lower device carries 3.1 % of the tail at slow. The cost is in the bias cell: 147 sites instead of 80 (711 instead of 387 um2), 356 uA instead of 252 uA at typ, and a replica sink with only 15 mV of saturation margin at slow, because the copies' drain current lowers VHIGH from 30 mV to 54 mV below VDD.
    * - R16
      - The extracted cml_buf_1 toggled at 1 GHz draws 38 uA of peak-to-peak supply current against 195 uA for sg13g2_buf_1, but its even harmonics are only 2 to 17 dB below the kit cell's.
      - high
@@ -98,7 +98,7 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - The sampled level rows of cml_buf_1 pass with thin margins at both ends, so a change made for R15 can break the larger swing at the typical corner.
      - medium
      - Every change to the bias cell was measured at both ends (doc/study/levels.rst), and the sampled rows stay in the gating run. cml_buf_1 has an always-on series device in its tail, gate on VDD, which puts its sink at the replica's VDS, so that it no longer runs about 2 % above the replica's current.
-     - Rows buf_1_low_level and buf_1_swing_max_mismatch of bench buf_1_levels, 30 samples at both corners. CIFIGURES17
+     - Rows buf_1_low_level and buf_1_swing_max_mismatch of bench buf_1_levels, 30 samples at both corners. In the clean-clone CI run of commit cb03502, mean less three sigma of the low output of cml_buf_1 is 0.353 V at slow_1p08V_125C, 23 mV above the limit, and mean plus three sigma of the larger swing is 0.435 V at typ_1p20V_25C, 15 mV under it.
    * - R18
      - The characteriser's tests passed with six wrong picks planted in a copy (least instead of greatest max_transition and max_capacitance, flip() not inverting, mean instead of worst tables, a zero delay accepted, the settle check on one output and side, a Liberty result at the wrong temperature). The benches' picks had no tests.
      - medium

@@ -81,6 +81,20 @@ Signal pins are Metal1 rectangles centred on the pin grid, x = n × 0.48. VDD an
 Operating point
 ---------------
 
-Every 1x cell steers the current of one 8u/0.6u tail sink, whose gate is VBIAS. The replica in cml_bias_1 copies two cells at once, with two such sinks. The figures below are the extracted cells' own, from the benches operating_point and bias_1 in CIRUNOP. VDSAT is the kit model's saturation voltage (vdss) of a copy of the sink at the same gate and drain voltage.
+Every 1x cell steers the current of one 8u/0.6u tail sink, whose gate is VBIAS. The replica in cml_bias_1 copies two cells at once, with two such sinks. The figures below are the extracted cells' own, from the benches operating_point and bias_1 in the clean-clone CI run of commit cb03502. VDSAT is the kit model's saturation voltage (vdss) of a copy of the sink at the same gate and drain voltage.
 
-CITABLEOP
+=======================================  =================  ===================
+quantity                                 typ_1p20V_25C      slow_1p08V_125C
+=======================================  =================  ===================
+tail current of one replica sink         151.9 uA           127.3 uA
+tail current of cml_buf_1                152.8 uA           128.9 uA
+tail node of cml_buf_1 (TAIL)            0.502 V            0.401 V
+sink drain of cml_buf_1 (FOOT)           0.445 V            0.340 V
+tail node of the replica                 0.427 V            0.317 V
+sink VDSAT                               0.243 V            0.302 V
+sink VDS less VDSAT, cml_buf_1           0.202 V            0.038 V
+sink VDS less VDSAT, replica             0.184 V            0.015 V
+VDD less VHIGH                           0.042 V            0.054 V
+=======================================  =================  ===================
+
+The replica copies two two-level stacks, so its tail node is the one that a two-level cell will have, less the drop that the copies of the off devices add to VHIGH. At the slow corner its sinks keep only 15 mV of saturation margin. The series device of cml_buf_1 puts the buffer's sink drain 23 mV above the replica's tail node at slow, where the buffer carries 1.2 % more current than one replica sink, and 0.6 % at typ.

@@ -82,8 +82,9 @@ LINES = {
 # Words for each cell
 SUMMARIES = {
     "cml_bias_1": ("cml_bias_1 is the replica-biased VBIAS generator of a row. It has no logic. "
-                   "You place one in every row, and its amplifier moves VBIAS until a copy of a 1x stage "
-                   "swings VDD/3, so every tail sink on the row's bias line carries the same current."),
+                   "You place one in every row, and its amplifier moves VBIAS until a copy of two 1x two-level "
+                   "stacks swings VDD/3. Copies of their off devices add the stacks' leak to that current, so "
+                   "every tail sink on the row's bias line carries the current that a two-level cell needs."),
     "cml_buf_1": ("cml_buf_1 is the 1x CML buffer. Y follows A and Y_N is its complement. "
                   "Its input pair steers the current of one 1x tail sink on VBIAS between two rppd load "
                   "resistors, so the supply current stays nearly constant while the buffer switches."),
