@@ -72,6 +72,18 @@ def metal2_bar(drawing: Drawing, y: float, x0: float, x1: float):
     drawing.box("Metal2", low - VIA_PAD_SHORT / 2, y - METAL2_WIDTH / 2, high + VIA_PAD_SHORT / 2, y + METAL2_WIDTH / 2)
 
 
+def lift_columns(drawing: Drawing, rows: Dict[str, float], columns: Dict[str, List[float]]):
+    """A Via1 on each net's columns at its row and a Metal2 bar across them;
+    returns each net's bar (y, x0, x1)."""
+    bars = {}
+    for net, row in rows.items():
+        for column in columns[net]:
+            via1(drawing, column, row)
+        metal2_bar(drawing, row, columns[net][0], columns[net][-1])
+        bars[net] = (row, columns[net][0], columns[net][-1])
+    return bars
+
+
 # Differential pair
 
 @dataclass
@@ -142,12 +154,7 @@ def differential_pair(
     bar_y = {net: snap(y + height) for net, height in zip(bar_order, heights)}
     if heights[1] - heights[0] < PAIR_BAR_PITCH - 1e-9:
         raise ValueError(f"w: fingers of {finger_width} um are too narrow for the pair's three Metal2 bars")
-    drain_bars = {}
-    for net, row in bar_y.items():
-        for column in columns[net]:
-            via1(drawing, column, row)
-        metal2_bar(drawing, row, columns[net][0], columns[net][-1])
-        drain_bars[net] = (row, columns[net][0], columns[net][-1])
+    drain_bars = lift_columns(drawing, bar_y, columns)
 
     return PairLayout(
         string=string,

@@ -6,8 +6,8 @@ from ..devices import ACTIV_CONTACT_ENCLOSURE, CONTACT, POLY_ENDCAP, MosString, 
 from ..draw import Drawing, snap
 from ..params import ParameterError, count, length, rppd_length
 from ..primitives import (
-    GATE_BAR, GATE_PAD, GATE_ROW_A, PAIR_BAR_INSET, PAIR_BAR_PITCH, POLY_SPACE, load_pair, load_width, metal2_bar,
-    metal2_line, pair_height, pair_width, upright_height, via1,
+    GATE_BAR, GATE_PAD, GATE_ROW_A, PAIR_BAR_INSET, PAIR_BAR_PITCH, POLY_SPACE, lift_columns, load_pair, load_width,
+    metal2_bar, metal2_line, pair_height, pair_width, upright_height,
 )
 from ..records import BufferSize, record
 from ..template import CANVAS, CmlCanvas
@@ -172,13 +172,7 @@ def series_device(
     rows = {lower: snap(y + PAIR_BAR_INSET)}
     rows["tail" if lower == "foot" else "foot"] = snap(y + finger - PAIR_BAR_INSET)
     nets = {"tail": string.columns[0::2], "foot": string.columns[1::2]}
-    bars = {}
-    for net, row in rows.items():
-        for column in nets[net]:
-            via1(drawing, column, row)
-        metal2_bar(drawing, row, nets[net][0], nets[net][-1])
-        bars[net] = (row, nets[net][0], nets[net][-1])
-    return SeriesLayout(string, bars)
+    return SeriesLayout(string, lift_columns(drawing, rows, nets))
 
 
 def size_from(values) -> BufferSize:
