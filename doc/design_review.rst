@@ -33,7 +33,7 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - The tail node was estimated with the input high at VDD and without body effect, and the replica's sink sat at another VDS than the cells' sinks.
      - medium
      - The sink is sized for the slow corner's tail node and the replica copies a two-level stack with its held-on gates at the input high level.
-     - Rows buf_1_sink_margin and bias_1_replica_margin (VDS less VDSAT at least 0) and the stated rows buf_1_tail_node, bias_1_replica_tail and buf_1_tail_current on bench operating_point. VDSAT is the kit model's vdss of a copy of the 8u/0.6u sink with the same gate and drain voltage. In the clean-clone CI run of commit a7127e2, the buffer's tail node is 0.502 V at typ_1p20V_25C and 0.405 V at slow_1p08V_125C, with 0.260 V and 0.111 V of margin. The replica's tail node is 0.431 V and 0.338 V, with 0.189 V and 0.043 V of margin, so at the slow corner the replica's sink, and every two-level cell's, is only 43 mV from leaving saturation.
+     - Rows buf_1_sink_margin and bias_1_replica_margin (VDS less VDSAT at least 0) and the stated rows buf_1_tail_node, bias_1_replica_tail and buf_1_tail_current on bench operating_point. VDSAT is the kit model's vdss of a copy of the 8u/0.6u sink with the same gate and drain voltage. The buffer's margin is taken at its sink's drain, below the always-on series device, in both input states. In the sign-off run of commit 5e385c0 (make check in a fresh checkout), the buffer's tail node is 0.502 V at typ_1p20V_25C and 0.401 V at slow_1p08V_125C, its sink's drain 0.445 V and 0.340 V, with 0.202 V and 0.038 V of margin, at 152.8 uA and 128.9 uA of tail current. The replica's tail node is 0.427 V and 0.317 V, with 0.184 V and 0.015 V of margin, so at the slow corner the replica's sink, and every two-level cell's, is only 15 mV from leaving saturation.
    * - R5
      - With only one or two tails on VBIAS, the loop's second pole lies below its unity gain and VBIAS rings.
      - medium

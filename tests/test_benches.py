@@ -50,6 +50,13 @@ def simulate(tmp_path, name, bench, stub, levels, expected, **options):
     return run(Run(tmp_path / name, deck(bench, stub, levels, **options), expected), timeout=120)
 
 
+def without_y_n(name, ports):
+    """The stand-in cells less their line that drives Y_N, with Y_N dropped from the ports line too."""
+    stub = stand_in(name, "byn ")
+    assert stub.count(ports) == 1, f"no single line {ports!r}"
+    return stub.replace(ports, ports.replace(" Y_N", "", 1))
+
+
 def without(text, start):
     """text less its one line that starts with start."""
     lines = text.splitlines(keepends=True)
@@ -66,7 +73,7 @@ def op_levels(**changes):
         "stub_tail_a_high": 0.45, "stub_tail_a_low": 0.45,
         "stub_supply_a_high": 150e-6, "stub_supply_a_low": 150e-6,
         "stub_pull_a_high": 0.0, "stub_pull_a_low": 0.0,
-        "stub_series_drop": 0.0,
+        "stub_drop_a_high": 0.0, "stub_drop_a_low": 0.0,
     }
     levels.update(changes)
     return levels
@@ -80,7 +87,7 @@ def run_op(tmp_path, name, levels, stub=None, **options):
 def mirrored(levels):
     """The same levels with the buffer's two input states swapped."""
     swapped = dict(levels)
-    for key in ("stub_tail", "stub_supply", "stub_pull"):
+    for key in ("stub_tail", "stub_supply", "stub_pull", "stub_drop"):
         swapped[f"{key}_a_high"], swapped[f"{key}_a_low"] = levels[f"{key}_a_low"], levels[f"{key}_a_high"]
     return swapped
 
@@ -156,12 +163,51 @@ def test_op_margin_just_below_zero(tmp_path, vdsat, level, figure):
     assert result["margin_v"] == pytest.approx(result[figure], abs=1e-5)
 
 
-def test_op_margin_is_taken_at_the_foot(tmp_path):
-    result = run_op(tmp_path, "foot", op_levels(stub_series_drop=0.05))
-    print(f"tail {result['buf_tail_v']:.4f} V, foot {result['buf_foot_v']:.4f} V, margin {result['buf_margin_v']:.4f} V")
-    assert result["buf_tail_v"] == pytest.approx(0.45, abs=1e-6)
-    assert result["buf_foot_v"] == pytest.approx(0.40, abs=1e-6)
-    assert result["buf_margin_v"] == pytest.approx(0.40 - result["buf_vdsat_v"], abs=1e-5)
+# Series drops (A high, A low) in V, the larger in each state once
+FOOT_DROPS = {"drop_a_high_larger": (0.08, 0.03), "drop_a_low_larger": (0.03, 0.08)}
+
+# Each edit probes the pair's common source instead of the sink's drain in one state.
+TAIL_PROBES = {
+    "a_high": ("let level = v(xdut.foot)", "let level = v(xdut.tail)"),
+    "a_low": ("let foot_low = v(xdut.foot)", "let foot_low = v(xdut.tail)"),
+}
+
+
+def foot_levels(case):
+    high, low = FOOT_DROPS[case]
+    return op_levels(stub_drop_a_high=high, stub_drop_a_low=low)
+
+
+def foot_misses(result, case):
+    """Figures of result that are off from the foot below the larger drop."""
+    foot = 0.45 - max(FOOT_DROPS[case])
+    expected = {"buf_tail_v": 0.45, "buf_foot_v": foot, "buf_margin_v": foot - result["buf_vdsat_v"]}
+    return [name for name, value in expected.items() if abs(result[name] - value) > 1e-5]
+
+
+@pytest.mark.parametrize("case", FOOT_DROPS)
+def test_op_margin_is_taken_at_the_foot(tmp_path, case):
+    result = run_op(tmp_path, case, foot_levels(case))
+    print(f"{case}: tail {result['buf_tail_v']:.4f} V, foot {result['buf_foot_v']:.4f} V,"
+          f" margin {result['buf_margin_v']:.4f} V")
+    assert not foot_misses(result, case)
+    assert result["margin_v"] == pytest.approx(result["buf_margin_v"], abs=1e-5)
+
+
+@pytest.mark.parametrize("state", TAIL_PROBES)
+def test_op_margin_at_the_tail_in_one_state_is_caught(tmp_path, state):
+    old, new = TAIL_PROBES[state]
+
+    def probed(body):
+        assert body.count(old) == 1, f"operating_point has no single line with {old!r}"
+        return body.replace(old, new)
+
+    caught = 0
+    for case in FOOT_DROPS:
+        wrong = foot_misses(run_op(tmp_path, case, foot_levels(case), edit=probed), case)
+        print(f"tail probed with A {state.split('_')[1]}, {case}: {', '.join(wrong) or 'no figure'} off")
+        caught += bool(wrong)
+    assert caught
 
 
 def test_op_margin_just_above_zero(tmp_path, vdsat):
@@ -264,10 +310,7 @@ def test_chain_just_past_each_limit(tmp_path, drops, name, past):
 
 
 def test_chain_fails_on_a_buffer_without_y_n(tmp_path):
-    stub = stand_in("bench_chain_cells.sp", "byn ")
-    ports = ".subckt cml_buf_1 A A_N Y Y_N VBIAS VDD VSS"
-    assert ports in stub
-    stub = stub.replace(ports, ".subckt cml_buf_1 A A_N Y VBIAS VDD VSS")
+    stub = without_y_n("bench_chain_cells.sp", ".subckt cml_buf_1 A A_N Y Y_N VBIAS VDD VSS")
     with pytest.raises(SimulationError):
         run_chain(tmp_path, "no_y_n", chain_levels(0.010, 0.020, 0.400, 0.380), stub=stub)
 
@@ -406,10 +449,7 @@ def test_buffer_swapped_pick_is_caught(tmp_path, bench, swap):
 
 @pytest.mark.parametrize("bench", BUFFER)
 def test_buffer_fails_without_y_n(tmp_path, bench):
-    stub = stand_in("bench_buf_1_cells.sp", "byn ")
-    ports = ".subckt cml_buf_1 A A_N Y Y_N VBIAS VDD VSS"
-    assert ports in stub
-    stub = stub.replace(ports, ".subckt cml_buf_1 A A_N Y VBIAS VDD VSS")
+    stub = without_y_n("bench_buf_1_cells.sp", ".subckt cml_buf_1 A A_N Y Y_N VBIAS VDD VSS")
     with pytest.raises(SimulationError):
         run_buffer(tmp_path, "no_y_n", bench, buffer_levels(), stub=stub)
 
@@ -433,3 +473,149 @@ def test_buffer_fails_on_a_missing_level(tmp_path, bench, level):
     del levels[level]
     with pytest.raises(SimulationError):
         run_buffer(tmp_path, "no_level", bench, levels)
+
+
+# Two-level stack
+
+TWO_LEVEL = (*LEVELS, "off_share_pct")
+STACK_START, STACK_END = ".subckt two_level_stack ", ".ends two_level_stack\n"
+SHARE_TOLERANCE = 1e-4
+
+# Off shares in percent (D0 high, D0 low), each state the larger once
+SHARES = {
+    "d0_high_larger": (4.0, 2.5),
+    "d0_low_larger": (2.5, 4.0),
+}
+
+
+def two_level_levels(drops=DROPS["y_worse"], shares=SHARES["d0_high_larger"]):
+    y_high, yn_high, y_low, yn_low = drops
+    return {
+        "stub_y_high_drop": y_high, "stub_yn_high_drop": yn_high,
+        "stub_y_low_drop": y_low, "stub_yn_low_drop": yn_low,
+        "stub_share_d0_high": shares[0], "stub_share_d0_low": shares[1],
+    }
+
+
+def two_level_figures(levels):
+    """The stand-in stack's figures, worked out in Python."""
+    drops = {name: levels[f"stub_{name}_drop"] for name in ("y_high", "yn_high", "y_low", "yn_low")}
+    swings = (drops["y_low"] - drops["y_high"], drops["yn_low"] - drops["yn_high"])
+    return {
+        "swing_v": min(swings), "swing_max_v": max(swings),
+        "high_drop_v": max(drops["y_high"], drops["yn_high"]),
+        "low_drop_v": min(drops["y_low"], drops["yn_low"]),
+        "off_share_pct": max(levels["stub_share_d0_high"], levels["stub_share_d0_low"]),
+    }
+
+
+def two_level_misses(result, levels):
+    """Names of the figures in result that are off from the worked-out ones."""
+    expected = two_level_figures(levels)
+    return [name for name in result
+            if abs(result[name] - expected[name]) > (SHARE_TOLERANCE if name == "off_share_pct" else LEVEL_TOLERANCE)]
+
+
+def without_stack(body):
+    """The deck less its own two_level_stack, which the stand-in cells replace."""
+    assert body.count(STACK_START) == 1, f"no single line starts with {STACK_START!r}"
+    assert body.count(STACK_END) == 1, f"no single line {STACK_END.strip()!r}"
+    head, rest = body.split(STACK_START)
+    return head + rest.split(STACK_END)[1]
+
+
+def run_two_level(tmp_path, name, levels, stub=None, edit=None):
+    stub = stand_in("bench_two_level_cells.sp") if stub is None else stub
+    edits = without_stack if edit is None else lambda body: edit(without_stack(body))
+    return simulate(tmp_path, name, "two_level_levels", stub, levels, TWO_LEVEL, edit=edits)
+
+
+def test_two_level_edit_needs_the_stack_once():
+    body = (BENCHES / "two_level_levels.sp").read_text()
+    assert STACK_START not in without_stack(body)
+    for name, changed in (("renamed", body.replace("two_level_stack", "two_level_mux")), ("twice", body + body)):
+        print(f"deck with its stack {name}")
+        with pytest.raises(AssertionError):
+            without_stack(changed)
+
+
+@pytest.mark.parametrize("share", SHARES)
+@pytest.mark.parametrize("case", DROPS)
+def test_two_level_picks_in_both_orders(tmp_path, case, share):
+    levels = two_level_levels(DROPS[case], SHARES[share])
+    result = run_two_level(tmp_path, f"{case}_{share}", levels)
+    print(f"{case}, {share}: {result}")
+    assert not two_level_misses(result, levels)
+
+
+@pytest.mark.parametrize("levels, name, past", [
+    (two_level_levels(drops=(0.010, 0.020, 0.329, 0.360)), "low_drop_v", 0.329),
+    (two_level_levels(drops=(0.010, 0.031, 0.400, 0.380)), "high_drop_v", 0.031),
+    (two_level_levels(drops=(0.010, 0.020, 0.309, 0.380)), "swing_v", 0.299),
+    (two_level_levels(drops=(0.010, 0.020, 0.461, 0.400)), "swing_max_v", 0.451),
+    (two_level_levels(shares=(2.5, 5.01)), "off_share_pct", 5.01),
+], ids=["low_drop_under_0.33", "high_drop_over_0.03", "swing_under_0.30", "swing_over_0.45", "share_over_5"])
+def test_two_level_just_past_each_limit(tmp_path, levels, name, past):
+    result = run_two_level(tmp_path, "past", levels)
+    print(f"{name} = {result[name]:.6f}")
+    tolerance = SHARE_TOLERANCE if name == "off_share_pct" else LEVEL_TOLERANCE
+    assert result[name] == pytest.approx(past, abs=tolerance)
+    assert not two_level_misses(result, levels)
+
+
+# The stack bench has the buffer's three level picks word for word, and a share pick of its own.
+TWO_LEVEL_SWAPS = {
+    **{swap: SWAPS[swap] for swap in ("swing", "high", "low")},
+    "share": ("if $share_high gt share_low", "if $share_high lt share_low", ("off_share_pct",)),
+}
+
+
+@pytest.mark.parametrize("swap", TWO_LEVEL_SWAPS)
+def test_two_level_swapped_pick_is_caught(tmp_path, swap):
+    old, new, figures = TWO_LEVEL_SWAPS[swap]
+
+    def swapped(body):
+        assert body.count(old) == 1, f"two_level_levels has no single line with {old!r}"
+        return body.replace(old, new)
+
+    # take the share orders in turn over the level cases
+    shares = list(SHARES.values())
+    cases = [two_level_levels(drops, shares[number % 2]) for number, drops in enumerate(DROPS.values())]
+    caught = 0
+    for number, levels in enumerate(cases):
+        wrong = two_level_misses(run_two_level(tmp_path, f"case_{number}", levels, edit=swapped), levels)
+        print(f"case {number}: {', '.join(wrong) or 'no figure'} off")
+        assert set(wrong) <= set(figures)
+        caught += bool(wrong)
+    assert caught
+
+
+def test_two_level_fails_on_a_stack_without_y_n(tmp_path):
+    stub = without_y_n("bench_two_level_cells.sp", ".subckt two_level_stack D0 D0_N D1 D1_N S S_N Y Y_N VBIAS VDD VSS")
+    with pytest.raises(SimulationError):
+        run_two_level(tmp_path, "no_y_n", two_level_levels(), stub=stub)
+
+
+@pytest.mark.parametrize("line", ["by ", "byn "], ids=["y", "y_n"])
+def test_two_level_fails_on_a_stack_output_left_undriven(tmp_path, line):
+    with pytest.raises(SimulationError):
+        run_two_level(tmp_path, "undriven", two_level_levels(), stub=stand_in("bench_two_level_cells.sp", line))
+
+
+@pytest.mark.parametrize("level", ["stub_yn_low_drop", "stub_y_high_drop", "stub_share_d0_low"])
+def test_two_level_fails_on_a_missing_level(tmp_path, level):
+    levels = two_level_levels()
+    del levels[level]
+    with pytest.raises(SimulationError):
+        run_two_level(tmp_path, "no_level", levels)
+
+
+@pytest.mark.parametrize("side", ["0", "1"])
+def test_two_level_fails_on_a_stack_without_a_select_source(tmp_path, side):
+    # Put a resistor where the source was, so that the run fails on the deck's probe and not on a floating node.
+    line = f"vsel{side} SEL{side} TAIL 0"
+    stub = stand_in("bench_two_level_cells.sp")
+    assert stub.count(line) == 1
+    stub = stub.replace(line, f"rsel{side} SEL{side} TAIL 1m")
+    with pytest.raises(SimulationError):
+        run_two_level(tmp_path, "no_select_source", two_level_levels(), stub=stub)

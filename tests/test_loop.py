@@ -1,6 +1,7 @@
 # Bias loop bench: break, loop gain, margins and disturbance
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,7 @@ import numpy as np
 import pytest
 
 from sg13cml import loop
+from sg13cml.characterise.corners import FAST_COLD, kit_ngspice
 from sg13cml.characterise.ngspice import Run, run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -311,7 +313,7 @@ def test_measure_without_output_fails(tmp_path):
 
 
 # runner exit codes
-def runner(tmp_path, fake_output, *arguments):
+def runner(tmp_path, fake_output, *arguments, corner="typ_1p20V_25C"):
     """Runs the bench with a stand-in ngspice that prints fake_output and writes no tables."""
     program = tmp_path / "bin" / "ngspice"
     program.parent.mkdir()
@@ -320,8 +322,7 @@ def runner(tmp_path, fake_output, *arguments):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment["PATH"] = f"{program.parent}:{environment['PATH']}"
     environment["PYTHONPATH"] = str(ROOT / "src")
-    command = [sys.executable, str(RUNNER), "--corner", "typ_1p20V_25C", "--folder", str(tmp_path / "runs"),
-               *arguments]
+    command = [sys.executable, str(RUNNER), "--corner", corner, "--folder", str(tmp_path / "runs"), *arguments]
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
 
 
@@ -346,3 +347,87 @@ def test_runner_fails_without_buffer(tmp_path):
     done = runner(tmp_path, "", "--netlist", str(netlist))
     assert done.returncode != 0
     assert "no cml_buf_1" in done.stderr
+
+
+# decks that the runner writes
+def written_decks(tmp_path, corner="typ_1p20V_25C"):
+    """The runner's decks of both loads, each written before its stand-in ngspice fails for want of tables."""
+    done = runner(tmp_path, "vbias_op = 0.5\\ndeck_done = 1\\n", "--netlist", str(CASES / "loop_cells.spice"),
+                  corner=corner)
+    assert done.returncode != 0 and "no data file" in done.stderr, done.stderr
+    return {load: (tmp_path / "runs" / load / "run.sp").read_text() for load in ("one", "row")}
+
+
+def buffers_on_vbias(deck):
+    """Inputs (A, A_N) of each cml_buf_1 instance whose VBIAS port is on the line VBIAS."""
+    inputs = []
+    for line in loop.logical_lines(deck):
+        nodes = [word for word in line.split() if "=" not in word]
+        if nodes[0].lower().startswith("x") and nodes[-1].lower() == "cml_buf_1":
+            assert len(nodes) == 9, f"cml_buf_1 instance without its seven ports: {line}"
+            if nodes[5].lower() == "vbias":
+                inputs.append((nodes[1].upper(), nodes[2].upper()))
+    return inputs
+
+
+def test_row_deck_holds_twenty_buffers_one_switching(tmp_path):
+    # The stated loop rows load VBIAS with one and with 20 cml_buf_1.
+    decks = written_decks(tmp_path)
+    for load, count in (("one", 1), ("row", 20)):
+        inputs = buffers_on_vbias(decks[load])
+        print(f"{load}: {len(inputs)} cml_buf_1 on VBIAS")
+        assert len(inputs) == count
+        assert inputs.count(("EDGE", "EDGE_N")) == 1
+        assert inputs.count(("HIGH", "LOW")) == count - 1
+
+
+def kit_sections(name):
+    """Plain sections of a kit corner file as {section: (heading comment, {parameter: text})}."""
+    text = (kit_ngspice() / "models" / name).read_text()
+    sections = {}
+    for heading, section, body in re.findall(r"^\*\s*(.*?)\s*\n\.lib\s+(\w+)\s*\n(.*?)^\.endl", text, re.I | re.M | re.S):
+        if not section.lower().endswith(("_mismatch", "_stat")):
+            parameters = dict(re.findall(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)", body, re.I | re.M))
+            sections[section.lower()] = (heading, {key.lower(): value for key, value in parameters.items()})
+    assert len(sections) >= 3, f"{name}: fewer than three plain sections read"
+    return sections
+
+
+def product(text):
+    value = 1.0
+    for factor in text.split("*"):
+        value *= float(factor)
+    return value
+
+
+def least_section(name, parameter):
+    """The plain section of a kit corner file with the least value of parameter, and its heading."""
+    sections = kit_sections(name)
+    values = {section: product(parameters[parameter]) for section, (_, parameters) in sections.items()}
+    section = min(values, key=values.get)
+    assert sorted(values.values()).count(values[section]) == 1, f"{name}: {parameter} least in two sections"
+    return section, sections[section][0]
+
+
+def test_kit_sections_are_read_from_the_corner_files():
+    assert least_section("cornerRES.lib", "rsh_rppd") == ("res_bcs", "Best Case")
+    assert least_section("cornerCAP.lib", "cap_cpara") == ("cap_bcs", "Best Case without statistical modeling")
+    assert set(kit_sections("cornerRES.lib")) == {"res_typ", "res_bcs", "res_wcs"}
+
+
+def test_fast_cold_deck_takes_the_kits_fast_sections(tmp_path):
+    decks = written_decks(tmp_path, corner=FAST_COLD.name)
+    naming = re.search(r"best case=(\w+)", (kit_ngspice() / "models" / "cornerMOSlv.lib").read_text(), re.I)
+    assert naming, "cornerMOSlv.lib names no best-case corner"
+    expected = {
+        "cornerMOSlv.lib": f"mos_{naming.group(1).lower()}",
+        "cornerRES.lib": least_section("cornerRES.lib", "rsh_rppd")[0],
+        "cornerCAP.lib": least_section("cornerCAP.lib", "cap_cpara")[0],
+    }
+    for load, deck in decks.items():
+        libraries = re.findall(r"^\.lib\s+(\S+)\s+(\w+)\s*$", deck, re.I | re.M)
+        print(f"{load}: {libraries}")
+        assert {Path(path).name: section.lower() for path, section in libraries} == expected
+        assert all(Path(path).is_file() for path, _ in libraries)
+        assert re.search(r"^\.temp -40\s*$", deck, re.M)
+        assert re.search(r"^\.param vdd=1\.32\s*$", deck, re.M)

@@ -202,6 +202,29 @@ def test_table_rows_against_hand_calculation():
     assert "mean + 3 sigma 18.75 mV" in text[-1]
 
 
+# Means of a hand-made summary in the bench's unit, and as the table must print them
+MEANS = {
+    "low_drop_v": ({"sinks": 0.3423, "loads": 0.3635, "whole": 0.3501}, "mean_mv",
+                   {"sinks": 342.3, "loads": 363.5, "whole": 350.1}, "whole mean 350.10 mV"),
+    "off_share_pct": ({"sinks": 2.02, "loads": 3.09, "whole": 2.55}, "mean_pct",
+                      {"sinks": 2.02, "loads": 3.09, "whole": 2.55}, "whole mean 2.55 pct"),
+}
+
+
+@pytest.mark.parametrize("figure", MEANS)
+def test_table_means_in_the_heading_unit(figure):
+    means, heading, printed, line = MEANS[figure]
+    spreads = {group: shares.Spread(mean, 0.004 if figure.endswith("_v") else 0.4) for group, mean in means.items()}
+    summary = shares.Summary({group: spreads[group] for group in ("sinks", "loads")}, spreads["whole"])
+    text, rows = table(summary, figure)
+    print("\n".join(text))
+    assert rows[0][3] == heading
+    column = {row[0]: row[3] for row in rows[1:]}
+    assert column.pop("root_sum") == ""
+    assert {group: float(value) for group, value in column.items()} == pytest.approx(printed, abs=1e-9)
+    assert text[-1].startswith(line + ",")
+
+
 @pytest.mark.parametrize("group", ["a", "whole"])
 def test_fewer_than_three_samples_fail(group):
     values = {"a": [1.0, 2.0, 3.0], "whole": [1.0, 2.0, 4.0]}
