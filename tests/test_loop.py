@@ -385,7 +385,8 @@ def kit_sections(name):
     """Plain sections of a kit corner file as {section: (heading comment, {parameter: text})}."""
     text = (kit_ngspice() / "models" / name).read_text()
     sections = {}
-    for heading, section, body in re.findall(r"^\*\s*(.*?)\s*\n\.lib\s+(\w+)\s*\n(.*?)^\.endl", text, re.I | re.M | re.S):
+    pattern = re.compile(r"^\*\s*(.*?)\s*\n\.lib\s+(\w+)\s*\n(.*?)^\.endl", re.I | re.M | re.S)
+    for heading, section, body in pattern.findall(text):
         if not section.lower().endswith(("_mismatch", "_stat")):
             parameters = dict(re.findall(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)", body, re.I | re.M))
             sections[section.lower()] = (heading, {key.lower(): value for key, value in parameters.items()})
