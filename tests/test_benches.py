@@ -334,7 +334,7 @@ LEVELS = ("swing_v", "swing_max_v", "high_drop_v", "low_drop_v")
 BUFFER = {"buf_1": (*LEVELS, "supply_ua", "delay_ps", *EDGES), "buf_1_levels": LEVELS}
 
 # The bench keeps the A-high levels as six-digit shell variables, so a level can be 5 uV off.
-TOLERANCE = {"supply_ua": 1e-3, "delay_ps": 0.05, **{edge: 0.05e-12 for edge in EDGES}}
+TOLERANCE = {"supply_ua": 1e-3, "delay_ps": 0.05, "off_share_pct": 1e-4, **{edge: 0.05e-12 for edge in EDGES}}
 LEVEL_TOLERANCE = 1e-5
 
 # Drops below VDD (Y high, Y_N high, Y low, Y_N low), each pick in both orders
@@ -356,25 +356,35 @@ DELAYS = {
 }
 
 
-def buffer_levels(drops=DROPS["y_worse"], delays=DELAYS["y_fall"], supply=(150e-6, 170e-6)):
+def drop_levels(drops):
     y_high, yn_high, y_low, yn_low = drops
-    levels = {
+    return {
         "stub_y_high_drop": y_high, "stub_yn_high_drop": yn_high,
         "stub_y_low_drop": y_low, "stub_yn_low_drop": yn_low,
-        "stub_supply_a_high": supply[0], "stub_supply_a_low": supply[1],
     }
+
+
+def buffer_levels(drops=DROPS["y_worse"], delays=DELAYS["y_fall"], supply=(150e-6, 170e-6)):
+    levels = {**drop_levels(drops), "stub_supply_a_high": supply[0], "stub_supply_a_low": supply[1]}
     levels.update({f"stub_{edge}": delay for edge, delay in zip(EDGES, delays)})
     return levels
 
 
-def buffer_figures(levels):
-    """The stand-in buffer's figures, worked out in Python."""
+def level_figures(levels):
+    """The stand-in's swings and worst levels, worked out in Python."""
     drops = {name: levels[f"stub_{name}_drop"] for name in ("y_high", "yn_high", "y_low", "yn_low")}
     swings = (drops["y_low"] - drops["y_high"], drops["yn_low"] - drops["yn_high"])
-    figures = {
+    return {
         "swing_v": min(swings), "swing_max_v": max(swings),
         "high_drop_v": max(drops["y_high"], drops["yn_high"]),
         "low_drop_v": min(drops["y_low"], drops["yn_low"]),
+    }
+
+
+def buffer_figures(levels):
+    """The stand-in buffer's figures, worked out in Python."""
+    figures = {
+        **level_figures(levels),
         "supply_ua": 1e6 * (levels["stub_supply_a_high"] + levels["stub_supply_a_low"]) / 2,
         "delay_ps": max(levels[f"stub_{edge}"] for edge in EDGES),
     }
@@ -382,9 +392,9 @@ def buffer_figures(levels):
     return figures
 
 
-def misses(result, levels):
+def misses(result, levels, figures=buffer_figures):
     """Names of the figures in result that are off from the worked-out ones."""
-    expected = buffer_figures(levels)
+    expected = figures(levels)
     return [name for name in result
             if abs(result[name] - expected[name]) > TOLERANCE.get(name, LEVEL_TOLERANCE)]
 
@@ -479,7 +489,6 @@ def test_buffer_fails_on_a_missing_level(tmp_path, bench, level):
 
 TWO_LEVEL = (*LEVELS, "off_share_pct")
 STACK_START, STACK_END = ".subckt two_level_stack ", ".ends two_level_stack\n"
-SHARE_TOLERANCE = 1e-4
 
 # Off shares in percent (D0 high, D0 low), each state the larger once
 SHARES = {
@@ -489,31 +498,15 @@ SHARES = {
 
 
 def two_level_levels(drops=DROPS["y_worse"], shares=SHARES["d0_high_larger"]):
-    y_high, yn_high, y_low, yn_low = drops
-    return {
-        "stub_y_high_drop": y_high, "stub_yn_high_drop": yn_high,
-        "stub_y_low_drop": y_low, "stub_yn_low_drop": yn_low,
-        "stub_share_d0_high": shares[0], "stub_share_d0_low": shares[1],
-    }
+    return {**drop_levels(drops), "stub_share_d0_high": shares[0], "stub_share_d0_low": shares[1]}
 
 
 def two_level_figures(levels):
     """The stand-in stack's figures, worked out in Python."""
-    drops = {name: levels[f"stub_{name}_drop"] for name in ("y_high", "yn_high", "y_low", "yn_low")}
-    swings = (drops["y_low"] - drops["y_high"], drops["yn_low"] - drops["yn_high"])
     return {
-        "swing_v": min(swings), "swing_max_v": max(swings),
-        "high_drop_v": max(drops["y_high"], drops["yn_high"]),
-        "low_drop_v": min(drops["y_low"], drops["yn_low"]),
+        **level_figures(levels),
         "off_share_pct": max(levels["stub_share_d0_high"], levels["stub_share_d0_low"]),
     }
-
-
-def two_level_misses(result, levels):
-    """Names of the figures in result that are off from the worked-out ones."""
-    expected = two_level_figures(levels)
-    return [name for name in result
-            if abs(result[name] - expected[name]) > (SHARE_TOLERANCE if name == "off_share_pct" else LEVEL_TOLERANCE)]
 
 
 def without_stack(body):
@@ -545,7 +538,7 @@ def test_two_level_picks_in_both_orders(tmp_path, case, share):
     levels = two_level_levels(DROPS[case], SHARES[share])
     result = run_two_level(tmp_path, f"{case}_{share}", levels)
     print(f"{case}, {share}: {result}")
-    assert not two_level_misses(result, levels)
+    assert not misses(result, levels, two_level_figures)
 
 
 @pytest.mark.parametrize("levels, name, past", [
@@ -558,9 +551,8 @@ def test_two_level_picks_in_both_orders(tmp_path, case, share):
 def test_two_level_just_past_each_limit(tmp_path, levels, name, past):
     result = run_two_level(tmp_path, "past", levels)
     print(f"{name} = {result[name]:.6f}")
-    tolerance = SHARE_TOLERANCE if name == "off_share_pct" else LEVEL_TOLERANCE
-    assert result[name] == pytest.approx(past, abs=tolerance)
-    assert not two_level_misses(result, levels)
+    assert result[name] == pytest.approx(past, abs=TOLERANCE.get(name, LEVEL_TOLERANCE))
+    assert not misses(result, levels, two_level_figures)
 
 
 # The stack bench has the buffer's three level picks word for word, and a share pick of its own.
@@ -583,7 +575,7 @@ def test_two_level_swapped_pick_is_caught(tmp_path, swap):
     cases = [two_level_levels(drops, shares[number % 2]) for number, drops in enumerate(DROPS.values())]
     caught = 0
     for number, levels in enumerate(cases):
-        wrong = two_level_misses(run_two_level(tmp_path, f"case_{number}", levels, edit=swapped), levels)
+        wrong = misses(run_two_level(tmp_path, f"case_{number}", levels, edit=swapped), levels, two_level_figures)
         print(f"case {number}: {', '.join(wrong) or 'no figure'} off")
         assert set(wrong) <= set(figures)
         caught += bool(wrong)
