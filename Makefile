@@ -15,10 +15,10 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/sg13cml_%.lib)
-LAYOUT_SOURCES := $(filter-out src/sg13cml/characterise/% src/sg13cml/liberty.py src/sg13cml/verilog.py,$(shell find src/sg13cml -name '*.py'))
+LAYOUT_SOURCES := $(filter-out src/sg13cml/characterise/% src/sg13cml/study/% src/sg13cml/liberty.py src/sg13cml/verilog.py,$(shell find src/sg13cml -name '*.py'))
 CHAR_SOURCES := $(shell find src/sg13cml/characterise -name '*.py') src/sg13cml/liberty.py src/sg13cml/records.py src/sg13cml/template.py
 
-.PHONY: all venv gds cell-gds lef extract lib views datasheets study-levels check test signoff clean
+.PHONY: all venv gds cell-gds lef extract lib views datasheets study study-levels check test signoff clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib
@@ -85,6 +85,20 @@ study-levels: | $(VENV)/.installed
 		--out build/study/levels_slow --jobs $(JOBS)
 	PYTHONPATH=src $(PY) -m sg13cml.study.shares --corner typ_1p20V_25C --samples 100 --figure swing_max_v \
 		--out build/study/levels_typ --jobs $(JOBS)
+
+# supply current of cml_buf_1 against the kit buffer, outside CI
+study: $(NETLISTS) build/study/kit/sg13g2_buf_1.spice | $(VENV)/.study
+	PYTHONPATH=src $(PY) -m sg13cml.study.supply --extracted build/extracted --kit build/study/kit/sg13g2_buf_1.spice \
+		--out build/study/supply --report doc/study/cml_buf_1.rst --plot build/study/cml_buf_1.png --jobs $(JOBS)
+
+$(VENV)/.study: $(VENV)/.installed
+	$(VENV)/bin/pip install --quiet -e '.[study]'
+	touch $@
+
+# kit cells extracted from the kit's GDS
+build/study/kit/%.spice: signoff/cml.toml
+	signoff extract signoff/cml.toml $* --out build/study/kit_log --to build/study/kit
+	test -s $@
 
 # every step timed, for doc/ci_budget.rst
 check:

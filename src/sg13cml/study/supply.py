@@ -1,0 +1,761 @@
+# Supply current against the kit buffer
+import argparse
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..characterise.corners import CORNERS, model_lines
+from ..characterise.ngspice import Run, parse, run_all
+
+CELL = "cml_buf_1"
+BIAS_CELL = "cml_bias_1"
+KIT_CELL = "sg13g2_buf_1"
+SIDES = ("cml", "kit")
+
+# drive levels of the CML driver below its VDD
+HIGH_DROP_V = 0.03
+LOW_DROP_V = 0.33
+
+EDGE_SECONDS = 20e-12
+STEP_SECONDS = 0.5e-12
+LEAD_SECONDS = 4e-9
+HIGHEST_HZ = 10e9
+
+# The spectrum is taken on a uniform grid of this step, and ngspice's fourier on the same number of
+# points, so that both read the same piecewise-linear waveform and agree to far better than 1 %.
+GRID_SECONDS = 0.5e-12
+
+# PRBS7 (x^7 + x^6 + 1) from a stated seed, 32 bits of it repeated
+PATTERN_SEED = 0b1011011
+PATTERN_BITS = 32
+
+# limits of the self-checks
+FOURIER_TOLERANCE = 0.01
+HAND_TOLERANCE = 0.002
+MEAN_TOLERANCE = 0.02
+PEAK_TOLERANCE = 0.001
+
+# columns of the waveform file, after the time
+COLUMNS = (
+    ("cml_supply", "i(vcell)"),
+    ("kit_supply", "i(vkcell)"),
+    ("tail", "v(xcell.tail)"),
+    ("y", "v(y)"),
+    ("y_n", "v(y_n)"),
+)
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    name: str
+    kind: str
+    clock_hz: float
+    periods: int
+    title: str
+
+    @property
+    def window(self):
+        return self.periods / self.clock_hz
+
+
+@dataclass(frozen=True)
+class Supply:
+    name: str
+    resistance: float
+    inductance: float
+    decoupling: float
+    title: str
+
+
+STIMULI = (
+    Stimulus("square_1ghz", "square", 1e9, 8, "square wave at 1 GHz"),
+    Stimulus("square_2ghz", "square", 2e9, 16, "square wave at 2 GHz"),
+    Stimulus("pattern_1ghz", "pattern", 1e9, PATTERN_BITS, "pseudo-random pattern at 1 GHz"),
+)
+
+SUPPLIES = (
+    Supply("ideal", 0.0, 0.0, 0.0, "ideal source at the cell"),
+    Supply("network", 20.0, 200e-12, 1e-12, "20 Ohm and 200 pH from the source, 1 pF at the cell"),
+)
+
+
+def prbs7(seed=PATTERN_SEED, count=PATTERN_BITS):
+    """Bits of the PRBS7 generator x^7 + x^6 + 1 from a nonzero 7-bit seed."""
+    if not 0 < seed < 128:
+        raise ValueError(f"seed: a PRBS7 seed is a nonzero 7-bit number, got {seed}")
+    state = seed
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+# Stimulus waveforms
+
+def levels(side, vdd):
+    if side == "cml":
+        return vdd - LOW_DROP_V, vdd - HIGH_DROP_V
+    return 0.0, vdd
+
+
+@dataclass(frozen=True)
+class Drive:
+    text: str
+    first: float
+    second: float
+
+
+def pulse(stimulus, first, second):
+    """A square wave that toggles from the start, its first edge a quarter period in."""
+    period = 1 / stimulus.clock_hz
+    width = period / 2 - EDGE_SECONDS
+    text = (f"dc {first:g} pulse({first:g} {second:g} {period / 4:g} {EDGE_SECONDS:g} {EDGE_SECONDS:g} "
+            f"{width:g} {period:g})")
+    return Drive(text, first, second)
+
+
+def pattern_points(bits, bit_seconds, low, high):
+    """Points of a PWL source that plays the pattern's last bits as the lead and then the
+    pattern, so that the window holds one whole period of it."""
+    leading = round(LEAD_SECONDS / bit_seconds)
+    if leading < 1 or abs(leading * bit_seconds - LEAD_SECONDS) > 1e-15 or leading > len(bits):
+        raise StudyError(f"the lead of {LEAD_SECONDS:g} s is not a whole number of bits of the pattern")
+    sequence = bits[-leading:] + bits
+    level = {0: low, 1: high}
+    points = [(0.0, level[sequence[0]])]
+    for index in range(1, len(sequence)):
+        if sequence[index] != sequence[index - 1]:
+            edge = index * bit_seconds
+            points += [(edge, level[sequence[index - 1]]), (edge + EDGE_SECONDS, level[sequence[index]])]
+    return points
+
+
+def pattern(bits, bit_seconds, low, high):
+    points = pattern_points(bits, bit_seconds, low, high)
+    first = points[0][1]
+    second = high if first == low else low
+    text = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    return Drive(f"dc {first:g} pwl({text})", first, second)
+
+
+def drives(stimulus, vdd):
+    """The CML driver's A_IN and A_IN_N and the kit driver's input."""
+    cml_low, cml_high = levels("cml", vdd)
+    kit_low, kit_high = levels("kit", vdd)
+    if stimulus.kind == "square":
+        return pulse(stimulus, cml_high, cml_low), pulse(stimulus, cml_low, cml_high), pulse(stimulus, kit_high, kit_low)
+    if stimulus.kind != "pattern":
+        raise StudyError(f"unknown stimulus kind {stimulus.kind!r}")
+    bits = prbs7()
+    inverse = [1 - bit for bit in bits]
+    bit_seconds = 1 / stimulus.clock_hz
+    return (
+        pattern(bits, bit_seconds, cml_low, cml_high),
+        pattern(inverse, bit_seconds, cml_low, cml_high),
+        pattern(bits, bit_seconds, kit_low, kit_high),
+    )
+
+
+def supply_lines(name, node, supply):
+    """The cell's supply: a source straight at node, or through the stated network."""
+    if supply.resistance == 0 and supply.inductance == 0 and supply.decoupling == 0:
+        return [f"v{name} {node} 0 {{vdd}}"]
+    return [
+        f"v{name} {node}_SOURCE 0 {{vdd}}",
+        f"r{name} {node}_SOURCE {node}_RAIL {supply.resistance:g}",
+        f"l{name} {node}_RAIL {node} {supply.inductance:g}",
+        f"c{name} {node} 0 {supply.decoupling:g}",
+    ]
+
+
+# Deck
+
+def stop_time(stimulus):
+    return LEAD_SECONDS + stimulus.window
+
+
+def fourier_harmonics(stimulus):
+    """Harmonics of the window's own frequency that reach HIGHEST_HZ, the DC term included."""
+    return round(HIGHEST_HZ * stimulus.window) + 1
+
+
+def deck(corner, stimulus, supply, netlists):
+    vdd = corner.vdd
+    cml_a, cml_a_n, kit_a = drives(stimulus, vdd)
+    start, stop = LEAD_SECONDS, stop_time(stimulus)
+    grid = round(stimulus.window / GRID_SECONDS)
+    harmonics = fourier_harmonics(stimulus)
+    probes = " ".join(vector for _, vector in COLUMNS)
+    lines = [
+        f"supply study: {CELL} beside {KIT_CELL}, {stimulus.title}, {supply.title}, {corner.name}",
+        *model_lines(corner),
+        f".temp {corner.temp:g}",
+        f".param vdd={vdd:g}",
+        *[f'.include "{Path(netlists[name]).resolve()}"' for name in (CELL, BIAS_CELL, KIT_CELL)],
+        "",
+        "* bias the CML cells from their own supply",
+        "vbias_supply VDDBIAS 0 {vdd}",
+        f"xbias VBIAS VDDBIAS 0 {BIAS_CELL}",
+        "",
+        "* drive the CML cell through a buffer of its own kind",
+        "vdrive_supply VDDDRIVE 0 {vdd}",
+        f"va A_IN 0 {cml_a.text}",
+        f"van A_IN_N 0 {cml_a_n.text}",
+        f"xdrive A_IN A_IN_N A A_N VBIAS VDDDRIVE 0 {CELL}",
+        "",
+        "* supply the CML cell and load it with one input of its own kind",
+        *supply_lines("cell", "VDDCELL", supply),
+        f"xcell A A_N Y Y_N VBIAS VDDCELL 0 {CELL}",
+        "vload_supply VDDLOAD 0 {vdd}",
+        f"xload Y Y_N Z Z_N VBIAS VDDLOAD 0 {CELL}",
+        "",
+        "* drive, supply and load the kit cell alike",
+        "vkdrive_supply KVDDDRIVE 0 {vdd}",
+        f"vka KA_IN 0 {kit_a.text}",
+        f"xkdrive KA KA_IN KVDDDRIVE 0 {KIT_CELL}",
+        *supply_lines("kcell", "KVDDCELL", supply),
+        f"xkcell KX KA KVDDCELL 0 {KIT_CELL}",
+        "vkload_supply KVDDLOAD 0 {vdd}",
+        f"xkload KZ KX KVDDLOAD 0 {KIT_CELL}",
+        "",
+        ".control",
+        "* take the static supply currents in both input states",
+        "op",
+        "let cml_dc_first = -i(vcell)",
+        "let kit_dc_first = -i(vkcell)",
+        "print cml_dc_first kit_dc_first",
+        f"alter va dc = {cml_a.second:g}",
+        f"alter van dc = {cml_a_n.second:g}",
+        f"alter vka dc = {kit_a.second:g}",
+        "op",
+        "let cml_dc_second = -i(vcell)",
+        "let kit_dc_second = -i(vkcell)",
+        "print cml_dc_second kit_dc_second",
+        f"alter va dc = {cml_a.first:g}",
+        f"alter van dc = {cml_a_n.first:g}",
+        f"alter vka dc = {kit_a.first:g}",
+        "",
+        "* run the lead and the window",
+        f"tran {STEP_SECONDS:g} {stop:g} 0 {STEP_SECONDS:g}",
+        f"meas tran cml_pp pp i(vcell) from={start:g} to={stop:g}",
+        f"meas tran kit_pp pp i(vkcell) from={start:g} to={stop:g}",
+        f"meas tran cml_tail_pp pp v(xcell.tail) from={start:g} to={stop:g}",
+        "let cml_common_mode = (v(y) + v(y_n)) / 2",
+        f"meas tran cml_common_mode_pp pp cml_common_mode from={start:g} to={stop:g}",
+        "",
+        "* time both edges of both cells from the first input edge in the window",
+        "let cml_in = v(a) - v(a_n)",
+        "let cml_out = v(y) - v(y_n)",
+        f"meas tran cml_rise trig cml_in val=0 rise=1 td={start:g} targ cml_out val=0 rise=1 td={start:g}",
+        f"meas tran cml_fall trig cml_in val=0 fall=1 td={start:g} targ cml_out val=0 fall=1 td={start:g}",
+        f"meas tran kit_rise trig v(ka) val={vdd / 2:g} rise=1 td={start:g} targ v(kx) val={vdd / 2:g} rise=1 td={start:g}",
+        f"meas tran kit_fall trig v(ka) val={vdd / 2:g} fall=1 td={start:g} targ v(kx) val={vdd / 2:g} fall=1 td={start:g}",
+        "",
+        "* analyse the window with ngspice's own fourier, on the grid of the study's FFT",
+        f"set nfreqs={harmonics}",
+        f"set fourgridsize={grid}",
+        "set polydegree=1",
+        f"fourier {1 / stimulus.window:.9g} i(vcell) i(vkcell)",
+        "",
+        "* write the waveforms",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        f"wrdata waves.txt {probes}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+EXPECTED = ("cml_dc_first", "kit_dc_first", "cml_dc_second", "kit_dc_second", "cml_pp", "kit_pp",
+            "cml_tail_pp", "cml_common_mode_pp", "cml_rise", "cml_fall", "kit_rise", "kit_fall")
+
+
+# Reading ngspice's output
+
+def read_waves(path, names=tuple(name for name, _ in COLUMNS)):
+    """The waveform file as a dict of arrays, with the time under 'time'."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no waveform file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise StudyError(f"{path}: empty")
+    heading = lines[0].split()
+    expected = ["time"] + [vector for _, vector in COLUMNS]
+    if [word.lower() for word in heading] != expected:
+        raise StudyError(f"{path}: heading {' '.join(heading)!r}, expected {' '.join(expected)!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(expected):
+            raise StudyError(f"{path}, line {number}: {len(words)} values, expected {len(expected)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise StudyError(f"{path}, line {number}: cannot read {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise StudyError(f"{path}: fewer than two time points")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise StudyError(f"{path}: a value is not a finite number")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise StudyError(f"{path}: time does not increase on every line")
+    waves = {"time": table[:, 0]}
+    for index, name in enumerate(names, 1):
+        waves[name] = table[:, index]
+    return waves
+
+
+FOURIER_HEADING = re.compile(r"^Fourier analysis for (\S+):\s*$")
+FOURIER_ROW = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def read_fourier(text, vector, harmonics, fundamental_hz):
+    """Magnitudes that ngspice's fourier printed for vector, index 0 (the mean) to harmonics - 1."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if (match := FOURIER_HEADING.match(line)) and match.group(1).lower() == vector.lower()]
+    if len(starts) != 1:
+        raise StudyError(f"ngspice output has {len(starts)} fourier tables for {vector}, expected 1")
+    magnitudes = []
+    for line in lines[starts[0] + 1:]:
+        if len(magnitudes) == harmonics:
+            break
+        if FOURIER_HEADING.match(line):
+            break
+        match = FOURIER_ROW.match(line)
+        if not match:
+            if magnitudes:
+                raise StudyError(f"fourier table of {vector}: cannot read {line.strip()!r}")
+            continue
+        try:
+            index, frequency, magnitude = int(match.group(1)), float(match.group(2)), float(match.group(3))
+        except ValueError:
+            raise StudyError(f"fourier table of {vector}: cannot read {line.strip()!r}") from None
+        if index != len(magnitudes):
+            raise StudyError(f"fourier table of {vector}: harmonic {index} where {len(magnitudes)} was due")
+        if abs(frequency - index * fundamental_hz) > 1e-6 * max(fundamental_hz, frequency):
+            raise StudyError(f"fourier table of {vector}: harmonic {index} at {frequency:g} Hz, "
+                             f"expected {index * fundamental_hz:g} Hz")
+        magnitudes.append(abs(magnitude))
+    if len(magnitudes) != harmonics:
+        raise StudyError(f"fourier table of {vector}: {len(magnitudes)} harmonics, expected {harmonics}")
+    return magnitudes
+
+
+# Figures
+
+def window_of(waves, start, stop):
+    """Time and values on [start, stop], with the ends interpolated onto the edges."""
+    time = waves["time"]
+    if time[0] > start + 1e-18 or time[-1] < stop - 1e-18:
+        raise StudyError(f"the waveform covers {time[0]:g} to {time[-1]:g} s, not the window {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    return np.concatenate(([start], time[inside], [stop])), inside
+
+
+def peak_to_peak(waves, name, start, stop):
+    time, inside = window_of(waves, start, stop)
+    values = np.concatenate((np.interp([start], waves["time"], waves[name]), waves[name][inside],
+                             np.interp([stop], waves["time"], waves[name])))
+    return float(values.max() - values.min())
+
+
+def spectrum(time, values, start, stop, fundamental_hz, highest_hz=HIGHEST_HZ, grid_seconds=GRID_SECONDS):
+    """Mean and the magnitude (peak) at each harmonic of fundamental_hz up to highest_hz, from numpy's
+    FFT of the waveform taken on a uniform grid over a window of whole periods."""
+    span = stop - start
+    if span <= 0:
+        raise StudyError(f"the window {start:g} to {stop:g} s is empty")
+    periods = span * fundamental_hz
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
+        raise StudyError(f"the window of {span:g} s holds {periods:.6g} periods of {fundamental_hz:g} Hz, "
+                         "not a whole number")
+    points = round(span / grid_seconds)
+    if abs(points * grid_seconds - span) > 1e-6 * grid_seconds:
+        raise StudyError(f"the grid step of {grid_seconds:g} s does not divide the window of {span:g} s")
+    nyquist = 0.5 / grid_seconds
+    count = math.floor(highest_hz / fundamental_hz + 1e-9)
+    if count < 1:
+        raise StudyError(f"no harmonic of {fundamental_hz:g} Hz lies at or below {highest_hz:g} Hz")
+    if count * fundamental_hz >= nyquist:
+        raise StudyError(f"harmonic at {count * fundamental_hz:g} Hz lies at or above the sampling limit "
+                         f"of {nyquist:g} Hz")
+    if time[0] > start + 1e-18 or time[-1] < stop - 1e-18:
+        raise StudyError(f"the waveform covers {time[0]:g} to {time[-1]:g} s, not the window {start:g} to {stop:g} s")
+    grid = start + np.arange(points) * grid_seconds
+    transform = np.fft.rfft(np.interp(grid, time, values)) / points
+    bins = [round(harmonic * periods) for harmonic in range(1, count + 1)]
+    return float(transform[0].real), [float(2 * abs(transform[index])) for index in bins]
+
+
+def hand_check(current=100e-6, fundamental_hz=1e9, periods=4):
+    """Fundamental of a square-wave current of amplitude current from the spectrum code,
+    against the hand value 2 I / pi; returns both."""
+    period = 1 / fundamental_hz
+    time = np.arange(0, periods * period + GRID_SECONDS / 2, GRID_SECONDS / 4)
+    values = np.where((time % period) < period / 2, current, 0.0)
+    _, magnitudes = spectrum(time, values, 0.0, periods * period, fundamental_hz)
+    return magnitudes[0], 2 * current / math.pi
+
+
+@dataclass
+class Figures:
+    mean: float
+    peak_to_peak: float
+    harmonics: list
+    delay: float
+    tail: float = None
+    common_mode: float = None
+
+
+@dataclass
+class Checks:
+    fourier: float
+    mean: float
+    peak: float
+
+
+def analyse(folder, stimulus, log_text=None, values=None):
+    """Figures of both sides and the deviations of the self-checks, from one run's folder."""
+    folder = Path(folder)
+    if log_text is None:
+        log = folder / "run.log"
+        if not log.is_file():
+            raise StudyError(f"no ngspice log {log}")
+        log_text = log.read_text(errors="replace")
+    if values is None:
+        values = parse(log_text, EXPECTED, source=str(folder / "run.log"))
+    waves = read_waves(folder / "waves.txt")
+    start, stop = LEAD_SECONDS, stop_time(stimulus)
+
+    figures = {}
+    worst = {"fourier": 0.0, "mean": 0.0, "peak": 0.0}
+    for side in SIDES:
+        current = -waves[f"{side}_supply"]
+        mean, harmonics = spectrum(waves["time"], current, start, stop, stimulus.clock_hz)
+        swing = peak_to_peak(waves, f"{side}_supply", start, stop)
+        delay = max(values[f"{side}_rise"], values[f"{side}_fall"])
+        figures[side] = Figures(mean, swing, harmonics, delay)
+
+        # compare the FFT with ngspice's fourier over the same window
+        window_hz = 1 / stimulus.window
+        vector = "i(vcell)" if side == "cml" else "i(vkcell)"
+        printed = read_fourier(log_text, vector, fourier_harmonics(stimulus), window_hz)
+        own_mean, own = spectrum(waves["time"], current, start, stop, window_hz)
+        pairs = [(abs(own_mean), printed[0])] + list(zip(own, printed[1:]))
+        largest = max(printed[1:])
+        if not largest > 0:
+            raise StudyError(f"{folder}: ngspice's fourier gives no harmonic of {vector}; the cell draws no varying current")
+        for mine, theirs in pairs:
+            if theirs >= 0.01 * largest:
+                worst["fourier"] = max(worst["fourier"], abs(mine - theirs) / theirs)
+
+        # compare the peak to peak with ngspice's meas
+        worst["peak"] = max(worst["peak"], deviation(swing, values[f"{side}_pp"], f"{folder}: {side}_pp"))
+
+    # compare the CML cell's mean with its static current
+    static = (values["cml_dc_first"] + values["cml_dc_second"]) / 2
+    worst["mean"] = deviation(figures["cml"].mean, static, f"{folder}: the static current of {CELL}")
+
+    # add the CML cell's internal excursions, checked against ngspice's meas
+    waves["common_mode"] = (waves["y"] + waves["y_n"]) / 2
+    for name in ("tail", "common_mode"):
+        excursion = peak_to_peak(waves, name, start, stop)
+        setattr(figures["cml"], name, excursion)
+        worst["peak"] = max(worst["peak"], deviation(excursion, values[f"cml_{name}_pp"], f"{folder}: cml_{name}_pp"))
+    return figures, Checks(**worst)
+
+
+def deviation(ours, theirs, what):
+    """Relative deviation of ours from a second method's figure, which must be positive."""
+    if not theirs > 0:
+        raise StudyError(f"{what} is {theirs:g}, where a positive figure was due")
+    return abs(ours - theirs) / theirs
+
+
+def check(checks, name):
+    """Raise when a self-check is past its limit."""
+    limits = {"fourier": FOURIER_TOLERANCE, "mean": MEAN_TOLERANCE, "peak": PEAK_TOLERANCE}
+    for field, limit in limits.items():
+        deviation = getattr(checks, field)
+        if not deviation <= limit:
+            raise StudyError(f"{name}: the {field} check is {100 * deviation:.3f} % off, limit {100 * limit:g} %")
+
+
+# Runs
+
+def job_folder(out, corner, stimulus, supply):
+    return Path(out) / corner.name / f"{stimulus.name}_{supply.name}"
+
+
+def jobs(out, netlists, corners, stimuli=STIMULI, supplies=SUPPLIES):
+    for name in (CELL, BIAS_CELL, KIT_CELL):
+        if not Path(netlists[name]).is_file():
+            raise StudyError(f"no netlist {netlists[name]} for {name}")
+    return [Run(job_folder(out, corner, stimulus, supply), deck(corner, stimulus, supply, netlists), EXPECTED)
+            for corner in corners for stimulus in stimuli for supply in supplies]
+
+
+def study(out, netlists, corners, jobs_at_once, program="ngspice", report=print):
+    """Run every corner, stimulus and supply; returns {(corner, stimulus, supply): (figures, checks)}."""
+    runs = jobs(out, netlists, corners)
+    report(f"supply: {len(runs)} ngspice runs, {jobs_at_once} at once, into {out}")
+    values = run_all(runs, workers=jobs_at_once, program=program, report=report)
+    results = {}
+    for run, printed in zip(runs, values):
+        corner, rest = run.folder.parent.name, run.folder.name
+        stimulus = next(item for item in STIMULI if rest.startswith(item.name + "_"))
+        supply = next(item for item in SUPPLIES if rest == f"{stimulus.name}_{item.name}")
+        figures, checks = analyse(run.folder, stimulus, values=printed)
+        check(checks, str(run.folder))
+        results[corner, stimulus.name, supply.name] = (figures, checks)
+    return results
+
+
+# Report
+
+def decibels(ours, theirs):
+    if ours <= 0 or theirs <= 0:
+        return "n/a"
+    return f"{20 * math.log10(ours / theirs):+.1f} dB"
+
+
+def grid_table(header, rows):
+    """An RST simple table."""
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda row: "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
+
+
+def result_rows(results, corners, stimulus, supply):
+    def both(corner):
+        figures, _ = results[corner, stimulus.name, supply.name]
+        return figures["cml"], figures["kit"]
+
+    rows = []
+    microamps = lambda value: f"{value * 1e6:.2f} uA"
+    for label, pick, unit in (("mean supply current", "mean", microamps),
+                              ("peak-to-peak supply current", "peak_to_peak", microamps)):
+        row = [label]
+        for corner in corners:
+            cml, kit = both(corner)
+            ours, theirs = getattr(cml, pick), getattr(kit, pick)
+            row += [unit(ours), unit(theirs), f"{ours / theirs:.3f}"]
+        rows.append(row)
+    for index in range(len(both(corners[0])[0].harmonics)):
+        row = [f"{(index + 1) * stimulus.clock_hz / 1e9:g} GHz"]
+        for corner in corners:
+            cml, kit = both(corner)
+            row += [microamps(cml.harmonics[index]), microamps(kit.harmonics[index]),
+                    decibels(cml.harmonics[index], kit.harmonics[index])]
+        rows.append(row)
+    for label, pick in (("tail node, peak to peak", "tail"), ("output common mode, peak to peak", "common_mode")):
+        row = [label]
+        for corner in corners:
+            cml, _ = both(corner)
+            row += [f"{getattr(cml, pick) * 1e3:.1f} mV", "", ""]
+        rows.append(row)
+    row = ["worse delay at the crossing"]
+    for corner in corners:
+        cml, kit = both(corner)
+        row += [f"{cml.delay * 1e12:.1f} ps", f"{kit.delay * 1e12:.1f} ps", f"{cml.delay / kit.delay:.3f}"]
+    rows.append(row)
+    return rows
+
+
+def write_report(path, results, corners, run_name, plot_path, hand):
+    header = ["figure"]
+    for corner in corners:
+        header += [f"{CELL}, {corner}", f"{KIT_CELL}, {corner}", "CML against kit"]
+    lines = [
+        f"Supply current of {CELL} against {KIT_CELL}",
+        "=" * len(f"Supply current of {CELL} against {KIT_CELL}"),
+        "",
+        f".. Generated by python -m sg13cml.study.supply (make study) from {run_name}. Do not edit.",
+        "",
+        f"{CELL} steers a constant tail current, so its supply current should stay nearly flat while the kit's "
+        f"{KIT_CELL} draws a spike of charge at every edge. This study measures both on extracted netlists and "
+        "gives the mean and peak-to-peak supply current and the magnitude at each harmonic of the clock up to "
+        f"{HIGHEST_HZ / 1e9:g} GHz. The figures are reported, not pass marks.",
+        "",
+        "Bench",
+        "-----",
+        "",
+        "Each ngspice run holds both cells. The study makes one run per corner, stimulus and supply, so that the "
+        "runs can go in parallel.",
+        "",
+        *grid_table(["item", "CML side", "kit side"], [
+            ["cell", f"{CELL}, extracted", f"{KIT_CELL}, extracted by signoff extract from the kit's GDS"],
+            ["driver", f"one {CELL} on its own supply", f"one {KIT_CELL} on its own supply"],
+            ["load", f"one {CELL} input on its own supply", f"one {KIT_CELL} input on its own supply"],
+            ["bias", f"{BIAS_CELL}, extracted, on its own supply", "none"],
+            ["driver's input", f"VDD - {HIGH_DROP_V:g} V and VDD - {LOW_DROP_V:g} V, {EDGE_SECONDS * 1e12:g} ps edges",
+             f"0 and VDD, {EDGE_SECONDS * 1e12:g} ps edges"],
+        ]),
+        "",
+        f"The stimuli are a square wave at 1 and 2 GHz and a pseudo-random pattern at 1 GHz. The pattern is the "
+        f"first {PATTERN_BITS} bits of PRBS7 (x^7 + x^6 + 1) from the seed {PATTERN_SEED:#09b}, "
+        f"{''.join(str(bit) for bit in prbs7())}, repeated. Every run starts with a lead of "
+        f"{LEAD_SECONDS * 1e9:g} ns, which for the pattern plays its last bits, and is then analysed over a window "
+        "of whole periods: 8 periods of the 1 GHz square wave, 16 of the 2 GHz one and one repetition of the "
+        f"pattern. The spectrum is numpy's FFT of the current resampled every {GRID_SECONDS * 1e12:g} ps over that "
+        f"window. The time step is {STEP_SECONDS * 1e12:g} ps.",
+        "",
+        "The supply current is that of the cell alone, either from an ideal source at its VDD pin or from an "
+        f"ideal source through a network of {SUPPLIES[1].resistance:g} Ohm and {SUPPLIES[1].inductance * 1e12:g} pH "
+        f"in series with {SUPPLIES[1].decoupling * 1e12:g} pF from the cell's VDD to ground. The network is the "
+        "same for both cells, and its figures are the current at its source, which is what reaches a shared "
+        "supply. The tail node and the output common mode are those of the CML cell under test.",
+        "",
+    ]
+    for stimulus in STIMULI:
+        for supply in SUPPLIES:
+            title = f"{stimulus.title[0].upper()}{stimulus.title[1:]}, {supply.title}"
+            lines += [title, "-" * len(title), "", *grid_table(header, result_rows(results, corners, stimulus, supply)),
+                      ""]
+
+    # self-checks
+    worst = {field: max(getattr(checks, field) for _, checks in results.values())
+             for field in ("fourier", "mean", "peak")}
+    lines += [
+        "Checks of the study's figures",
+        "-----------------------------",
+        "",
+        "Every run is checked, and the study stops when a check is past its limit.",
+        "",
+        *grid_table(["check", "worst deviation", "limit"], [
+            ["FFT against ngspice's fourier over the same window, every harmonic of at least 1 % of the largest",
+             f"{100 * worst['fourier']:.4f} %", f"{100 * FOURIER_TOLERANCE:g} %"],
+            [f"mean current of {CELL} against its static current, the mean of both input states",
+             f"{100 * worst['mean']:.3f} %", f"{100 * MEAN_TOLERANCE:g} %"],
+            ["peak to peak against ngspice's meas pp over the same window",
+             f"{100 * worst['peak']:.5f} %", f"{100 * PEAK_TOLERANCE:g} %"],
+            ["fundamental of a 100 uA square wave from the spectrum code against 2 I / pi",
+             f"{100 * abs(hand[0] - hand[1]) / hand[1]:.4f} %", f"{100 * HAND_TOLERANCE:g} %"],
+        ]),
+        "",
+        "Plot",
+        "----",
+        "",
+        f"``make study`` also draws the supply current of both cells over one period of the 1 GHz square wave and "
+        f"their spectra, at both corners with the ideal source, into {plot_path}.",
+        "",
+    ]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines))
+
+
+def plot(path, out, corners):
+    """Supply current over the last period of the 1 GHz square wave, and its spectrum."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    stimulus, supply = STIMULI[0], SUPPLIES[0]
+    figure, axes = pyplot.subplots(2, len(corners), figsize=(6 * len(corners), 7), squeeze=False)
+    for column, corner in enumerate(corners):
+        waves = read_waves(job_folder(out, CORNERS[corner], stimulus, supply) / "waves.txt")
+        stop = stop_time(stimulus)
+        start = stop - 1 / stimulus.clock_hz
+        inside = (waves["time"] >= start) & (waves["time"] <= stop)
+        time = (waves["time"][inside] - start) * 1e12
+        for side, name in (("cml", CELL), ("kit", KIT_CELL)):
+            current = -waves[f"{side}_supply"]
+            axes[0][column].plot(time, current[inside] * 1e6, label=name)
+            _, harmonics = spectrum(waves["time"], current, LEAD_SECONDS, stop, stimulus.clock_hz)
+            frequencies = np.arange(1, len(harmonics) + 1) * stimulus.clock_hz / 1e9
+            shift = -0.15 if side == "cml" else 0.15
+            axes[1][column].bar(frequencies + shift, 20 * np.log10(np.array(harmonics) / 1e-6), width=0.3, label=name)
+        axes[0][column].set(title=f"{corner}, square wave at 1 GHz", xlabel="time in the period (ps)",
+                            ylabel="supply current (uA)")
+        axes[1][column].set(xlabel="harmonic (GHz)", ylabel="magnitude (dB re 1 uA)")
+        for axis in axes[:, column]:
+            axis.grid(True, alpha=0.3)
+            axis.legend()
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+
+
+def commit_name(root="."):
+    """Short hash of HEAD, marked when tracked files differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise StudyError(f"cannot name the commit: {error}") from None
+    return f"commit {head}" + (" with uncommitted changes" if changed else "")
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python -m sg13cml.study.supply",
+                                     description=f"supply current of {CELL} against {KIT_CELL}")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="default: both corners")
+    parser.add_argument("--extracted", default="build/extracted", help=f"folder of {CELL}.spice and {BIAS_CELL}.spice")
+    parser.add_argument("--kit", default=f"build/study/kit/{KIT_CELL}.spice", help=f"extracted {KIT_CELL}")
+    parser.add_argument("--out", default="build/study/supply")
+    parser.add_argument("--report", default=f"doc/study/{CELL}.rst")
+    parser.add_argument("--plot", default=f"build/study/{CELL}.png")
+    parser.add_argument("--jobs", type=int, default=2)
+    return parser.parse_args(argv)
+
+
+def main(argv=None, program="ngspice"):
+    options = arguments(argv)
+    corners = options.corner or ["typ_1p20V_25C", "slow_1p08V_125C"]
+    netlists = {CELL: Path(options.extracted) / f"{CELL}.spice", BIAS_CELL: Path(options.extracted) / f"{BIAS_CELL}.spice",
+                KIT_CELL: Path(options.kit)}
+    try:
+        run_name = f"the run of make study in {options.out} on {commit_name()}"
+
+        # check the spectrum code against the hand value
+        hand = hand_check()
+        if abs(hand[0] - hand[1]) > HAND_TOLERANCE * hand[1]:
+            raise StudyError(f"the spectrum code gives {hand[0]:.6g} A for a square wave's fundamental, "
+                             f"against 2 I / pi = {hand[1]:.6g} A")
+        print(f"supply: square-wave fundamental {hand[0] * 1e6:.4f} uA against 2 I / pi = {hand[1] * 1e6:.4f} uA",
+              flush=True)
+
+        results = study(options.out, netlists, [CORNERS[name] for name in corners], options.jobs, program=program,
+                        report=lambda text: print(text, flush=True))
+        write_report(options.report, results, corners, run_name, options.plot, hand)
+        print(f"supply: wrote {options.report}", flush=True)
+        plot(options.plot, options.out, corners)
+        print(f"supply: drew {options.plot}", flush=True)
+    except (RuntimeError, OSError, ValueError, KeyError) as error:
+        print(f"supply: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    # print the summary against the kit
+    for corner in corners:
+        for supply in SUPPLIES:
+            figures, _ = results[corner, STIMULI[0].name, supply.name]
+            cml, kit = figures["cml"], figures["kit"]
+            ratio = cml.peak_to_peak / kit.peak_to_peak
+            harmonics = ", ".join(f"{ghz} GHz {decibels(cml.harmonics[ghz - 1], kit.harmonics[ghz - 1])}"
+                                  for ghz in (2, 4, 8))
+            print(f"supply: {corner}, {supply.name}, 1 GHz square: peak to peak {ratio:.3f} of the kit's, {harmonics}",
+                  flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,6 +9,7 @@ make          # build the library: layout, LEF, extracted netlists and Liberty
 make check    # run the tests, then signoff run signoff/cml.toml
 make datasheets RUN="the clean-clone CI run of commit 1a2b3c4"   # doc/cells/ from the last sign-off run
 make study-levels   # sigma shares of a two-level stack's levels by device group (doc/study/levels.rst)
+make study          # supply current of cml_buf_1 against sg13g2_buf_1 (doc/study/cml_buf_1.rst)
 ```
 
 `make check` ends with the output of `signoff run signoff/cml.toml`. Only its last line `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which `make check` prints first.
@@ -25,7 +26,7 @@ make study-levels   # sigma shares of a two-level stack's levels by device group
 | OpenSTA, Yosys | read the Liberty in sign-off |
 | IHP SG13G2 PDK | under `$PDK_ROOT/ihp-sg13g2` |
 
-The Python packages (PDKMaster, c4m-pdk-ihpsg13g2, c4m-flexcell, klayout, numpy, pytest) are installed by `make` into the virtual environment `.venv`. On a fresh machine `.ci/run` installs what is missing and calls `make check`.
+The Python packages (PDKMaster, c4m-pdk-ihpsg13g2, c4m-flexcell, klayout, numpy, pytest, and matplotlib for the study's plot) are installed by `make` into the virtual environment `.venv`. On a fresh machine `.ci/run` installs what is missing and calls `make check`.
 
 ## Cells
 
