@@ -592,7 +592,8 @@ def write_report(path, results, corners, run_name, plot_path, hand):
         f"{CELL} steers a constant tail current, so its supply current should stay nearly flat while the kit's "
         f"{KIT_CELL} draws a spike of charge at every edge. This study measures both on extracted netlists and "
         "gives the mean and peak-to-peak supply current and the magnitude at each harmonic of the clock up to "
-        f"{HIGHEST_HZ / 1e9:g} GHz. The figures are reported, not pass marks.",
+        f"{HIGHEST_HZ / 1e9:g} GHz. The figures are reported, not pass marks. You can rerun the study with "
+        "``make study``.",
         "",
         "Bench",
         "-----",
@@ -601,7 +602,8 @@ def write_report(path, results, corners, run_name, plot_path, hand):
         "runs can go in parallel.",
         "",
         *grid_table(["item", "CML side", "kit side"], [
-            ["cell", f"{CELL}, extracted", f"{KIT_CELL}, extracted by signoff extract from the kit's GDS"],
+            ["cell", f"{CELL}, extracted by signoff extract",
+             f"{KIT_CELL}, extracted from the kit's GDS by signoff extract (Magic with the kit's set-up)"],
             ["driver", f"one {CELL} on its own supply", f"one {KIT_CELL} on its own supply"],
             ["load", f"one {CELL} input on its own supply", f"one {KIT_CELL} input on its own supply"],
             ["bias", f"{BIAS_CELL}, extracted, on its own supply", "none"],
