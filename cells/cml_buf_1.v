@@ -16,9 +16,9 @@ module cml_buf_1 (A, A_N, Y, Y_N, VBIAS, VDD, VSS);
 
   specify
     (A => Y) = (0.0455, 0.0427);
-    (A => Y_N) = (0.0465, 0.0433);
+    (A => Y_N) = (0.0465, 0.0434);
     (A_N => Y) = (0.0455, 0.0427);
-    (A_N => Y_N) = (0.0465, 0.0433);
+    (A_N => Y_N) = (0.0465, 0.0434);
   endspecify
 endmodule
 `endcelldefine

@@ -79,18 +79,18 @@ library (sg13cml_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0148815;
-      rise_capacitance : 0.0148841;
-      fall_capacitance : 0.014879;
+      capacitance : 0.0148791;
+      rise_capacitance : 0.0148816;
+      fall_capacitance : 0.0148766;
       max_transition : 0.2;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.014924;
-      rise_capacitance : 0.014927;
-      fall_capacitance : 0.0149211;
+      capacitance : 0.0149204;
+      rise_capacitance : 0.0149234;
+      fall_capacitance : 0.0149175;
       max_transition : 0.2;
     }
     pin (VBIAS) {
@@ -98,9 +98,9 @@ library (sg13cml_slow_1p08V_125C) {
       is_analog : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0449297;
-      rise_capacitance : 0.0449297;
-      fall_capacitance : 0.0449297;
+      capacitance : 0.0449369;
+      rise_capacitance : 0.0449369;
+      fall_capacitance : 0.0449369;
     }
     pin (Y) {
       direction : output;
@@ -116,41 +116,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0244878, 0.0326296, 0.0530056, 0.0937659, 0.175239", \
-            "0.0241353, 0.0312738, 0.0505842, 0.0906602, 0.171797", \
-            "0.0220854, 0.0308926, 0.0502684, 0.0883878, 0.168437", \
-            "0.0220053, 0.0309734, 0.0516887, 0.0899656, 0.166309", \
-            "0.0231527, 0.0324956, 0.0546956, 0.0950129, 0.170204");
+            "0.0244842, 0.0326309, 0.0530148, 0.0937689, 0.175234", \
+            "0.0241592, 0.0313033, 0.0506164, 0.0906982, 0.171799", \
+            "0.0221449, 0.0309429, 0.0503152, 0.0884491, 0.168479", \
+            "0.0220489, 0.031018, 0.0517281, 0.0900155, 0.166368", \
+            "0.0231493, 0.0325014, 0.0547189, 0.0950443, 0.170254");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0362661, 0.0524225, 0.0930169, 0.17431, 0.337067", \
-            "0.0436083, 0.05695, 0.093834, 0.174323, 0.337016", \
-            "0.0610521, 0.0702904, 0.10211, 0.176826, 0.337005", \
-            "0.100294, 0.106165, 0.125741, 0.189196, 0.340694", \
-            "0.169877, 0.173088, 0.18674, 0.229851, 0.360385");
+            "0.036241, 0.0524034, 0.0930115, 0.174299, 0.33703", \
+            "0.0435483, 0.0568959, 0.0938226, 0.174317, 0.337028", \
+            "0.0609066, 0.0701808, 0.10204, 0.176797, 0.336995", \
+            "0.0999949, 0.105901, 0.125552, 0.189197, 0.340639", \
+            "0.169516, 0.172747, 0.186458, 0.229644, 0.360302");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.021424, 0.0284579, 0.0473324, 0.0878912, 0.169957", \
-            "0.0236933, 0.0289289, 0.0447479, 0.0833242, 0.165677", \
-            "0.0280149, 0.0340932, 0.0468463, 0.0795512, 0.160927", \
-            "0.0303137, 0.0382456, 0.0553479, 0.0844122, 0.156437", \
-            "0.031481, 0.0408478, 0.0622933, 0.0991251, 0.163293");
+            "0.0214572, 0.0285113, 0.0474055, 0.0879772, 0.170029", \
+            "0.0236978, 0.0289627, 0.0448548, 0.0834523, 0.165788", \
+            "0.027994, 0.0340949, 0.046907, 0.079723, 0.161071", \
+            "0.0302892, 0.0382353, 0.0553639, 0.0845031, 0.156665", \
+            "0.0314589, 0.0408269, 0.0622853, 0.0991504, 0.163427");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0297654, 0.0476779, 0.0929228, 0.178324, 0.342661", \
-            "0.0236256, 0.037473, 0.0828212, 0.172681, 0.34063", \
-            "0.0327831, 0.0388508, 0.0736366, 0.163379, 0.3359", \
-            "0.062818, 0.0673009, 0.0821508, 0.159098, 0.326876", \
-            "0.128118, 0.131318, 0.143193, 0.179938, 0.331775");
+            "0.0298618, 0.0477301, 0.092847, 0.178162, 0.342504", \
+            "0.023769, 0.0376507, 0.0829309, 0.172664, 0.340546", \
+            "0.0328936, 0.0390628, 0.0739146, 0.163482, 0.335848", \
+            "0.0629511, 0.0674324, 0.0824197, 0.159332, 0.326946", \
+            "0.128279, 0.131445, 0.143288, 0.180325, 0.331956");
         }
       }
       timing () {
@@ -161,41 +161,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0244878, 0.0326296, 0.0530056, 0.0937659, 0.175239", \
-            "0.0241353, 0.0312738, 0.0505842, 0.0906602, 0.171797", \
-            "0.0220854, 0.0308926, 0.0502684, 0.0883878, 0.168437", \
-            "0.0220053, 0.0309734, 0.0516887, 0.0899656, 0.166309", \
-            "0.0231527, 0.0324956, 0.0546956, 0.0950129, 0.170204");
+            "0.0244842, 0.0326309, 0.0530148, 0.0937689, 0.175234", \
+            "0.0241592, 0.0313033, 0.0506164, 0.0906982, 0.171799", \
+            "0.0221449, 0.0309429, 0.0503152, 0.0884491, 0.168479", \
+            "0.0220489, 0.031018, 0.0517281, 0.0900155, 0.166368", \
+            "0.0231493, 0.0325014, 0.0547189, 0.0950443, 0.170254");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0362661, 0.0524225, 0.0930169, 0.17431, 0.337067", \
-            "0.0436083, 0.05695, 0.093834, 0.174323, 0.337016", \
-            "0.0610521, 0.0702904, 0.10211, 0.176826, 0.337005", \
-            "0.100294, 0.106165, 0.125741, 0.189196, 0.340694", \
-            "0.169877, 0.173088, 0.18674, 0.229851, 0.360385");
+            "0.036241, 0.0524034, 0.0930115, 0.174299, 0.33703", \
+            "0.0435483, 0.0568959, 0.0938226, 0.174317, 0.337028", \
+            "0.0609066, 0.0701808, 0.10204, 0.176797, 0.336995", \
+            "0.0999949, 0.105901, 0.125552, 0.189197, 0.340639", \
+            "0.169516, 0.172747, 0.186458, 0.229644, 0.360302");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.021424, 0.0284579, 0.0473324, 0.0878912, 0.169957", \
-            "0.0236933, 0.0289289, 0.0447479, 0.0833242, 0.165677", \
-            "0.0280149, 0.0340932, 0.0468463, 0.0795512, 0.160927", \
-            "0.0303137, 0.0382456, 0.0553479, 0.0844122, 0.156437", \
-            "0.031481, 0.0408478, 0.0622933, 0.0991251, 0.163293");
+            "0.0214572, 0.0285113, 0.0474055, 0.0879772, 0.170029", \
+            "0.0236978, 0.0289627, 0.0448548, 0.0834523, 0.165788", \
+            "0.027994, 0.0340949, 0.046907, 0.079723, 0.161071", \
+            "0.0302892, 0.0382353, 0.0553639, 0.0845031, 0.156665", \
+            "0.0314589, 0.0408269, 0.0622853, 0.0991504, 0.163427");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0297654, 0.0476779, 0.0929228, 0.178324, 0.342661", \
-            "0.0236256, 0.037473, 0.0828212, 0.172681, 0.34063", \
-            "0.0327831, 0.0388508, 0.0736366, 0.163379, 0.3359", \
-            "0.062818, 0.0673009, 0.0821508, 0.159098, 0.326876", \
-            "0.128118, 0.131318, 0.143193, 0.179938, 0.331775");
+            "0.0298618, 0.0477301, 0.092847, 0.178162, 0.342504", \
+            "0.023769, 0.0376507, 0.0829309, 0.172664, 0.340546", \
+            "0.0328936, 0.0390628, 0.0739146, 0.163482, 0.335848", \
+            "0.0629511, 0.0674324, 0.0824197, 0.159332, 0.326946", \
+            "0.128279, 0.131445, 0.143288, 0.180325, 0.331956");
         }
       }
       internal_power () {
@@ -204,21 +204,21 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.00118074, -0.00583247, -0.0174596, -0.0407161, -0.0872312", \
-            "-0.00124162, -0.00589227, -0.0175183, -0.0407748, -0.0872889", \
-            "-0.0013418, -0.00599244, -0.0176196, -0.0408761, -0.0873901", \
-            "-0.00152765, -0.0061837, -0.0178163, -0.041076, -0.0875911", \
-            "-0.00188793, -0.00654722, -0.0181895, -0.0414579, -0.0879816");
+            "-0.00118722, -0.00583895, -0.0174661, -0.0407237, -0.0872399", \
+            "-0.0012481, -0.00589875, -0.0175259, -0.0407813, -0.0872964", \
+            "-0.0013472, -0.00599892, -0.0176261, -0.0408836, -0.0873977", \
+            "-0.00153413, -0.00619018, -0.0178227, -0.0410835, -0.0875997", \
+            "-0.00189441, -0.0065537, -0.018196, -0.0414654, -0.0879892");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.0011343, -0.00578495, -0.0174121, -0.0406686, -0.0871826", \
-            "-0.00119626, -0.00584583, -0.0174708, -0.0407262, -0.0872403", \
-            "-0.00129644, -0.00594708, -0.0175732, -0.0408286, -0.0873415", \
-            "-0.00148445, -0.00613942, -0.0177709, -0.0410295, -0.0875436", \
-            "-0.00184365, -0.00650294, -0.0181441, -0.0414125, -0.087933");
+            "-0.00112782, -0.00577955, -0.0174056, -0.0406621, -0.0871751", \
+            "-0.00118978, -0.00583935, -0.0174643, -0.0407197, -0.0872316", \
+            "-0.00128996, -0.0059406, -0.0175667, -0.040821, -0.0873329", \
+            "-0.00147797, -0.00613294, -0.0177644, -0.041022, -0.087536", \
+            "-0.00183717, -0.00649646, -0.0181377, -0.0414049, -0.0879255");
         }
       }
     }
@@ -236,41 +236,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0256891, 0.0338276, 0.0542021, 0.0949537, 0.176457", \
-            "0.0252364, 0.0324325, 0.0517747, 0.0918672, 0.172972", \
-            "0.0234927, 0.0322435, 0.0513927, 0.0895702, 0.169622", \
-            "0.0233341, 0.032236, 0.0528611, 0.0910724, 0.167509", \
-            "0.0244663, 0.0337745, 0.0558865, 0.0961179, 0.171289");
+            "0.0256939, 0.0338385, 0.0542096, 0.0949679, 0.176465", \
+            "0.0252576, 0.0324583, 0.0518119, 0.091912, 0.173057", \
+            "0.0235535, 0.0322984, 0.0514413, 0.0896392, 0.169703", \
+            "0.0233913, 0.0322901, 0.0529116, 0.0911293, 0.167601", \
+            "0.0244824, 0.033797, 0.0559199, 0.0961572, 0.171344");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0379491, 0.0541523, 0.0947888, 0.176122, 0.338835", \
-            "0.0448479, 0.058333, 0.0953651, 0.176098, 0.338855", \
-            "0.0618054, 0.0713973, 0.103571, 0.178556, 0.338799", \
-            "0.100874, 0.106576, 0.126763, 0.190719, 0.342425", \
-            "0.170095, 0.173432, 0.18755, 0.230992, 0.361989");
+            "0.0379543, 0.0541447, 0.0947783, 0.176047, 0.338844", \
+            "0.0447784, 0.0583004, 0.0953505, 0.176077, 0.338831", \
+            "0.0616533, 0.0712892, 0.103503, 0.178528, 0.338784", \
+            "0.100559, 0.106292, 0.126601, 0.19064, 0.342383", \
+            "0.16971, 0.173008, 0.187282, 0.230801, 0.361901");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0224715, 0.0295478, 0.0484901, 0.0890695, 0.171094", \
-            "0.024423, 0.0297745, 0.0457779, 0.0844689, 0.166786", \
-            "0.0289115, 0.0349074, 0.047612, 0.0806437, 0.162053", \
-            "0.0314079, 0.0392489, 0.0562274, 0.0851876, 0.157566", \
-            "0.0327172, 0.0420312, 0.0633627, 0.100064, 0.164233");
+            "0.0224958, 0.0295962, 0.0485809, 0.0891535, 0.171175", \
+            "0.0244352, 0.0298086, 0.045893, 0.084603, 0.166926", \
+            "0.0289039, 0.0349229, 0.0476878, 0.0808321, 0.162252", \
+            "0.0314008, 0.0392517, 0.0562588, 0.0853009, 0.157793", \
+            "0.0327196, 0.042035, 0.0633813, 0.100112, 0.164395");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0315688, 0.0494089, 0.0943696, 0.179584, 0.343833", \
-            "0.0248397, 0.0390979, 0.0845263, 0.174119, 0.341857", \
-            "0.0330823, 0.0397542, 0.075358, 0.164931, 0.337248", \
-            "0.0631863, 0.0677939, 0.0831755, 0.160679, 0.328267", \
-            "0.128304, 0.131667, 0.143795, 0.181293, 0.333216");
+            "0.0316511, 0.0495046, 0.0944247, 0.179542, 0.343745", \
+            "0.0249881, 0.0393103, 0.0847168, 0.174168, 0.34184", \
+            "0.0332152, 0.0399898, 0.0756926, 0.165101, 0.337267", \
+            "0.0633386, 0.0679755, 0.0835192, 0.160985, 0.328436", \
+            "0.128525, 0.131874, 0.144024, 0.181757, 0.333492");
         }
       }
       timing () {
@@ -281,41 +281,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0256891, 0.0338276, 0.0542021, 0.0949537, 0.176457", \
-            "0.0252364, 0.0324325, 0.0517747, 0.0918672, 0.172972", \
-            "0.0234927, 0.0322435, 0.0513927, 0.0895702, 0.169622", \
-            "0.0233341, 0.032236, 0.0528611, 0.0910724, 0.167509", \
-            "0.0244663, 0.0337745, 0.0558865, 0.0961179, 0.171289");
+            "0.0256939, 0.0338385, 0.0542096, 0.0949679, 0.176465", \
+            "0.0252576, 0.0324583, 0.0518119, 0.091912, 0.173057", \
+            "0.0235535, 0.0322984, 0.0514413, 0.0896392, 0.169703", \
+            "0.0233913, 0.0322901, 0.0529116, 0.0911293, 0.167601", \
+            "0.0244824, 0.033797, 0.0559199, 0.0961572, 0.171344");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0379491, 0.0541523, 0.0947888, 0.176122, 0.338835", \
-            "0.0448479, 0.058333, 0.0953651, 0.176098, 0.338855", \
-            "0.0618054, 0.0713973, 0.103571, 0.178556, 0.338799", \
-            "0.100874, 0.106576, 0.126763, 0.190719, 0.342425", \
-            "0.170095, 0.173432, 0.18755, 0.230992, 0.361989");
+            "0.0379543, 0.0541447, 0.0947783, 0.176047, 0.338844", \
+            "0.0447784, 0.0583004, 0.0953505, 0.176077, 0.338831", \
+            "0.0616533, 0.0712892, 0.103503, 0.178528, 0.338784", \
+            "0.100559, 0.106292, 0.126601, 0.19064, 0.342383", \
+            "0.16971, 0.173008, 0.187282, 0.230801, 0.361901");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0224715, 0.0295478, 0.0484901, 0.0890695, 0.171094", \
-            "0.024423, 0.0297745, 0.0457779, 0.0844689, 0.166786", \
-            "0.0289115, 0.0349074, 0.047612, 0.0806437, 0.162053", \
-            "0.0314079, 0.0392489, 0.0562274, 0.0851876, 0.157566", \
-            "0.0327172, 0.0420312, 0.0633627, 0.100064, 0.164233");
+            "0.0224958, 0.0295962, 0.0485809, 0.0891535, 0.171175", \
+            "0.0244352, 0.0298086, 0.045893, 0.084603, 0.166926", \
+            "0.0289039, 0.0349229, 0.0476878, 0.0808321, 0.162252", \
+            "0.0314008, 0.0392517, 0.0562588, 0.0853009, 0.157793", \
+            "0.0327196, 0.042035, 0.0633813, 0.100112, 0.164395");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0315688, 0.0494089, 0.0943696, 0.179584, 0.343833", \
-            "0.0248397, 0.0390979, 0.0845263, 0.174119, 0.341857", \
-            "0.0330823, 0.0397542, 0.075358, 0.164931, 0.337248", \
-            "0.0631863, 0.0677939, 0.0831755, 0.160679, 0.328267", \
-            "0.128304, 0.131667, 0.143795, 0.181293, 0.333216");
+            "0.0316511, 0.0495046, 0.0944247, 0.179542, 0.343745", \
+            "0.0249881, 0.0393103, 0.0847168, 0.174168, 0.34184", \
+            "0.0332152, 0.0399898, 0.0756926, 0.165101, 0.337267", \
+            "0.0633386, 0.0679755, 0.0835192, 0.160985, 0.328436", \
+            "0.128525, 0.131874, 0.144024, 0.181757, 0.333492");
         }
       }
     }

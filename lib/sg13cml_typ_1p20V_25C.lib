@@ -79,18 +79,18 @@ library (sg13cml_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.015846;
-      rise_capacitance : 0.0158484;
-      fall_capacitance : 0.0158435;
+      capacitance : 0.0158435;
+      rise_capacitance : 0.015846;
+      fall_capacitance : 0.0158411;
       max_transition : 0.2;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0158939;
-      rise_capacitance : 0.0158974;
-      fall_capacitance : 0.0158904;
+      capacitance : 0.0158903;
+      rise_capacitance : 0.0158938;
+      fall_capacitance : 0.0158867;
       max_transition : 0.2;
     }
     pin (VBIAS) {
@@ -98,9 +98,9 @@ library (sg13cml_typ_1p20V_25C) {
       is_analog : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0452598;
-      rise_capacitance : 0.0452598;
-      fall_capacitance : 0.0452598;
+      capacitance : 0.0452675;
+      rise_capacitance : 0.0452675;
+      fall_capacitance : 0.0452675;
     }
     pin (Y) {
       direction : output;
@@ -116,41 +116,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0216909, 0.0290374, 0.0475497, 0.0846964, 0.159061", \
-            "0.0216122, 0.0278829, 0.0452281, 0.0816575, 0.155617", \
-            "0.0196258, 0.0274691, 0.0454889, 0.0798137, 0.152654", \
-            "0.0205239, 0.0285432, 0.0471546, 0.0820671, 0.151171", \
-            "0.0218325, 0.0303471, 0.0505357, 0.0872135, 0.155387");
+            "0.0216909, 0.0290457, 0.0475587, 0.0847178, 0.159042", \
+            "0.0216323, 0.0279067, 0.045265, 0.0816887, 0.155657", \
+            "0.0196712, 0.0275066, 0.0455257, 0.0798629, 0.15269", \
+            "0.0205437, 0.0285666, 0.0471817, 0.082096, 0.151225", \
+            "0.0218198, 0.0303401, 0.050541, 0.0872301, 0.155424");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0328302, 0.0475774, 0.0846613, 0.158896, 0.307515", \
-            "0.0407885, 0.0526267, 0.0861663, 0.158802, 0.307499", \
-            "0.0585373, 0.0661293, 0.0940965, 0.161812, 0.30741", \
-            "0.0949762, 0.100058, 0.117384, 0.173973, 0.311355", \
-            "0.159532, 0.162658, 0.174857, 0.213866, 0.331027");
+            "0.03282, 0.0475564, 0.0846485, 0.158893, 0.307493", \
+            "0.0407275, 0.0525804, 0.0861492, 0.158825, 0.307485", \
+            "0.058402, 0.0660217, 0.0940232, 0.161794, 0.307413", \
+            "0.0947025, 0.0998518, 0.117266, 0.17385, 0.311358", \
+            "0.159227, 0.1624, 0.174639, 0.21374, 0.33095");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0190229, 0.0253108, 0.0425451, 0.079878, 0.154948", \
-            "0.0216242, 0.0259408, 0.0397694, 0.0751294, 0.150656", \
-            "0.0248738, 0.0305757, 0.042699, 0.0714485, 0.14615", \
-            "0.0264915, 0.0338847, 0.0499254, 0.07742, 0.141922", \
-            "0.0272714, 0.0358567, 0.0557087, 0.0900481, 0.150057");
+            "0.0190486, 0.0253462, 0.0426126, 0.0799374, 0.15499", \
+            "0.0216245, 0.0259605, 0.0398531, 0.0752224, 0.150688", \
+            "0.0248586, 0.0305747, 0.0427368, 0.0715948, 0.146233", \
+            "0.026473, 0.0338727, 0.0499331, 0.0774837, 0.142081", \
+            "0.0272524, 0.0358395, 0.0556981, 0.0900599, 0.150141");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0260106, 0.0427244, 0.0844943, 0.162595, 0.312823", \
-            "0.0207349, 0.0327524, 0.0744806, 0.157104, 0.311114", \
-            "0.0316734, 0.036151, 0.0665003, 0.148699, 0.306324", \
-            "0.0608455, 0.0649905, 0.0780401, 0.145991, 0.298564", \
-            "0.124745, 0.12752, 0.138259, 0.169579, 0.304919");
+            "0.026091, 0.0427474, 0.0844517, 0.162489, 0.312696", \
+            "0.0208488, 0.032924, 0.0745494, 0.157101, 0.310982", \
+            "0.0317702, 0.0362901, 0.0667392, 0.148845, 0.306242", \
+            "0.0609379, 0.0650926, 0.0782235, 0.146178, 0.298616", \
+            "0.124838, 0.127616, 0.138404, 0.169812, 0.305054");
         }
       }
       timing () {
@@ -161,41 +161,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0216909, 0.0290374, 0.0475497, 0.0846964, 0.159061", \
-            "0.0216122, 0.0278829, 0.0452281, 0.0816575, 0.155617", \
-            "0.0196258, 0.0274691, 0.0454889, 0.0798137, 0.152654", \
-            "0.0205239, 0.0285432, 0.0471546, 0.0820671, 0.151171", \
-            "0.0218325, 0.0303471, 0.0505357, 0.0872135, 0.155387");
+            "0.0216909, 0.0290457, 0.0475587, 0.0847178, 0.159042", \
+            "0.0216323, 0.0279067, 0.045265, 0.0816887, 0.155657", \
+            "0.0196712, 0.0275066, 0.0455257, 0.0798629, 0.15269", \
+            "0.0205437, 0.0285666, 0.0471817, 0.082096, 0.151225", \
+            "0.0218198, 0.0303401, 0.050541, 0.0872301, 0.155424");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0328302, 0.0475774, 0.0846613, 0.158896, 0.307515", \
-            "0.0407885, 0.0526267, 0.0861663, 0.158802, 0.307499", \
-            "0.0585373, 0.0661293, 0.0940965, 0.161812, 0.30741", \
-            "0.0949762, 0.100058, 0.117384, 0.173973, 0.311355", \
-            "0.159532, 0.162658, 0.174857, 0.213866, 0.331027");
+            "0.03282, 0.0475564, 0.0846485, 0.158893, 0.307493", \
+            "0.0407275, 0.0525804, 0.0861492, 0.158825, 0.307485", \
+            "0.058402, 0.0660217, 0.0940232, 0.161794, 0.307413", \
+            "0.0947025, 0.0998518, 0.117266, 0.17385, 0.311358", \
+            "0.159227, 0.1624, 0.174639, 0.21374, 0.33095");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0190229, 0.0253108, 0.0425451, 0.079878, 0.154948", \
-            "0.0216242, 0.0259408, 0.0397694, 0.0751294, 0.150656", \
-            "0.0248738, 0.0305757, 0.042699, 0.0714485, 0.14615", \
-            "0.0264915, 0.0338847, 0.0499254, 0.07742, 0.141922", \
-            "0.0272714, 0.0358567, 0.0557087, 0.0900481, 0.150057");
+            "0.0190486, 0.0253462, 0.0426126, 0.0799374, 0.15499", \
+            "0.0216245, 0.0259605, 0.0398531, 0.0752224, 0.150688", \
+            "0.0248586, 0.0305747, 0.0427368, 0.0715948, 0.146233", \
+            "0.026473, 0.0338727, 0.0499331, 0.0774837, 0.142081", \
+            "0.0272524, 0.0358395, 0.0556981, 0.0900599, 0.150141");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0260106, 0.0427244, 0.0844943, 0.162595, 0.312823", \
-            "0.0207349, 0.0327524, 0.0744806, 0.157104, 0.311114", \
-            "0.0316734, 0.036151, 0.0665003, 0.148699, 0.306324", \
-            "0.0608455, 0.0649905, 0.0780401, 0.145991, 0.298564", \
-            "0.124745, 0.12752, 0.138259, 0.169579, 0.304919");
+            "0.026091, 0.0427474, 0.0844517, 0.162489, 0.312696", \
+            "0.0208488, 0.032924, 0.0745494, 0.157101, 0.310982", \
+            "0.0317702, 0.0362901, 0.0667392, 0.148845, 0.306242", \
+            "0.0609379, 0.0650926, 0.0782235, 0.146178, 0.298616", \
+            "0.124838, 0.127616, 0.138404, 0.169812, 0.305054");
         }
       }
       internal_power () {
@@ -204,21 +204,21 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.00145993, -0.00721035, -0.0215786, -0.05032, -0.107806", \
-            "-0.00152087, -0.0072677, -0.021636, -0.0503749, -0.107859", \
-            "-0.00161202, -0.00736124, -0.0217295, -0.0504684, -0.107951", \
-            "-0.00178118, -0.007534, -0.0219083, -0.0506484, -0.10813", \
-            "-0.00210503, -0.00786026, -0.0222417, -0.0509891, -0.108473");
+            "-0.00146833, -0.00721875, -0.0215882, -0.0503296, -0.107816", \
+            "-0.00152927, -0.0072773, -0.0216444, -0.0503845, -0.10787", \
+            "-0.00162042, -0.00736964, -0.0217391, -0.050478, -0.107962", \
+            "-0.00178958, -0.0075424, -0.0219167, -0.0506568, -0.108141", \
+            "-0.00211463, -0.00786866, -0.0222513, -0.0509987, -0.108484");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.00141313, -0.00716115, -0.0215294, -0.0502696, -0.107756", \
-            "-0.00147287, -0.0072197, -0.0215868, -0.0503257, -0.10781", \
-            "-0.00156522, -0.00731324, -0.0216815, -0.0504192, -0.107902", \
-            "-0.00173558, -0.0074872, -0.0218603, -0.0505992, -0.108081", \
-            "-0.00205823, -0.00781346, -0.0221937, -0.0509411, -0.108425");
+            "-0.00140473, -0.00715275, -0.021521, -0.0502612, -0.107746", \
+            "-0.00146447, -0.0072113, -0.0215784, -0.0503161, -0.107799", \
+            "-0.00155802, -0.00730484, -0.0216731, -0.0504096, -0.107891", \
+            "-0.00172718, -0.0074788, -0.0218519, -0.0505896, -0.10807", \
+            "-0.00204983, -0.00780506, -0.0221853, -0.0509315, -0.108414");
         }
       }
     }
@@ -236,41 +236,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0227601, 0.0301111, 0.0486193, 0.0857789, 0.160119", \
-            "0.0225673, 0.0288999, 0.0462933, 0.0827425, 0.156696", \
-            "0.0208445, 0.0286181, 0.0464711, 0.0808694, 0.15375", \
-            "0.0216844, 0.029643, 0.0481675, 0.0831114, 0.152228", \
-            "0.022996, 0.0314768, 0.0515964, 0.0881948, 0.15639");
+            "0.0227698, 0.0301207, 0.0486377, 0.0857811, 0.160124", \
+            "0.0225858, 0.0289275, 0.0463296, 0.082778, 0.15677", \
+            "0.0208941, 0.0286618, 0.0465114, 0.0809247, 0.153791", \
+            "0.0217187, 0.0296794, 0.0482045, 0.0831576, 0.152293", \
+            "0.0230055, 0.0314906, 0.051618, 0.0882227, 0.156436");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.03438, 0.0491492, 0.086262, 0.160569, 0.309148", \
-            "0.0418924, 0.0539146, 0.0876034, 0.160479, 0.309142", \
-            "0.0591052, 0.0670678, 0.0954397, 0.163286, 0.309023", \
-            "0.09538, 0.100802, 0.118289, 0.175337, 0.312954", \
-            "0.159706, 0.162985, 0.17545, 0.21484, 0.332443");
+            "0.0343708, 0.0491468, 0.0862775, 0.160528, 0.30914", \
+            "0.0418359, 0.0538752, 0.0875649, 0.160468, 0.309106", \
+            "0.0589613, 0.066948, 0.0953655, 0.163312, 0.309045", \
+            "0.0950999, 0.100582, 0.118134, 0.175252, 0.312928", \
+            "0.159401, 0.162741, 0.175298, 0.214687, 0.332382");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0199332, 0.02627, 0.0435729, 0.080896, 0.155887", \
-            "0.0221985, 0.0266288, 0.0406678, 0.0761429, 0.151618", \
-            "0.0256889, 0.0313124, 0.043311, 0.0724286, 0.147112", \
-            "0.0274868, 0.0348003, 0.0507198, 0.0781699, 0.14291", \
-            "0.0283806, 0.0369253, 0.0566703, 0.0908848, 0.150878");
+            "0.0199538, 0.0263065, 0.0436506, 0.080979, 0.155993", \
+            "0.022207, 0.0266634, 0.0407493, 0.076268, 0.151715", \
+            "0.0256861, 0.0313241, 0.043363, 0.0725829, 0.147273", \
+            "0.0274861, 0.0348034, 0.0507467, 0.0782441, 0.143099", \
+            "0.0283844, 0.0369297, 0.0566805, 0.0909162, 0.150986");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0276677, 0.0443053, 0.0857776, 0.163673, 0.31388", \
-            "0.0217355, 0.0342187, 0.0759962, 0.158331, 0.312222", \
-            "0.0320543, 0.036818, 0.0680887, 0.150109, 0.307538", \
-            "0.061143, 0.0654078, 0.0787618, 0.147427, 0.299856", \
-            "0.124922, 0.127834, 0.138738, 0.17061, 0.306251");
+            "0.027773, 0.0443983, 0.0858408, 0.163697, 0.313857", \
+            "0.0218688, 0.0344073, 0.0761241, 0.158414, 0.312189", \
+            "0.0321725, 0.0369953, 0.0683759, 0.15022, 0.307587", \
+            "0.0612585, 0.0655861, 0.0790188, 0.147703, 0.299988", \
+            "0.125036, 0.127953, 0.138892, 0.170914, 0.306473");
         }
       }
       timing () {
@@ -281,41 +281,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0227601, 0.0301111, 0.0486193, 0.0857789, 0.160119", \
-            "0.0225673, 0.0288999, 0.0462933, 0.0827425, 0.156696", \
-            "0.0208445, 0.0286181, 0.0464711, 0.0808694, 0.15375", \
-            "0.0216844, 0.029643, 0.0481675, 0.0831114, 0.152228", \
-            "0.022996, 0.0314768, 0.0515964, 0.0881948, 0.15639");
+            "0.0227698, 0.0301207, 0.0486377, 0.0857811, 0.160124", \
+            "0.0225858, 0.0289275, 0.0463296, 0.082778, 0.15677", \
+            "0.0208941, 0.0286618, 0.0465114, 0.0809247, 0.153791", \
+            "0.0217187, 0.0296794, 0.0482045, 0.0831576, 0.152293", \
+            "0.0230055, 0.0314906, 0.051618, 0.0882227, 0.156436");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.03438, 0.0491492, 0.086262, 0.160569, 0.309148", \
-            "0.0418924, 0.0539146, 0.0876034, 0.160479, 0.309142", \
-            "0.0591052, 0.0670678, 0.0954397, 0.163286, 0.309023", \
-            "0.09538, 0.100802, 0.118289, 0.175337, 0.312954", \
-            "0.159706, 0.162985, 0.17545, 0.21484, 0.332443");
+            "0.0343708, 0.0491468, 0.0862775, 0.160528, 0.30914", \
+            "0.0418359, 0.0538752, 0.0875649, 0.160468, 0.309106", \
+            "0.0589613, 0.066948, 0.0953655, 0.163312, 0.309045", \
+            "0.0950999, 0.100582, 0.118134, 0.175252, 0.312928", \
+            "0.159401, 0.162741, 0.175298, 0.214687, 0.332382");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0199332, 0.02627, 0.0435729, 0.080896, 0.155887", \
-            "0.0221985, 0.0266288, 0.0406678, 0.0761429, 0.151618", \
-            "0.0256889, 0.0313124, 0.043311, 0.0724286, 0.147112", \
-            "0.0274868, 0.0348003, 0.0507198, 0.0781699, 0.14291", \
-            "0.0283806, 0.0369253, 0.0566703, 0.0908848, 0.150878");
+            "0.0199538, 0.0263065, 0.0436506, 0.080979, 0.155993", \
+            "0.022207, 0.0266634, 0.0407493, 0.076268, 0.151715", \
+            "0.0256861, 0.0313241, 0.043363, 0.0725829, 0.147273", \
+            "0.0274861, 0.0348034, 0.0507467, 0.0782441, 0.143099", \
+            "0.0283844, 0.0369297, 0.0566805, 0.0909162, 0.150986");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0276677, 0.0443053, 0.0857776, 0.163673, 0.31388", \
-            "0.0217355, 0.0342187, 0.0759962, 0.158331, 0.312222", \
-            "0.0320543, 0.036818, 0.0680887, 0.150109, 0.307538", \
-            "0.061143, 0.0654078, 0.0787618, 0.147427, 0.299856", \
-            "0.124922, 0.127834, 0.138738, 0.17061, 0.306251");
+            "0.027773, 0.0443983, 0.0858408, 0.163697, 0.313857", \
+            "0.0218688, 0.0344073, 0.0761241, 0.158414, 0.312189", \
+            "0.0321725, 0.0369953, 0.0683759, 0.15022, 0.307587", \
+            "0.0612585, 0.0655861, 0.0790188, 0.147703, 0.299988", \
+            "0.125036, 0.127953, 0.138892, 0.170914, 0.306473");
         }
       }
     }

@@ -7,7 +7,7 @@ from ..draw import Drawing, snap
 from ..params import ParameterError, count, length, rppd_length
 from ..primitives import (
     GATE_BAR, GATE_PAD, GATE_ROW_A, PAIR_BAR_INSET, PAIR_BAR_PITCH, POLY_SPACE, lift_columns, load_pair, load_width,
-    metal2_bar, metal2_line, pair_height, pair_width, upright_height,
+    metal2_bar, metal2_line, pair_height, pair_width, upright_height, via1,
 )
 from ..records import BufferSize, record
 from ..template import CANVAS, CmlCanvas
@@ -80,27 +80,37 @@ def draw(drawing: Drawing, size: BufferSize = RECORD.sizes, canvas: CmlCanvas = 
     output_pin(drawing, y_n, y_n_tap, canvas)
 
     # Put the series device between the pair's tail and the sink's drain
-    series = series_device(drawing, size, series_x, series_y, "foot" if above else "tail", canvas)
+    series = series_device(drawing, size, series_x, series_y, canvas)
     tail_y, _, tail_last = pair.tail_bar
-    tail_x = series.string.columns[0]
-    series_tail_y = series.bars["tail"][0]
-    metal2_bar(drawing, tail_y, tail_last, tail_x)
-    if abs(series_tail_y - tail_y) > 1e-6:
-        metal2_line(drawing, tail_x, tail_y, series_tail_y)
+    series_tail_y, tail_first, _ = series.bars["tail"]
+    series_foot_y, foot_first, foot_last = series.bars["foot"]
     drain_x, drain_y = sink.drains[0]
-    series_foot_y, foot_first, _ = series.bars["foot"]
     if not above and drain_y < tail_y + PAIR_BAR_PITCH - 1e-9:
         raise ParameterError(
             "sink_w", f"the sink's drain reaches only y = {drain_y:.3f} um, too near the tail bar at {tail_y:.3f} um",
         )
-    if abs(series_foot_y - drain_y) > 1e-6:
+
+    # Join the series device to the pair and the sink
+    if above:
+        # Rise from the top of the pair's last tail column, not from the
+        # tail bar: the riser then runs only briefly beside the sink's source.
+        rise_y = pair.drain_bars["b"][0]
+        via1(drawing, tail_last, rise_y)
+        metal2_line(drawing, tail_last, rise_y, series_tail_y)
+        metal2_bar(drawing, series_tail_y, tail_last, tail_first)
+
+        # Climb to the foot bar past the end of the tail bar
+        metal2_bar(drawing, drain_y, drain_x, foot_last)
+        metal2_line(drawing, foot_last, drain_y, series_foot_y)
+    else:
+        metal2_bar(drawing, tail_y, tail_last, tail_first)
         metal2_line(drawing, drain_x, drain_y, series_foot_y)
-    metal2_bar(drawing, series_foot_y, drain_x, foot_first)
+        metal2_bar(drawing, series_foot_y, drain_x, foot_first)
 
     # Label the tail and foot nodes for the operating-point bench
     if above:
-        drawing.text("Metal2.text", "TAIL", tail_x, snap((tail_y + series_tail_y) / 2))
-        drawing.text("Metal2.text", "FOOT", drain_x, snap((drain_y + series_foot_y) / 2))
+        drawing.text("Metal2.text", "TAIL", tail_last, snap((rise_y + series_tail_y) / 2))
+        drawing.text("Metal2.text", "FOOT", foot_last, snap((drain_y + series_foot_y) / 2))
     else:
         drawing.text("Metal2.text", "TAIL", snap((tail_last + drain_x) / 2), tail_y)
         drawing.text("Metal2.text", "FOOT", snap((drain_x + foot_first) / 2), series_foot_y)
@@ -112,7 +122,7 @@ def draw(drawing: Drawing, size: BufferSize = RECORD.sizes, canvas: CmlCanvas = 
 @dataclass
 class SeriesLayout:
     """The always-on series device: its string and its Metal2 bars (y, x0, x1)
-    on the tail (outer columns) and the foot (inner columns)."""
+    on the tail (inner columns) and the foot (outer columns)."""
 
     string: MosString
     bars: Dict[str, Tuple[float, float, float]]
@@ -145,13 +155,11 @@ def series_place(size: BufferSize, pair_x: float, load_right: float, canvas: Cml
     return x, pair_y, False
 
 
-def series_device(
-    drawing: Drawing, size: BufferSize, x: float, y: float, lower: str, canvas: CmlCanvas = CANVAS,
-) -> SeriesLayout:
+def series_device(drawing: Drawing, size: BufferSize, x: float, y: float, canvas: CmlCanvas = CANVAS) -> SeriesLayout:
     """Draw the series device, the size of one side of the pair, with its
     Activ's lower left corner at (x, y) and its gates joined above the Activ
-    and tied up to the VDD rail. The net named by lower takes the lower
-    Metal2 bar."""
+    and tied up to the VDD rail. The tail takes the inner columns, which
+    leave the larger end diffusions to the foot, and the lower Metal2 bar."""
     finger = series_finger(size)
     string = mos_string(drawing, "sg13_lv_nmos", finger, size.pair_l, size.pair_fingers, x, y)
     top = string.active[3]
@@ -169,9 +177,8 @@ def series_device(
     drawing.box("Metal1", string.gates[0] - 0.13, gate_y - GATE_BAR / 2, string.gates[-1] + 0.13, canvas.cell_height)
 
     # Lift the tail and foot columns to Metal2
-    rows = {lower: snap(y + PAIR_BAR_INSET)}
-    rows["tail" if lower == "foot" else "foot"] = snap(y + finger - PAIR_BAR_INSET)
-    nets = {"tail": string.columns[0::2], "foot": string.columns[1::2]}
+    rows = {"tail": snap(y + PAIR_BAR_INSET), "foot": snap(y + finger - PAIR_BAR_INSET)}
+    nets = {"tail": string.columns[1::2], "foot": string.columns[0::2]}
     return SeriesLayout(string, lift_columns(drawing, rows, nets))
 
 
