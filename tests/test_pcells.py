@@ -5,6 +5,7 @@ import pytest
 from sg13cml import params, pcells
 from sg13cml.draw import LAYERS
 from sg13cml.params import ParameterError
+from sg13cml.records import record
 
 
 def produce(name, values=None):
@@ -252,3 +253,59 @@ def test_buffer_labels_its_tail_without_a_pin(values):
     for text in layer_texts(layout, cell, "Metal2.text"):
         if text.string != "TAIL":
             assert (under & spot(layout, text)).is_empty(), text.string
+
+
+# Port nets
+
+STACK = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"))
+
+
+def conductors(layout, cell):
+    return {name: layer_region(layout, cell, name).merged() for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3")}
+
+
+def net_under(regions, layer, seed):
+    """The merged metal under seed, grown through the vias that overlap it
+    until it takes in nothing more."""
+    net = {name: pya.Region() for name in regions}
+    net[layer] = regions[layer].interacting(seed)
+    size = -1
+    while size != sum(region.count() for region in net.values()):
+        size = sum(region.count() for region in net.values())
+        for lower, via, upper in STACK:
+            net[via] = regions[via].overlapping(net[lower] + net[upper])
+            net[lower] = regions[lower].overlapping(net[via]) + net[lower]
+            net[upper] = regions[upper].overlapping(net[via]) + net[upper]
+            net[lower].merge()
+            net[upper].merge()
+    return net
+
+
+@pytest.mark.parametrize(
+    "values", [None, {"segments": "1"}, {"pair_w": "15.96u"}, {"sink_w": "9.24u"}],
+    ids=["defaults", "segments_1", "pair_w_15.96u", "sink_w_9.24u"],
+)
+def test_buffer_ports_on_separate_nets(values):
+    layout, cell = produce("cml_buf_1", values)
+    ports = record("cml_buf_1").port_names
+    print(f"cml_buf_1 {values or 'defaults'}: trace {' '.join(ports)} through Metal1 to Metal3")
+    regions = conductors(layout, cell)
+
+    # Find each port's label on its metal
+    seeds = {}
+    for layer in ("Metal1", "Metal2"):
+        for text in layer_texts(layout, cell, f"{layer}.text"):
+            if text.string in ports:
+                seeds[text.string] = (layer, spot(layout, text))
+    assert sorted(seeds) == sorted(ports), f"labels missing: {sorted(set(ports) - set(seeds))}"
+    for name, (layer, seed) in seeds.items():
+        assert not (regions[layer] & seed).is_empty(), f"{name} is labelled off its {layer}"
+
+    # Check that no port's net reaches another port's label
+    shorts = set()
+    for name, (layer, seed) in seeds.items():
+        net = net_under(regions, layer, seed)
+        for other, (other_layer, other_seed) in seeds.items():
+            if other != name and not (net[other_layer] & other_seed).is_empty():
+                shorts.add(" to ".join(sorted((name, other))))
+    assert sorted(shorts) == []

@@ -64,10 +64,17 @@ def draw(drawing: Drawing, size: BufferSize = RECORD.sizes, canvas: CmlCanvas = 
     # Route the drains up to the load outputs from their first columns
     row_a, y_n_x, _ = pair.drain_bars["a"]
     row_b, y_x, _ = pair.drain_bars["b"]
-    y_n_tap = output_tap(drawing, load.output["n"], y_n_x, canvas)
-    y_tap = output_tap(drawing, load.output["p"], y_x, canvas)
+    y_n_tap = output_tap(drawing, load.output["n"], y_n_x, canvas, load.strips["n"][-1])
+    y_tap = output_tap(drawing, load.output["p"], y_x, canvas, load.strips["p"][-1])
     metal2_line(drawing, y_n_x, row_a, y_n_tap[1])
     metal2_line(drawing, y_x, row_b, y_tap[1])
+
+    # Run Metal2 along the row to a tap on its head
+    # With one segment a side, Y_N's head shares its strip with the supply
+    # head, which stands too near the drain column for a Metal1 run.
+    for drain_x, (tap_x, tap_y) in ((y_n_x, y_n_tap), (y_x, y_tap)):
+        if abs(tap_x - drain_x) > 1e-6:
+            metal2_bar(drawing, tap_y, drain_x, tap_x)
 
     # Label the ports
     label_rails(drawing, width, canvas)

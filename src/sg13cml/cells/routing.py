@@ -2,13 +2,13 @@
 from dataclasses import dataclass
 from typing import Dict, List, Sequence, Tuple
 
-from ..devices import POLY_ENDCAP, rppd_strip, string_extent
+from ..devices import POLY_ENDCAP, RppdStrip, rppd_strip, string_extent
 from ..draw import Drawing, snap
 from ..params import MAX_FINGERS, ParameterError, count, finger_width, mos_length
 from ..primitives import (
-    HEAD_PAD_HEIGHT, PAIR_MIN_FINGER, SINK_ROW_FINGERS, VIA_PAD_LONG, VIA_PAD_SHORT, PairLayout, UprightSinkLayout,
-    differential_pair, head_pads, metal2_bar, metal2_line, pair_height, pair_width, resistor_implant,
-    upright_height, upright_sink, via1,
+    HEAD_PAD_HEIGHT, HEAD_PAD_WIDTH, METAL1_SPACE, PAIR_MIN_FINGER, SINK_ROW_FINGERS, VIA_PAD_LONG, VIA_PAD_SHORT,
+    PairLayout, UprightSinkLayout, differential_pair, head_pads, metal2_bar, metal2_line, pair_height, pair_width,
+    resistor_implant, upright_height, upright_sink, via1,
 )
 from ..records import BIAS, GROUND, SUPPLY
 from ..template import CANVAS, CmlCanvas
@@ -108,10 +108,21 @@ def gate_stub(drawing: Drawing, x: float, gate_y: float, canvas: CmlCanvas = CAN
     drawing.box("Metal1", x - VIA_PAD_SHORT / 2, bottom, x + VIA_PAD_SHORT / 2, gate_y + 0.13)
 
 
-def output_tap(drawing: Drawing, head, x: float, canvas: CmlCanvas = CANVAS) -> tuple:
-    """Metal1 from a load's output head to a Via1 at x on the head's row."""
+def output_tap(drawing: Drawing, head, x: float, canvas: CmlCanvas = CANVAS, strip: RppdStrip = None) -> tuple:
+    """Metal1 from a load's output head to a Via1 at x on the head's row;
+    returns the Via1's centre. Given the head's strip, the Via1 stands on
+    the head instead where the Metal1 would come too near the strip's other
+    head, and the caller reaches x on Metal2 along the row."""
     head_x, y = head
     half = HEAD_PAD_HEIGHT / 2
+
+    # Keep clear of the strip's other head
+    if strip is not None:
+        other = strip.head_x[1] if abs(strip.head_x[0] - head_x) < 1e-6 else strip.head_x[0]
+        left, right = min(head_x, x) - 0.13, max(head_x, x) + VIA_PAD_SHORT / 2
+        pad = HEAD_PAD_WIDTH / 2 + METAL1_SPACE
+        if left < other + pad - 1e-9 and other - pad < right - 1e-9:
+            x = head_x
     drawing.box("Metal1", min(head_x, x) - 0.13, y - half, max(head_x, x) + VIA_PAD_SHORT / 2, y + half)
     via1(drawing, x, y)
     return x, y
