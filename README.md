@@ -100,7 +100,7 @@ The steps below are drawn with klayout.db instead.
 | path | contents |
 |---|---|
 | src/sg13cml/ | the package: template, primitives, cell records, PCell library, characteriser, Liberty and Verilog writers |
-| src/sg13cml/study/ | studies run outside CI, such as the sigma shares of the levels |
+| src/sg13cml/study/ | studies run outside CI: the sigma shares of the levels and the supply current against the kit cell |
 | src/sg13cml/cells/ | one module a cell, and the routing that the cells share |
 | cells/ | hand-written SPICE schematics and Verilog models |
 | lef/, lib/ | committed LEF abstracts and Liberty, compared with the rebuilt ones by sign-off |
