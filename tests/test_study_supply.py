@@ -9,7 +9,7 @@ import pytest
 
 from sg13cml.characterise.corners import CORNERS
 from sg13cml.study import supply
-from sg13cml.study.supply import (BIAS_CELL, CELL, COLUMNS, EDGE_SECONDS, GRID_SECONDS, HIGHEST_HZ, KIT_CELL,
+from sg13cml.study.supply import (BIAS_CELL, CELL, COLUMNS, EDGE_COLUMNS, EDGE_SECONDS, GRID_SECONDS, HIGHEST_HZ, KIT_CELL,
                                   LEAD_SECONDS, STIMULI, SUPPLIES, Checks, StudyError, analyse, check, deck,
                                   peak_to_peak, prbs7, read_fourier, read_waves, spectrum, stop_time)
 
@@ -351,7 +351,7 @@ COMMON_MODE = (1.02, {2: 0.011})
 DIFFERENTIAL = {1: 0.15, 3: 0.02}
 
 VALUES = {"cml_dc_first": 153.0e-6, "kit_dc_first": 8.7e-11, "cml_dc_second": 152.4e-6, "kit_dc_second": 8.1e-11,
-          "cml_pp": 16e-6, "kit_pp": 128e-6, "cml_tail_pp": 0.008, "cml_common_mode_pp": 0.022, "cml_rise": 48.6e-12, "cml_fall": 47.1e-12, "kit_rise": 53.5e-12,
+          "kit_level": 0.6, "cml_pp": 16e-6, "kit_pp": 128e-6, "cml_tail_pp": 0.008, "cml_common_mode_pp": 0.022, "cml_rise": 48.6e-12, "cml_fall": 47.1e-12, "kit_rise": 53.5e-12,
           "kit_fall": 54.3e-12}
 
 
@@ -406,7 +406,7 @@ def fourier_table(vector, magnitudes, fundamental_hz, gridsize):
 
 def log_text(stimulus, values, tables):
     start, stop = LEAD_SECONDS, stop_time(stimulus)
-    lines = [f"{name} = {values[name]:e}" for name in ("cml_dc_first", "kit_dc_first")]
+    lines = [f"{name} = {values[name]:e}" for name in ("cml_dc_first", "kit_dc_first", "kit_level")]
     lines += [f"{name} = {values[name]:e}" for name in ("cml_dc_second", "kit_dc_second")]
     lines += ["No. of Data Rows : 24104"]
     lines += [f"{name:<20}=  {values[name]:e} from=  {start:e} to=  {stop:e}"
@@ -428,9 +428,37 @@ def synthetic_text(name):
     return waves_text(*synthetic_waves(STIMULUS[name]))
 
 
-def write_run(folder, stimulus, values=None, tables=None):
+DELAY_NAMES = ("cml_rise", "cml_fall", "kit_rise", "kit_fall")
+EDGE_VECTORS = ["time"] + [vector for _, vector in EDGE_COLUMNS]
+FIRST_EDGE = LEAD_SECONDS + 100e-12
+SECOND_EDGE = FIRST_EDGE + 300e-12
+
+
+def step_wave(time, rise_at, fall_at, low, high):
+    """Low, then a ramp up centred on rise_at and a ramp down centred on fall_at."""
+    half = EDGE_SECONDS / 2
+    points = [(0.0, low), (rise_at - half, low), (rise_at + half, high), (fall_at - half, high),
+              (fall_at + half, low), (time[-1], low)]
+    return np.interp(time, *zip(*points))
+
+
+def synthetic_edges(stimulus, delays):
+    """Edge file whose inputs cross at FIRST_EDGE rising and SECOND_EDGE falling, and whose outputs
+    follow by the given delays."""
+    time = np.arange(0.0, stop_time(stimulus) + 0.5e-12, 1e-12)
+    a = step_wave(time, FIRST_EDGE, SECOND_EDGE, 0.87, 1.17)
+    y = step_wave(time, FIRST_EDGE + delays["cml_rise"], SECOND_EDGE + delays["cml_fall"], 0.8, 1.2)
+    kit_a = step_wave(time, FIRST_EDGE, SECOND_EDGE, 0.0, 1.2)
+    kit_y = step_wave(time, FIRST_EDGE + delays["kit_rise"], SECOND_EDGE + delays["kit_fall"], 0.0, 1.2)
+    rows = [" ".join(f"{value:.17g}" for value in row) for row in zip(time, a, 2.04 - a, y, 2.0 - y, kit_a, kit_y)]
+    return "\n".join([heading(EDGE_VECTORS)] + rows) + "\n"
+
+
+def write_run(folder, stimulus, values=None, tables=None, edge_delays=None):
+    """A run folder; the edges follow edge_delays, else the delays that the log prints."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "waves.txt").write_text(synthetic_text(stimulus.name))
+    (folder / "edges.txt").write_text(synthetic_edges(stimulus, edge_delays or (values or VALUES)))
     (folder / "run.log").write_text(log_text(stimulus, values or VALUES, tables or good_tables(stimulus)))
     print(f"synthetic run of {stimulus.name} in {folder}")
     return folder
@@ -475,6 +503,7 @@ def test_analyse_synthetic_run(tmp_path, stimulus, delays):
     assert checks.fourier < 1e-5
     assert checks.peak < 1e-6
     assert checks.mean == pytest.approx(0.7 / 152.7, rel=1e-6)
+    assert checks.delay < 1e-15
     check(checks, str(folder))
 
 
@@ -564,9 +593,63 @@ def test_dead_cell_fails_with_study_error(tmp_path):
         analyse(folder, stimulus)
 
 
+@pytest.mark.parametrize("offset, passes", [(0.4e-12, True), (-0.4e-12, True), (0.6e-12, False), (-0.6e-12, False)])
+@pytest.mark.parametrize("name", DELAY_NAMES)
+def test_meas_delay_off_fails_check(tmp_path, name, offset, passes):
+    stimulus = STIMULUS["square_1ghz"]
+    values = dict(VALUES, **{name: VALUES[name] + offset})
+    folder = write_run(tmp_path / "run", stimulus, values=values, edge_delays=VALUES)
+    _, checks = analyse(folder, stimulus)
+    print(checks)
+    assert checks.delay == pytest.approx(abs(offset), rel=1e-6)
+    if passes:
+        check(checks, "delay off")
+    else:
+        with pytest.raises(StudyError, match="the delay check is"):
+            check(checks, "delay off")
+
+
+def test_analyse_without_edge_file_fails(tmp_path):
+    folder = write_run(tmp_path / "run", STIMULUS["square_1ghz"])
+    (folder / "edges.txt").unlink()
+    with pytest.raises(StudyError, match="no waveform file"):
+        analyse(folder, STIMULUS["square_1ghz"])
+
+
+# Crossings
+
+CROSSING_TIME = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+CROSSING_WAVE = np.array([0.0, 1.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("rising, after, expected", [
+    (True, 0.0, 0.5), (True, 0.5, 2.5), (True, 2.6, None),
+    (False, 0.0, 1.5), (False, 1.5, 4.5), (False, 4.6, None),
+])
+def test_crossing_takes_the_first_after(rising, after, expected):
+    if expected is None:
+        with pytest.raises(StudyError, match="no (rising|falling) crossing"):
+            supply.crossing(CROSSING_TIME, CROSSING_WAVE, 0.5, rising, after)
+    else:
+        assert supply.crossing(CROSSING_TIME, CROSSING_WAVE, 0.5, rising, after) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("rise, fall", [(30e-12, 45e-12), (45e-12, 30e-12)])
+def test_delays_of_both_cells_in_both_orders(rise, fall):
+    stimulus = STIMULUS["square_1ghz"]
+    given = {"cml_rise": rise, "cml_fall": fall, "kit_rise": fall, "kit_fall": rise}
+    lines = synthetic_edges(stimulus, given).splitlines()
+    table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    edges = {"time": table[:, 0], **{name: table[:, index] for index, (name, _) in enumerate(EDGE_COLUMNS, 1)}}
+    found = supply.delays(edges, 0.6, LEAD_SECONDS)
+    print(found)
+    assert found == pytest.approx(given, abs=1e-16)
+
+
 # Limits of the self-checks
 
-LIMITS = {"fourier": supply.FOURIER_TOLERANCE, "mean": supply.MEAN_TOLERANCE, "peak": supply.PEAK_TOLERANCE}
+LIMITS = {"fourier": supply.FOURIER_TOLERANCE, "mean": supply.MEAN_TOLERANCE, "peak": supply.PEAK_TOLERANCE,
+          "delay": supply.DELAY_TOLERANCE}
 
 
 @pytest.mark.parametrize("factor, passes", [(0.999, True), (1.0, True), (1.001, False), (float("nan"), False)],
@@ -648,7 +731,8 @@ def test_deck_window_and_fourier(models, stimulus):
     for name in ("cml_pp", "kit_pp", "cml_tail_pp", "cml_common_mode_pp"):
         words = [line.split() for line in lines if line.startswith(f"meas tran {name} ")][0]
         assert words[-2:] == [f"from={LEAD_SECONDS:g}", f"to={LEAD_SECONDS + window:g}"]
-    assert statement(lines, "wrdata")[1:] == ["waves.txt"] + VECTORS[1:]
+    written = sorted(line.split()[1:] for line in lines if line.startswith("wrdata "))
+    assert written == [["edges.txt"] + EDGE_VECTORS[1:], ["waves.txt"] + VECTORS[1:]]
 
 
 @pytest.mark.parametrize("corner, sections, temp, vdd", [

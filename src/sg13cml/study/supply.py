@@ -39,6 +39,7 @@ FOURIER_TOLERANCE = 0.01
 HAND_TOLERANCE = 0.002
 MEAN_TOLERANCE = 0.02
 PEAK_TOLERANCE = 0.001
+DELAY_TOLERANCE = 0.5e-12
 
 # columns of the waveform file, after the time
 COLUMNS = (
@@ -47,6 +48,16 @@ COLUMNS = (
     ("tail", "v(xcell.tail)"),
     ("y", "v(y)"),
     ("y_n", "v(y_n)"),
+)
+
+# columns of the edge file, for the second timing of both cells
+EDGE_COLUMNS = (
+    ("a", "v(a)"),
+    ("a_n", "v(a_n)"),
+    ("y", "v(y)"),
+    ("y_n", "v(y_n)"),
+    ("kit_a", "v(ka)"),
+    ("kit_y", "v(kx)"),
 )
 
 
@@ -197,6 +208,7 @@ def deck(corner, stimulus, supply, netlists):
     grid = round(stimulus.window / GRID_SECONDS)
     harmonics = fourier_harmonics(stimulus)
     probes = " ".join(vector for _, vector in COLUMNS)
+    edge_probes = " ".join(vector for _, vector in EDGE_COLUMNS)
     lines = [
         f"supply study: {CELL} beside {KIT_CELL}, {stimulus.title}, {supply.title}, {corner.name}",
         *model_lines(corner),
@@ -234,7 +246,8 @@ def deck(corner, stimulus, supply, netlists):
         "op",
         "let cml_dc_first = -i(vcell)",
         "let kit_dc_first = -i(vkcell)",
-        "print cml_dc_first kit_dc_first",
+        "let kit_level = v(kvdddrive) / 2",
+        "print cml_dc_first kit_dc_first kit_level",
         f"alter va dc = {cml_a.second:g}",
         f"alter van dc = {cml_a_n.second:g}",
         f"alter vka dc = {kit_a.second:g}",
@@ -273,6 +286,7 @@ def deck(corner, stimulus, supply, netlists):
         "set wr_vecnames",
         "option numdgt=10",
         f"wrdata waves.txt {probes}",
+        f"wrdata edges.txt {edge_probes}",
         ".endc",
         ".end",
         "",
@@ -280,14 +294,14 @@ def deck(corner, stimulus, supply, netlists):
     return "\n".join(lines)
 
 
-EXPECTED = ("cml_dc_first", "kit_dc_first", "cml_dc_second", "kit_dc_second", "cml_pp", "kit_pp",
+EXPECTED = ("cml_dc_first", "kit_dc_first", "kit_level", "cml_dc_second", "kit_dc_second", "cml_pp", "kit_pp",
             "cml_tail_pp", "cml_common_mode_pp", "cml_rise", "cml_fall", "kit_rise", "kit_fall")
 
 
 # Reading ngspice's output
 
-def read_waves(path, names=tuple(name for name, _ in COLUMNS)):
-    """The waveform file as a dict of arrays, with the time under 'time'."""
+def read_waves(path, columns=COLUMNS):
+    """A wrdata file as a dict of arrays, with the time under 'time'."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"no waveform file {path}")
@@ -295,7 +309,7 @@ def read_waves(path, names=tuple(name for name, _ in COLUMNS)):
     if not lines:
         raise StudyError(f"{path}: empty")
     heading = lines[0].split()
-    expected = ["time"] + [vector for _, vector in COLUMNS]
+    expected = ["time"] + [vector for _, vector in columns]
     if [word.lower() for word in heading] != expected:
         raise StudyError(f"{path}: heading {' '.join(heading)!r}, expected {' '.join(expected)!r}")
     rows = []
@@ -315,7 +329,7 @@ def read_waves(path, names=tuple(name for name, _ in COLUMNS)):
     if np.any(np.diff(table[:, 0]) <= 0):
         raise StudyError(f"{path}: time does not increase on every line")
     waves = {"time": table[:, 0]}
-    for index, name in enumerate(names, 1):
+    for index, (name, _) in enumerate(columns, 1):
         waves[name] = table[:, index]
     return waves
 
@@ -403,6 +417,36 @@ def spectrum(time, values, start, stop, fundamental_hz, highest_hz=HIGHEST_HZ, g
     return float(transform[0].real), [float(2 * abs(transform[index])) for index in bins]
 
 
+def crossing(time, values, level, rising, after):
+    """First time after the time after at which values cross level in the given sense, linearly
+    interpolated, as ngspice's meas takes it with td."""
+    below = values < level
+    if rising:
+        found = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        found = np.nonzero(~below[:-1] & below[1:])[0]
+    for index in found:
+        first, second = values[index], values[index + 1]
+        moment = time[index] + (level - first) / (second - first) * (time[index + 1] - time[index])
+        if moment > after:
+            return float(moment)
+    raise StudyError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
+
+
+def delays(edges, kit_level, after):
+    """Rise and fall delays of both cells from their input's first edge after the time after."""
+    signals = {
+        "cml": (edges["a"] - edges["a_n"], edges["y"] - edges["y_n"], 0.0),
+        "kit": (edges["kit_a"], edges["kit_y"], kit_level),
+    }
+    found = {}
+    for side, (driven, output, level) in signals.items():
+        for sense, rising in (("rise", True), ("fall", False)):
+            found[f"{side}_{sense}"] = (crossing(edges["time"], output, level, rising, after)
+                                        - crossing(edges["time"], driven, level, rising, after))
+    return found
+
+
 def hand_check(current=100e-6, fundamental_hz=1e9, periods=4):
     """Fundamental of a square-wave current of amplitude current from the spectrum code,
     against the hand value 2 I / pi; returns both."""
@@ -428,6 +472,7 @@ class Checks:
     fourier: float
     mean: float
     peak: float
+    delay: float
 
 
 def analyse(folder, stimulus, log_text=None, values=None):
@@ -444,7 +489,7 @@ def analyse(folder, stimulus, log_text=None, values=None):
     start, stop = LEAD_SECONDS, stop_time(stimulus)
 
     figures = {}
-    worst = {"fourier": 0.0, "mean": 0.0, "peak": 0.0}
+    worst = {"fourier": 0.0, "mean": 0.0, "peak": 0.0, "delay": 0.0}
     for side in SIDES:
         current = -waves[f"{side}_supply"]
         mean, harmonics = spectrum(waves["time"], current, start, stop, stimulus.clock_hz)
@@ -478,6 +523,11 @@ def analyse(folder, stimulus, log_text=None, values=None):
         excursion = peak_to_peak(waves, name, start, stop)
         setattr(figures["cml"], name, excursion)
         worst["peak"] = max(worst["peak"], deviation(excursion, values[f"cml_{name}_pp"], f"{folder}: cml_{name}_pp"))
+
+    # time both cells again from the edge file
+    edges = read_waves(folder / "edges.txt", EDGE_COLUMNS)
+    for name, delay in delays(edges, values["kit_level"], start).items():
+        worst["delay"] = max(worst["delay"], abs(delay - values[name]))
     return figures, Checks(**worst)
 
 
@@ -495,6 +545,9 @@ def check(checks, name):
         deviation = getattr(checks, field)
         if not deviation <= limit:
             raise StudyError(f"{name}: the {field} check is {100 * deviation:.3f} % off, limit {100 * limit:g} %")
+    if not checks.delay <= DELAY_TOLERANCE:
+        raise StudyError(f"{name}: the delay check is {checks.delay * 1e12:.3f} ps off, "
+                         f"limit {DELAY_TOLERANCE * 1e12:g} ps")
 
 
 # Runs
@@ -634,7 +687,7 @@ def write_report(path, results, corners, run_name, plot_path, hand):
 
     # self-checks
     worst = {field: max(getattr(checks, field) for _, checks in results.values())
-             for field in ("fourier", "mean", "peak")}
+             for field in ("fourier", "mean", "peak", "delay")}
     lines += [
         "Checks of the study's figures",
         "-----------------------------",
@@ -648,6 +701,8 @@ def write_report(path, results, corners, run_name, plot_path, hand):
              f"{100 * worst['mean']:.3f} %", f"{100 * MEAN_TOLERANCE:g} %"],
             ["peak to peak against ngspice's meas pp over the same window",
              f"{100 * worst['peak']:.5f} %", f"{100 * PEAK_TOLERANCE:g} %"],
+            ["rise and fall delays of both cells from the waveforms against ngspice's meas",
+             f"{worst['delay'] * 1e12:.4f} ps", f"{DELAY_TOLERANCE * 1e12:g} ps"],
             ["fundamental of a 100 uA square wave from the spectrum code against 2 I / pi",
              f"{100 * abs(hand[0] - hand[1]) / hand[1]:.4f} %", f"{100 * HAND_TOLERANCE:g} %"],
         ]),
@@ -742,7 +797,7 @@ def main(argv=None, program="ngspice"):
         print(f"supply: wrote {options.report}", flush=True)
         plot(options.plot, options.out, corners)
         print(f"supply: drew {options.plot}", flush=True)
-    except (RuntimeError, OSError, ValueError, KeyError) as error:
+    except (RuntimeError, OSError, ValueError, KeyError, ImportError) as error:
         print(f"supply: {error}", file=sys.stderr, flush=True)
         return 1
 
