@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from sg13cml.characterise.cells import HIGH_OFFSET, LOW_OFFSET
 from sg13cml.characterise.corners import CORNERS
 from sg13cml.study import supply
 from sg13cml.study.supply import (BIAS_CELL, CELL, COLUMNS, EDGE_COLUMNS, EDGE_SECONDS, GRID_SECONDS, HIGHEST_HZ, KIT_CELL,
@@ -769,7 +770,7 @@ def test_square_drive(models, stimulus, corner):
     lines = deck_lines(corner, stimulus, "ideal")
     vdd = CORNERS[corner].vdd
     period = 1 / STIMULUS[stimulus].clock_hz
-    high, low = vdd - supply.HIGH_DROP_V, vdd - supply.LOW_DROP_V
+    high, low = vdd - HIGH_OFFSET, vdd - LOW_OFFSET
     timing = [period / 4, EDGE_SECONDS, EDGE_SECONDS, period / 2 - EDGE_SECONDS, period]
     for name, first, second in (("va", high, low), ("van", low, high), ("vka", vdd, 0.0)):
         dc, kind, numbers = source_wave(lines, name)
@@ -802,7 +803,7 @@ def test_pattern_drive_plays_prbs7(models, corner):
     assert centres[-1] == pytest.approx(stop_time(stimulus) - bit_seconds / 2)
 
     # read each source's level at the bit centres
-    high, low = vdd - supply.HIGH_DROP_V, vdd - supply.LOW_DROP_V
+    high, low = vdd - HIGH_OFFSET, vdd - LOW_OFFSET
     for name, levels, inverted in (("va", (low, high), False), ("van", (low, high), True), ("vka", (0.0, vdd), False)):
         time, found = pwl_levels(lines, name, centres)
         expected = [levels[1 - bit if inverted else bit] for bit in played]

@@ -9,17 +9,15 @@ from pathlib import Path
 
 import numpy as np
 
+from ..characterise.cells import HIGH_OFFSET, LOW_OFFSET
 from ..characterise.corners import CORNERS, model_lines
 from ..characterise.ngspice import Run, parse, run_all
+from ..datasheet import heading, simple_table
 
 CELL = "cml_buf_1"
 BIAS_CELL = "cml_bias_1"
 KIT_CELL = "sg13g2_buf_1"
 SIDES = ("cml", "kit")
-
-# drive levels of the CML driver below its VDD
-HIGH_DROP_V = 0.03
-LOW_DROP_V = 0.33
 
 EDGE_SECONDS = 20e-12
 STEP_SECONDS = 0.5e-12
@@ -116,7 +114,7 @@ def prbs7(seed=PATTERN_SEED, count=PATTERN_BITS):
 
 def levels(side, vdd):
     if side == "cml":
-        return vdd - LOW_DROP_V, vdd - HIGH_DROP_V
+        return vdd - LOW_OFFSET, vdd - HIGH_OFFSET
     return 0.0, vdd
 
 
@@ -373,20 +371,17 @@ def read_fourier(text, vector, harmonics, fundamental_hz):
 
 # Figures
 
-def window_of(waves, start, stop):
-    """Time and values on [start, stop], with the ends interpolated onto the edges."""
-    time = waves["time"]
+def check_covers(time, start, stop):
     if time[0] > start + 1e-18 or time[-1] < stop - 1e-18:
         raise StudyError(f"the waveform covers {time[0]:g} to {time[-1]:g} s, not the window {start:g} to {stop:g} s")
-    inside = (time > start) & (time < stop)
-    return np.concatenate(([start], time[inside], [stop])), inside
 
 
 def peak_to_peak(waves, name, start, stop):
-    time, inside = window_of(waves, start, stop)
-    values = np.concatenate((np.interp([start], waves["time"], waves[name]), waves[name][inside],
-                             np.interp([stop], waves["time"], waves[name])))
-    return float(values.max() - values.min())
+    """Peak to peak on [start, stop], with the ends interpolated onto the edges."""
+    time, values = waves["time"], waves[name]
+    check_covers(time, start, stop)
+    window = np.concatenate((np.interp([start, stop], time, values), values[(time > start) & (time < stop)]))
+    return float(window.max() - window.min())
 
 
 def spectrum(time, values, start, stop, fundamental_hz, highest_hz=HIGHEST_HZ, grid_seconds=GRID_SECONDS):
@@ -409,8 +404,7 @@ def spectrum(time, values, start, stop, fundamental_hz, highest_hz=HIGHEST_HZ, g
     if count * fundamental_hz >= nyquist:
         raise StudyError(f"harmonic at {count * fundamental_hz:g} Hz lies at or above the sampling limit "
                          f"of {nyquist:g} Hz")
-    if time[0] > start + 1e-18 or time[-1] < stop - 1e-18:
-        raise StudyError(f"the waveform covers {time[0]:g} to {time[-1]:g} s, not the window {start:g} to {stop:g} s")
+    check_covers(time, start, stop)
     grid = start + np.arange(points) * grid_seconds
     transform = np.fft.rfft(np.interp(grid, time, values)) / points
     bins = [round(harmonic * periods) for harmonic in range(1, count + 1)]
@@ -491,17 +485,18 @@ def analyse(folder, stimulus, log_text=None, values=None):
     figures = {}
     worst = {"fourier": 0.0, "mean": 0.0, "peak": 0.0, "delay": 0.0}
     for side in SIDES:
+        # take every harmonic of the window, of which the clock's are each periods-th
+        window_hz = 1 / stimulus.window
         current = -waves[f"{side}_supply"]
-        mean, harmonics = spectrum(waves["time"], current, start, stop, stimulus.clock_hz)
+        own_mean, own = spectrum(waves["time"], current, start, stop, window_hz)
+        harmonics = own[stimulus.periods - 1::stimulus.periods]
         swing = peak_to_peak(waves, f"{side}_supply", start, stop)
         delay = max(values[f"{side}_rise"], values[f"{side}_fall"])
-        figures[side] = Figures(mean, swing, harmonics, delay)
+        figures[side] = Figures(own_mean, swing, harmonics, delay)
 
         # compare the FFT with ngspice's fourier over the same window
-        window_hz = 1 / stimulus.window
         vector = "i(vcell)" if side == "cml" else "i(vkcell)"
         printed = read_fourier(log_text, vector, fourier_harmonics(stimulus), window_hz)
-        own_mean, own = spectrum(waves["time"], current, start, stop, window_hz)
         pairs = [(abs(own_mean), printed[0])] + list(zip(own, printed[1:]))
         largest = max(printed[1:])
         if not largest > 0:
@@ -556,12 +551,16 @@ def job_folder(out, corner, stimulus, supply):
     return Path(out) / corner.name / f"{stimulus.name}_{supply.name}"
 
 
+def cases(corners, stimuli=STIMULI, supplies=SUPPLIES):
+    return [(corner, stimulus, supply) for corner in corners for stimulus in stimuli for supply in supplies]
+
+
 def jobs(out, netlists, corners, stimuli=STIMULI, supplies=SUPPLIES):
     for name in (CELL, BIAS_CELL, KIT_CELL):
         if not Path(netlists[name]).is_file():
             raise StudyError(f"no netlist {netlists[name]} for {name}")
     return [Run(job_folder(out, corner, stimulus, supply), deck(corner, stimulus, supply, netlists), EXPECTED)
-            for corner in corners for stimulus in stimuli for supply in supplies]
+            for corner, stimulus, supply in cases(corners, stimuli, supplies)]
 
 
 def study(out, netlists, corners, jobs_at_once, program="ngspice", report=print):
@@ -570,13 +569,10 @@ def study(out, netlists, corners, jobs_at_once, program="ngspice", report=print)
     report(f"supply: {len(runs)} ngspice runs, {jobs_at_once} at once, into {out}")
     values = run_all(runs, workers=jobs_at_once, program=program, report=report)
     results = {}
-    for run, printed in zip(runs, values):
-        corner, rest = run.folder.parent.name, run.folder.name
-        stimulus = next(item for item in STIMULI if rest.startswith(item.name + "_"))
-        supply = next(item for item in SUPPLIES if rest == f"{stimulus.name}_{item.name}")
+    for (corner, stimulus, supply), run, printed in zip(cases(corners), runs, values):
         figures, checks = analyse(run.folder, stimulus, values=printed)
         check(checks, str(run.folder))
-        results[corner, stimulus.name, supply.name] = (figures, checks)
+        results[corner.name, stimulus.name, supply.name] = (figures, checks)
     return results
 
 
@@ -586,14 +582,6 @@ def decibels(ours, theirs):
     if ours <= 0 or theirs <= 0:
         return "n/a"
     return f"{20 * math.log10(ours / theirs):+.1f} dB"
-
-
-def grid_table(header, rows):
-    """An RST simple table."""
-    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda row: "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
-    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
 
 
 def result_rows(results, corners, stimulus, supply):
@@ -637,9 +625,7 @@ def write_report(path, results, corners, run_name, plot_path, hand):
     for corner in corners:
         header += [f"{CELL}, {corner}", f"{KIT_CELL}, {corner}", "CML against kit"]
     lines = [
-        f"Supply current of {CELL} against {KIT_CELL}",
-        "=" * len(f"Supply current of {CELL} against {KIT_CELL}"),
-        "",
+        *heading(f"Supply current of {CELL} against {KIT_CELL}", "="),
         f".. Generated by python -m sg13cml.study.supply (make study) from {run_name}. Do not edit.",
         "",
         f"{CELL} steers a constant tail current, so its supply current should stay nearly flat while the kit's "
@@ -648,19 +634,17 @@ def write_report(path, results, corners, run_name, plot_path, hand):
         f"{HIGHEST_HZ / 1e9:g} GHz. The figures are reported, not pass marks. You can rerun the study with "
         "``make study``.",
         "",
-        "Bench",
-        "-----",
-        "",
+        *heading("Bench", "-"),
         "Each ngspice run holds both cells. The study makes one run per corner, stimulus and supply, so that the "
         "runs can go in parallel.",
         "",
-        *grid_table(["item", "CML side", "kit side"], [
+        *simple_table(["item", "CML side", "kit side"], [
             ["cell", f"{CELL}, extracted by signoff extract",
              f"{KIT_CELL}, extracted from the kit's GDS by signoff extract (Magic with the kit's set-up)"],
             ["driver", f"one {CELL} on its own supply", f"one {KIT_CELL} on its own supply"],
             ["load", f"one {CELL} input on its own supply", f"one {KIT_CELL} input on its own supply"],
             ["bias", f"{BIAS_CELL}, extracted, on its own supply", "none"],
-            ["driver's input", f"VDD - {HIGH_DROP_V:g} V and VDD - {LOW_DROP_V:g} V, {EDGE_SECONDS * 1e12:g} ps edges",
+            ["driver's input", f"VDD - {HIGH_OFFSET:g} V and VDD - {LOW_OFFSET:g} V, {EDGE_SECONDS * 1e12:g} ps edges",
              f"0 and VDD, {EDGE_SECONDS * 1e12:g} ps edges"],
         ]),
         "",
@@ -682,19 +666,17 @@ def write_report(path, results, corners, run_name, plot_path, hand):
     for stimulus in STIMULI:
         for supply in SUPPLIES:
             title = f"{stimulus.title[0].upper()}{stimulus.title[1:]}, {supply.title}"
-            lines += [title, "-" * len(title), "", *grid_table(header, result_rows(results, corners, stimulus, supply)),
+            lines += [*heading(title, "-"), *simple_table(header, result_rows(results, corners, stimulus, supply)),
                       ""]
 
     # self-checks
     worst = {field: max(getattr(checks, field) for _, checks in results.values())
              for field in ("fourier", "mean", "peak", "delay")}
     lines += [
-        "Checks of the study's figures",
-        "-----------------------------",
-        "",
+        *heading("Checks of the study's figures", "-"),
         "Every run is checked, and the study stops when a check is past its limit.",
         "",
-        *grid_table(["check", "worst deviation", "limit"], [
+        *simple_table(["check", "worst deviation", "limit"], [
             ["FFT against ngspice's fourier over the same window, every harmonic of at least 1 % of the largest",
              f"{100 * worst['fourier']:.4f} %", f"{100 * FOURIER_TOLERANCE:g} %"],
             [f"mean current of {CELL} against its static current, the mean of both input states",
@@ -707,9 +689,7 @@ def write_report(path, results, corners, run_name, plot_path, hand):
              f"{100 * abs(hand[0] - hand[1]) / hand[1]:.4f} %", f"{100 * HAND_TOLERANCE:g} %"],
         ]),
         "",
-        "Plot",
-        "----",
-        "",
+        *heading("Plot", "-"),
         f"``make study`` also draws the supply current of both cells over one period of the 1 GHz square wave and "
         f"their spectra, at both corners with the ideal source, into {plot_path}.",
         "",
@@ -777,7 +757,7 @@ def arguments(argv):
 
 def main(argv=None, program="ngspice"):
     options = arguments(argv)
-    corners = options.corner or ["typ_1p20V_25C", "slow_1p08V_125C"]
+    corners = options.corner or list(CORNERS)
     netlists = {CELL: Path(options.extracted) / f"{CELL}.spice", BIAS_CELL: Path(options.extracted) / f"{BIAS_CELL}.spice",
                 KIT_CELL: Path(options.kit)}
     try:
