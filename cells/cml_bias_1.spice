@@ -15,17 +15,14 @@ XM3 RTAIL VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2
 XM4 RTAIL VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2
 
 * copy the off devices of both stacks, gates at VREF, so that the loop adds their leak to the tail
-XM5 VHIGH VREF RCS VSS sg13_lv_nmos w=32u l=0.13u ng=16
+XM5 VDD VREF RCS VSS sg13_lv_nmos w=32u l=0.13u ng=16
 XM6 OFFTOP VREF RTAIL VSS sg13_lv_nmos w=32u l=0.13u ng=16
-XM7 VHIGH VHIGH OFFTOP VSS sg13_lv_nmos w=32u l=0.13u ng=16
+XM7 VDD VHIGH OFFTOP VSS sg13_lv_nmos w=32u l=0.13u ng=16
 
-* hold the stacks' gates at the input high level
-* The amplifier's supply current flows through XR5, which puts VHIGH about 0.03 V below VDD.
+* divide VDD for the stacks' gates, VDD/36 below VDD, and the swing reference, VDD/3 below VDD
+* Only gates hang on the first tap, so VHIGH sits at the input high level whatever the amplifier draws.
 XR5 VDD VHIGH VSS rppd w=0.5u l=2.38u b=0
-
-* divide VDD for the swing reference, VDD/3 below VDD
-XR6 VDD REF1 VSS rppd w=0.5u l=2.38u b=0
-XR7 REF1 REF2 VSS rppd w=0.5u l=2.38u b=0
+XR7 VHIGH REF2 VSS rppd w=0.5u l=2.38u b=0
 XR8 REF2 REF3 VSS rppd w=0.5u l=2.38u b=0
 XR9 REF3 REF4 VSS rppd w=0.5u l=2.38u b=0
 XR10 REF4 REF5 VSS rppd w=0.5u l=2.38u b=0
@@ -62,10 +59,16 @@ XR40 REF34 REF35 VSS rppd w=0.5u l=2.38u b=0
 XR41 REF35 VSS VSS rppd w=0.5u l=2.38u b=0
 
 * move VBIAS until the replica's low output meets the reference
-XM8 AMPD RLOW AMPT VSS sg13_lv_nmos w=4u l=2u ng=1
-XM9 VBIAS VREF AMPT VSS sg13_lv_nmos w=4u l=2u ng=1
-XM10 AMPD AMPD VHIGH VDD sg13_lv_pmos w=8u l=1u ng=4
-XM11 VBIAS AMPD VHIGH VDD sg13_lv_pmos w=8u l=1u ng=4
+XM8 AMPD RLOW AMPT VSS sg13_lv_nmos w=2u l=4u ng=1
+XM9 AMPE VREF AMPT VSS sg13_lv_nmos w=2u l=4u ng=1
+
+* mirror both input currents onto VBIAS, so that VBIAS can swing to within a VDSAT of either rail
+XM10 AMPD AMPD VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+XM11 VBIAS AMPD VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+XM17 AMPE AMPE VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+XM18 AMPF AMPE VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+XM19 AMPF AMPF VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XM20 VBIAS AMPF VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 
 * set the amplifier's current with a resistor tail
 XR42 AMPT AMPT1 VSS rppd w=0.5u l=2.38u b=0
@@ -84,4 +87,5 @@ XM13 VSS VBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XM14 VSS VBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XM15 VSS VBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XM16 VSS VBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XM21 VSS VBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 .ends cml_bias_1
