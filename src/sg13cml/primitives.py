@@ -254,31 +254,31 @@ class UprightSinkLayout:
     right: float
 
 
-def upright_rows(fingers: int) -> int:
-    """Rows of an upright sink, at most SINK_ROW_FINGERS fingers a row."""
-    return -(-fingers // SINK_ROW_FINGERS)
+def upright_rows(fingers: int, row_fingers: int = SINK_ROW_FINGERS) -> int:
+    """Rows of an upright sink, at most row_fingers fingers a row."""
+    return -(-fingers // row_fingers)
 
 
-def upright_height(finger_width: float, fingers: int) -> float:
-    rows = upright_rows(fingers)
+def upright_height(finger_width: float, fingers: int, row_fingers: int = SINK_ROW_FINGERS) -> float:
+    rows = upright_rows(fingers, row_fingers)
     return snap(rows * finger_width + (rows - 1) * SINK_ROW_SPACE)
 
 
 def upright_sink(
     drawing: Drawing, finger_width: float, length: float, fingers: int, x: float, y: float,
-    stub_bottom: float, rail_y: float, drain_y: float,
+    stub_bottom: float, rail_y: float, drain_y: float, row_fingers: int = SINK_ROW_FINGERS,
 ) -> UprightSinkLayout:
     """An sg13_lv_nmos sink with vertical fingers standing on the bias
-    band, in rows of up to two fingers whose gates run on from row to
-    row. Sources on even columns run down in Metal1 to the rail at
+    band, in rows of up to row_fingers fingers whose gates run on from row
+    to row. Sources on even columns run down in Metal1 to the rail at
     rail_y, the gates join in poly below the lowest row at one contact
     under the first drain, with a Metal1 stub down to stub_bottom, and
     the drains reach one Metal2 bar by Via1 as near to drain_y as their
     columns allow."""
     strings = []
     row_y = y
-    for row in range(upright_rows(fingers)):
-        count = min(SINK_ROW_FINGERS, fingers - row * SINK_ROW_FINGERS)
+    for row in range(upright_rows(fingers, row_fingers)):
+        count = min(row_fingers, fingers - row * row_fingers)
         strings.append(mos_string(drawing, "sg13_lv_nmos", finger_width, length, count, x, row_y))
         row_y = snap(row_y + finger_width + SINK_ROW_SPACE)
     first, last = strings[0], strings[-1]

@@ -53,11 +53,13 @@ class TailSize:
 
 @dataclass(frozen=True)
 class BufferSize(TailSize):
-    """Device sizes of cml_buf_1, in um."""
+    """Device sizes of cml_buf_1, in um; series is 1 where an always-on
+    device stands between the pair's tail and the sink's drain."""
 
     load_w: float = 0.50
     load_l: float = 2.38
     segments: int = 2
+    series: int = 1
 
 
 @dataclass(frozen=True)

@@ -4,13 +4,13 @@ from ..draw import Drawing, snap
 from ..params import MAX_FINGERS, ParameterError, count, finger_width, mos_length, rppd_length
 from ..primitives import (
     GATE_BAR, GATE_PAD, GATE_ROW_A, IMPLANT_ENCLOSURE, METAL1_SPACE, VIA_PAD_LONG, metal2_bar, metal2_line,
-    differential_pair, metal3_bar, pair_height, upright_sink, via1, via2,
+    differential_pair, metal3_bar, pair_height, via1, via2,
 )
 from ..records import BiasSize, record
 from ..template import CANVAS, CmlCanvas
 from .routing import (
     METAL2_SPACE, Segment, check_fits, drop, gate_stub, label_rails, output_tap, pair_beside_sink, resistor_chains,
-    serpentine, stack_limit, supply_stub, tail_bias_via, tail_sizes,
+    serpentine, stack_limit, supply_stub, tail_bias_via, tail_sink, tail_sizes,
 )
 
 RECORD = record("cml_bias_1")
@@ -79,13 +79,8 @@ def draw(drawing: Drawing, size: BiasSize = RECORD.sizes, canvas: CmlCanvas = CA
 
     # Stand the other sink units beside the first and join their drains
     units = [sink]
-    sink_finger = snap(size.sink_w / size.sink_fingers)
     for _ in range(1, size.sink_units):
-        unit = upright_sink(
-            drawing, sink_finger, size.sink_l, size.sink_fingers, snap(units[-1].right + SINK_UNIT_SPACE),
-            canvas.device_band_bottom, stub_bottom=canvas.vbias_y - VIA_PAD_LONG / 2, rail_y=canvas.tap_y,
-            drain_y=rtail_y,
-        )
+        unit = tail_sink(drawing, size, snap(units[-1].right + SINK_UNIT_SPACE), rtail_y, canvas)
         tail_bias_via(drawing, unit.gate[0], canvas)
         metal2_bar(drawing, unit.drains[0][1], units[-1].drains[-1][0], unit.drains[0][0])
         units.append(unit)

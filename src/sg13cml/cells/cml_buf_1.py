@@ -13,7 +13,7 @@ from ..records import BufferSize, record
 from ..template import CANVAS, CmlCanvas
 from .routing import (
     SINK_SPACE, SUPPLY_LINE_CLEARANCE, free_grid_point, label_rails, output_pin, output_tap, pair_beside_sink,
-    pin_on_bar, sink_right, stack_limit, tail_bias_via, tail_sizes,
+    pin_on_bar, sink_right, sink_row, stack_limit, tail_bias_via, tail_sizes,
 )
 
 RECORD = record("cml_buf_1")
@@ -36,19 +36,20 @@ def draw(drawing: Drawing, size: BufferSize = RECORD.sizes, canvas: CmlCanvas = 
     pair_x = margin
     load_left = snap(margin + canvas.resistor_implant_enclosure)
     load_right = snap(load_left + load_width(load_lengths) + canvas.resistor_implant_enclosure)
-    series_x, series_y, above = series_place(size, pair_x, load_right, canvas)
-    needed = max(
-        sink_right(size, pair_x) + margin,
-        load_right + margin,
-        series_x + string_extent(0.0, size.pair_l, size.pair_fingers) + margin,
-    )
+    needed = max(sink_right(size, pair_x, canvas), load_right) + margin
+    if size.series:
+        series_x, series_y, above = series_place(size, pair_x, load_right, canvas)
+        needed = max(needed, series_x + string_extent(0.0, size.pair_l, size.pair_fingers) + margin)
     sites = canvas.sites_for(needed)
     width = canvas.width(sites)
     canvas.draw(drawing, sites)
 
     # Place the differential pair with the tail sink at its right
-    foot_row = snap(series_y + (PAIR_BAR_INSET if above else series_finger(size) - PAIR_BAR_INSET))
-    pair, sink, _ = pair_beside_sink(drawing, size, pair_x, ("tail", "a", "b"), canvas, drain_y=foot_row)
+    if size.series:
+        foot_row = snap(series_y + (PAIR_BAR_INSET if above else series_finger(size) - PAIR_BAR_INSET))
+        pair, sink, _ = pair_beside_sink(drawing, size, pair_x, ("tail", "a", "b"), canvas, drain_y=foot_row)
+    else:
+        pair, sink, tail_bar = pair_beside_sink(drawing, size, pair_x, ("tail", "a", "b"), canvas)
     columns = pair.columns
 
     # Tie the tail gate to VBIAS
@@ -85,6 +86,12 @@ def draw(drawing: Drawing, size: BufferSize = RECORD.sizes, canvas: CmlCanvas = 
     pin_on_bar(drawing, a_n, bar_b, free_grid_point(canvas, bar_b, (y_n_x, y_x)))
     output_pin(drawing, y, y_tap, canvas)
     output_pin(drawing, y_n, y_n_tap, canvas)
+
+    # Label the tail where it runs straight to the sink
+    if not size.series:
+        tail_y, tail_last, drain_x = tail_bar
+        drawing.text("Metal2.text", "TAIL", snap((tail_last + drain_x) / 2), tail_y)
+        return sites
 
     # Put the series device between the pair's tail and the sink's drain
     series = series_device(drawing, size, series_x, series_y, canvas)
@@ -147,7 +154,7 @@ def series_place(size: BufferSize, pair_x: float, load_right: float, canvas: Cml
     pair_right = snap(pair_x + pair_width(size.pair_l, size.pair_fingers))
     pair_poly = snap(pair_right - CONTACT / 2 - ACTIV_CONTACT_ENCLOSURE - pitch(size.pair_l) / 2 + size.pair_l / 2)
     sink_finger = snap(size.sink_w / size.sink_fingers)
-    sink_top = snap(canvas.device_band_bottom + upright_height(sink_finger, size.sink_fingers))
+    sink_top = snap(canvas.device_band_bottom + upright_height(sink_finger, size.sink_fingers, sink_row(size, canvas)))
 
     # Try the free corner right of the loads, above the sink and the pair
     x = snap(pair_poly + GATE_ACTIV_SPACE)
@@ -158,7 +165,7 @@ def series_place(size: BufferSize, pair_x: float, load_right: float, canvas: Cml
         return x, y, True
 
     # Otherwise stand it level with the pair at the sink's right
-    x = snap(max(sink_right(size, pair_x) + SINK_SPACE, load_right + LOAD_SPACE))
+    x = snap(max(sink_right(size, pair_x, canvas) + SINK_SPACE, load_right + LOAD_SPACE))
     return x, pair_y, False
 
 
@@ -199,4 +206,5 @@ def size_from(values) -> BufferSize:
         load_w=load_w,
         load_l=rppd_length("load_l", values["load_l"]),
         segments=segments,
+        series=count("series", values["series"], 0, 1),
     )

@@ -50,9 +50,29 @@ def sink_left(size, x: float) -> float:
     return snap(x + pair_width(size.pair_l, size.pair_fingers) + SINK_SPACE)
 
 
-def sink_right(size, x: float) -> float:
+def sink_row(size, canvas: CmlCanvas = CANVAS) -> int:
+    """Fingers in each row of the tail sink: SINK_ROW_FINGERS, or more where
+    that many rows would rise past the stack limit."""
+    finger = snap(size.sink_w / size.sink_fingers)
+    limit = snap(stack_limit(canvas) - POLY_ENDCAP - canvas.device_band_bottom)
     row = min(size.sink_fingers, SINK_ROW_FINGERS)
-    return snap(sink_left(size, x) + string_extent(0.0, size.sink_l, row))
+    while row < size.sink_fingers and upright_height(finger, size.sink_fingers, row) > limit + 1e-9:
+        row += 1
+    return row
+
+
+def sink_right(size, x: float, canvas: CmlCanvas = CANVAS) -> float:
+    return snap(sink_left(size, x) + string_extent(0.0, size.sink_l, sink_row(size, canvas)))
+
+
+def tail_sink(drawing: Drawing, size, x: float, drain_y: float, canvas: CmlCanvas = CANVAS) -> UprightSinkLayout:
+    """One upright tail sink of the size's sink_w, sink_l and sink_fingers
+    with its Activ's left edge at x, on the bias band and the VSS rail."""
+    return upright_sink(
+        drawing, snap(size.sink_w / size.sink_fingers), size.sink_l, size.sink_fingers, x, canvas.device_band_bottom,
+        stub_bottom=canvas.vbias_y - VIA_PAD_LONG / 2, rail_y=canvas.tap_y, drain_y=drain_y,
+        row_fingers=sink_row(size, canvas),
+    )
 
 
 def pair_beside_sink(
@@ -71,8 +91,8 @@ def pair_beside_sink(
     bottom = canvas.device_band_bottom
     check_fits("pair_w", snap(bottom + pair_height(pair_finger)), limit, "the pair")
     check_fits(
-        "sink_w", snap(bottom + upright_height(sink_finger, size.sink_fingers) + POLY_ENDCAP), limit,
-        "the sink's poly",
+        "sink_w", snap(bottom + upright_height(sink_finger, size.sink_fingers, sink_row(size, canvas)) + POLY_ENDCAP),
+        limit, "the sink's poly",
     )
 
     # Hang the pair from the band's top
@@ -82,10 +102,7 @@ def pair_beside_sink(
     row, _, last = pair.tail_bar if lowest == "tail" else pair.drain_bars[lowest]
 
     # Stand the sink on the bias band at the pair's right
-    sink = upright_sink(
-        drawing, sink_finger, size.sink_l, size.sink_fingers, sink_left(size, x), bottom,
-        stub_bottom=canvas.vbias_y - VIA_PAD_LONG / 2, rail_y=canvas.tap_y, drain_y=row if drain_y is None else drain_y,
-    )
+    sink = tail_sink(drawing, size, sink_left(size, x), row if drain_y is None else drain_y, canvas)
     if drain_y is not None:
         return pair, sink, None
 
