@@ -5,7 +5,8 @@ import pytest
 from sg13cml import params, pcells
 from sg13cml.draw import LAYERS
 from sg13cml.params import ParameterError
-from sg13cml.records import record
+from sg13cml.cells import MODULES
+from sg13cml.records import parameters, record
 
 
 def produce(name, values=None):
@@ -178,6 +179,46 @@ def test_buffer_just_inside_limits():
     assert drawn("cml_buf_1", {"segments": "1"})
 
 
+@pytest.mark.parametrize("text, value", [("0", 0), ("1", 1), (" 1 ", 1)])
+def test_buffer_series_parses(text, value):
+    values = {**parameters(record("cml_buf_1").sizes), "series": text}
+    assert MODULES["cml_buf_1"].size_from(values).series == value
+
+
+@pytest.mark.parametrize("text", ["2", "-1", "x", "", None])
+def test_buffer_series_bad_value_raises(text):
+    with raises_for("series"):
+        produce("cml_buf_1", {"series": text})
+
+
+# Tail sink candidates
+
+SINKS = [("8u", "0.6u", "2"), ("16u", "0.3u", "4"), ("8u", "0.3u", "2"), ("12u", "0.4u", "4"), ("16u", "0.4u", "4")]
+
+
+def sink_values(sink):
+    return dict(zip(("sink_w", "sink_l", "sink_fingers"), sink))
+
+
+def cell_sites(cell):
+    """Width in sites, from the boundary."""
+    return round(cell.dbbox_per_layer(cell.layout().find_layer(pya.LayerInfo(*LAYERS["prBoundary"]))).width() / 0.48)
+
+
+@pytest.mark.parametrize("sink", SINKS, ids=["-".join(sink) for sink in SINKS])
+def test_sink_candidates_draw_in_both_cells(sink):
+    sites = {}
+    for series in ("1", "0"):
+        _, cell = produce("cml_buf_1", {**sink_values(sink), "series": series})
+        sites[series] = cell_sites(cell)
+        print(f"cml_buf_1 sink {'/'.join(sink)} series {series}: {sites[series]} sites")
+    _, cell = produce("cml_bias_1", sink_values(sink))
+    print(f"cml_bias_1 sink {'/'.join(sink)}: {cell_sites(cell)} sites")
+
+    # Check that dropping the series device never widens the buffer
+    assert sites["0"] <= sites["1"]
+
+
 @pytest.mark.parametrize("values, parameter", [
     ({"mirror_w": "8.24u"}, "mirror_w"),
     ({"mirror_w": "5.2u"}, "mirror_w"),
@@ -234,7 +275,10 @@ def spot(layout, text):
     return pya.Region(pya.DBox(text.x - 0.001, text.y - 0.001, text.x + 0.001, text.y + 0.001).to_itype(layout.dbu))
 
 
-@pytest.mark.parametrize("values", [None, {"pair_w": "15.96u"}, {"sink_w": "9.24u"}, {"sink_fingers": "4"}])
+@pytest.mark.parametrize("values", [
+    None, {"pair_w": "15.96u"}, {"sink_w": "9.24u"}, {"sink_fingers": "4"}, {"series": "0"},
+    {"series": "0", "sink_w": "16u", "sink_l": "0.3u", "sink_fingers": "4"},
+])
 def test_buffer_labels_its_tail_without_a_pin(values):
     layout, cell = produce("cml_buf_1", values)
     print(f"cml_buf_1 {values or 'defaults'}: look for the TAIL label")
@@ -282,8 +326,8 @@ def net_under(regions, layer, seed):
 
 
 @pytest.mark.parametrize(
-    "values", [None, {"segments": "1"}, {"pair_w": "15.96u"}, {"sink_w": "9.24u"}],
-    ids=["defaults", "segments_1", "pair_w_15.96u", "sink_w_9.24u"],
+    "values", [None, {"segments": "1"}, {"pair_w": "15.96u"}, {"sink_w": "9.24u"}, {"series": "0"}],
+    ids=["defaults", "segments_1", "pair_w_15.96u", "sink_w_9.24u", "series_0"],
 )
 def test_buffer_ports_on_separate_nets(values):
     layout, cell = produce("cml_buf_1", values)
@@ -309,3 +353,40 @@ def test_buffer_ports_on_separate_nets(values):
             if other != name and not (net[other_layer] & other_seed).is_empty():
                 shorts.add(" to ".join(sorted((name, other))))
     assert sorted(shorts) == []
+
+
+# Tail without the series device
+
+def device_activs(layout, cell):
+    """Activ shapes of the device band, apart from the substrate tie."""
+    activ = layer_region(layout, cell, "Activ").merged()
+    return [polygon for polygon in activ.each() if polygon.bbox().bottom > 0]
+
+
+@pytest.mark.parametrize("sink", SINKS, ids=["-".join(sink) for sink in SINKS])
+def test_buffer_without_series_joins_tail_and_sink(sink):
+    layout, cell = produce("cml_buf_1", {**sink_values(sink), "series": "0"})
+    print(f"cml_buf_1 sink {'/'.join(sink)} series 0: trace TAIL to the pair and the sink")
+    texts = [text for name in LAYERS if name.endswith(".text") for text in layer_texts(layout, cell, name)]
+    assert "FOOT" not in {text.string for text in texts}
+    [label] = [text for text in texts if text.string == "TAIL"]
+
+    # Find the pair and the sink as the only two devices
+    activs = device_activs(layout, cell)
+    assert len(activs) == 2
+
+    # Check that the TAIL net reaches both by Via1
+    net = net_under(conductors(layout, cell), "Metal2", spot(layout, label))
+    for activ in activs:
+        assert not net["Via1"].interacting(pya.Region(activ)).is_empty(), activ.bbox()
+
+
+def test_buffer_with_series_keeps_tail_off_the_sink():
+    layout, cell = produce("cml_buf_1")
+    print("cml_buf_1 defaults: TAIL and FOOT meet only through the series device")
+    texts = {text.string: text for text in layer_texts(layout, cell, "Metal2.text")}
+    assert {"TAIL", "FOOT"} <= set(texts)
+    regions = conductors(layout, cell)
+    tail = net_under(regions, "Metal2", spot(layout, texts["TAIL"]))
+    assert (tail["Metal2"] & spot(layout, texts["FOOT"])).is_empty()
+    assert len(device_activs(layout, cell)) == 3
