@@ -8,12 +8,14 @@ from sg13cml import loop
 from sg13cml.characterise.cells import CELLS
 from sg13cml.characterise.corners import CORNERS, FAST_COLD, model_lines
 from sg13cml.characterise.ngspice import Run, SimulationError, run_all
+from sg13cml.records import record
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 OWN_CORNERS = {**CORNERS, FAST_COLD.name: FAST_COLD}
 LOADS = {"one": 1, "row": loop.ROW_LENGTH}
 PORTS = {name: list(CELLS[name].ports) for name in ("cml_bias_1", "cml_buf_1")}
+BIAS_SIZES = record("cml_bias_1").sizes
 
 
 def arguments(argv):
@@ -83,7 +85,8 @@ def main(argv=None):
     cells = subcircuits(netlist_files(options))
     for name, (path, _) in cells.items():
         print(f"bias_1_loop: {name} from {path}")
-    opened, sinks = loop.open_loop(cells["cml_bias_1"][1])
+    # The replica's sinks must copy the buffer's sink, so take their length from it.
+    opened, sinks = loop.open_loop(cells["cml_bias_1"][1], sink_length=loop.sink_length(cells["cml_buf_1"][1]))
     print(f"bias_1_loop: loop opened at the gates of {' '.join(sinks)} at {corner_name}")
 
     # run both loads
@@ -96,12 +99,19 @@ def main(argv=None):
         title = f"bias_1_loop: cml_bias_1 loop with {count} cml_buf_1 on VBIAS at {corner_name}"
         text = loop.deck(title, lines, opened, cells["cml_buf_1"][1], count)
         jobs.append(Run(run_folder, text, ("vbias_op", "deck_done")))
+    # read the loop's DC error and the amplifier's output range on the closed loop
+    run_folder = folder / "amplifier"
+    title = f"bias_1_loop: cml_bias_1 amplifier range at {corner_name}"
+    jobs.append(Run(run_folder, loop.amplifier_deck(title, lines, cells["cml_bias_1"][1], BIAS_SIZES),
+                    loop.AMPLIFIER_FIGURES))
     print(f"bias_1_loop: {len(jobs)} ngspice runs in {folder}")
-    run_all(jobs, workers=2, report=print)
+    printed = run_all(jobs, workers=2, report=print)
 
     # measure and print
     results = {load: loop.measure(job.folder) for load, job in zip(LOADS, jobs)}
     for name, value in loop.figures(results["one"], results["row"]).items():
+        print(f"{name} = {value:.6g}")
+    for name, value in loop.amplifier_figures(printed[-1]).items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -313,6 +313,9 @@ def test_measure_without_output_fails(tmp_path):
 
 
 # runner exit codes
+FAKE_DONE = "vbias_op = 0.5\\ndeck_done = 1\\nloop_error_mv = 1.5\\npmos_margin_v = 0.4\\nnmos_margin_v = 0.3\\n"
+
+
 def runner(tmp_path, fake_output, *arguments, corner="typ_1p20V_25C"):
     """Runs the bench with a stand-in ngspice that prints fake_output and writes no tables."""
     program = tmp_path / "bin" / "ngspice"
@@ -335,7 +338,7 @@ def test_runner_fails_on_missing_output_line(tmp_path):
 
 
 def test_runner_fails_without_tables(tmp_path):
-    done = runner(tmp_path, "vbias_op = 0.5\\ndeck_done = 1\\n", "--netlist", str(CASES / "loop_cells.spice"))
+    done = runner(tmp_path, FAKE_DONE, "--netlist", str(CASES / "loop_cells.spice"))
     assert done.returncode != 0
     assert "no data file" in done.stderr
     assert "phase_margin" not in done.stdout
@@ -352,7 +355,7 @@ def test_runner_fails_without_buffer(tmp_path):
 # decks that the runner writes
 def written_decks(tmp_path, corner="typ_1p20V_25C"):
     """The runner's decks of both loads, each written before its stand-in ngspice fails for want of tables."""
-    done = runner(tmp_path, "vbias_op = 0.5\\ndeck_done = 1\\n", "--netlist", str(CASES / "loop_cells.spice"),
+    done = runner(tmp_path, FAKE_DONE, "--netlist", str(CASES / "loop_cells.spice"),
                   corner=corner)
     assert done.returncode != 0 and "no data file" in done.stderr, done.stderr
     return {load: (tmp_path / "runs" / load / "run.sp").read_text() for load in ("one", "row")}
@@ -432,3 +435,63 @@ def test_fast_cold_deck_takes_the_kits_fast_sections(tmp_path):
         assert all(Path(path).is_file() for path, _ in libraries)
         assert re.search(r"^\.temp -40\s*$", deck, re.M)
         assert re.search(r"^\.param vdd=1\.32\s*$", deck, re.M)
+
+
+# sink length and the amplifier's range
+def test_sink_length_of_the_buffer():
+    assert loop.sink_length((ROOT / "cells" / "cml_buf_1.spice").read_text()) == pytest.approx(0.6e-6)
+    assert loop.sink_length(CELLS) == pytest.approx(0.6e-6)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XM3 FOOT VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2", "", "no device gated"),
+    ("XM3 FOOT VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2",
+     "XM3 FOOT VBIAS VSS VSS sg13_lv_nmos w=4u l=0.6u\nXM5 FOOT VBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u", "unequal length"),
+    ("XM3 FOOT VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2", "XM3 FOOT VBIAS VSS VSS sg13_lv_nmos w=8u ng=2", "without l"),
+])
+def test_sink_length_garbled_fails(old, new, message):
+    text = (ROOT / "cells" / "cml_buf_1.spice").read_text()
+    assert old in text
+    with pytest.raises(loop.LoopError, match=message):
+        loop.sink_length(text.replace(old, new))
+
+
+def test_open_loop_follows_a_shorter_sink():
+    text = CELLS.replace("l=0.6u", "l=0.3u")
+    with pytest.raises(loop.LoopError, match="without l=0.6u"):
+        loop.open_loop(text)
+    _, sinks = loop.open_loop(text, sink_length=0.3e-6)
+    assert sinks == ["X19", "X35"]
+
+
+@pytest.mark.parametrize("pmos, nmos", [(0.4, 0.3), (0.3, 0.4)])
+def test_amplifier_figures_take_the_lesser_margin(pmos, nmos):
+    figures = loop.amplifier_figures({"loop_error_mv": -2.0, "pmos_margin_v": pmos, "nmos_margin_v": nmos})
+    assert figures["amp_margin_v"] == 0.3
+    assert figures["loop_error_mv"] == -2.0
+
+
+def test_amplifier_figures_missing_fails():
+    with pytest.raises(loop.LoopError, match="nmos_margin_v"):
+        loop.amplifier_figures({"loop_error_mv": -2.0, "pmos_margin_v": 0.4})
+
+
+def test_amplifier_copies_match_the_devices(tmp_path):
+    """On the schematic the copies' margins equal those read on XM11 and XM20 themselves, and the
+    error equals the swing less VDD/3 computed here from the printed nodes."""
+    from sg13cml.characterise.corners import CORNERS, model_lines
+    from sg13cml.records import record
+    corner = CORNERS["typ_1p20V_25C"]
+    header = [*model_lines(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    bias = (ROOT / "cells" / "cml_bias_1.spice").read_text()
+    deck = loop.amplifier_deck("amplifier check", header, bias, record("cml_bias_1").sizes)
+    own = ["let own_p = v(vdd) - v(vbias) - abs(@n.xbias.xm11.nsg13_lv_pmos[vdss])",
+           "let own_n = v(vbias) - @n.xbias.xm20.nsg13_lv_nmos[vdss]",
+           "let rlow = v(xbias.rlow)", "let supply = v(vdd)", "print own_p own_n rlow supply"]
+    deck = deck.replace("quit\n", "\n".join(own) + "\nquit\n")
+    values = run(Run(tmp_path, deck, (*loop.AMPLIFIER_FIGURES, "own_p", "own_n", "rlow", "supply")))
+    print(values)
+    assert values["pmos_margin_v"] == pytest.approx(values["own_p"], abs=1e-3)
+    assert values["nmos_margin_v"] == pytest.approx(values["own_n"], abs=1e-3)
+    assert values["loop_error_mv"] == pytest.approx(1000 * (values["supply"] - values["rlow"] - values["supply"] / 3), abs=1e-3)
+    assert values["nmos_margin_v"] > 0.1 and values["pmos_margin_v"] > 0.1

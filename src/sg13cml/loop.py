@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from .characterise.cells import HIGH_OFFSET, LOW_OFFSET
+from .records import TailSize
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-SINK_LENGTH = 0.6e-6
+SINK_LENGTH = TailSize().sink_l * 1e-6
 BREAK_PORT = "VGATE"
 ROW_LENGTH = 20
 
@@ -84,6 +85,26 @@ def subcircuit(text, name):
     raise LoopError(f".subckt {name} has no .ends")
 
 
+def sink_length(text, name="cml_buf_1", gate="VBIAS", ground="VSS"):
+    """Length in m of the tail sink of a cell: its NMOS gated by gate with a drain or source on ground,
+    in one or more fingers of one length."""
+    found = []
+    for line in subcircuit(text, name)[1:-1]:
+        device = mos_device(line)
+        if device is None or device[1].lower() != gate.lower():
+            continue
+        drain, _, source, _, model, parameters = device
+        if ground.lower() in (drain.lower(), source.lower()) and model.lower().endswith("nmos"):
+            if "l" not in parameters:
+                raise LoopError(f"sink of {name} without l: {line}")
+            found.append(spice_number(parameters["l"]))
+    if not found:
+        raise LoopError(f"{name} has no device gated by {gate} on {ground}")
+    if any(not math.isclose(length, found[0], rel_tol=1e-6) for length in found):
+        raise LoopError(f"the sink of {name} has fingers of unequal length: {found}")
+    return found[0]
+
+
 def names_in(text):
     """Subcircuit names defined in a netlist, in order."""
     return [line.split()[1] for line in logical_lines(text)
@@ -110,11 +131,12 @@ def mos_device(line):
     return (*nodes, model, parameters)
 
 
-def open_loop(text, name="cml_bias_1", gate="VBIAS", tail="rtail", ground="VSS", port=BREAK_PORT):
+def open_loop(text, name="cml_bias_1", gate="VBIAS", tail="rtail", ground="VSS", port=BREAK_PORT,
+              sink_length=SINK_LENGTH):
     """The subcircuit name as name_open, with the replica sinks' gates moved from gate to a new last port.
 
     Every device gated by gate must be either a replica sink (drain or source on tail, the other on
-    ground, length SINK_LENGTH) or a MOS capacitor (drain and source on ground); anything else raises.
+    ground, length sink_length in m) or a MOS capacitor (drain and source on ground); anything else raises.
     """
     block = subcircuit(text, name)
     header = block[0].split()
@@ -141,8 +163,8 @@ def open_loop(text, name="cml_bias_1", gate="VBIAS", tail="rtail", ground="VSS",
             continue
         if channel != {tail.lower(), ground.lower()} or not model.lower().endswith("nmos"):
             raise LoopError(f"unexpected device on {gate}: {line}")
-        if "l" not in parameters or not math.isclose(spice_number(parameters["l"]), SINK_LENGTH, rel_tol=1e-6):
-            raise LoopError(f"device on {gate} and {tail} without l={SINK_LENGTH * 1e6:g}u: {line}")
+        if "l" not in parameters or not math.isclose(spice_number(parameters["l"]), sink_length, rel_tol=1e-6):
+            raise LoopError(f"device on {gate} and {tail} without l={sink_length * 1e6:g}u: {line}")
         words = line.split()
         words[2] = port
         lines.append(" ".join(words))
@@ -388,3 +410,49 @@ def deck(title, header, bias, buffer, load_count):
     ]
     lines += [".control", *control, "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+AMPLIFIER_FIGURES = ("loop_error_mv", "pmos_margin_v", "nmos_margin_v")
+
+
+def amplifier_deck(title, header, bias, sizes):
+    """ngspice deck of the closed loop that prints the replica's swing less VDD/3 and the VDS less VDSAT
+    of the amplifier's two output devices, read on copies held at their gate and drain voltages.
+
+    header: lines for models, temperature and the vdd parameter; bias: the cml_bias_1 subcircuit text;
+    sizes: its BiasSize record.
+    """
+    pmos = f"w={sizes.mirror_w:g}u l={sizes.mirror_l:g}u ng={sizes.mirror_fingers}"
+    nmos = f"w={sizes.lower_mirror_w:g}u l={sizes.lower_mirror_l:g}u ng=1"
+    lines = [f"* {title}", *header, bias.rstrip(), "",
+             "vbiassupply VDD 0 {vdd}",
+             "xbias VBIAS VDD 0 cml_bias_1", ""]
+
+    # Extraction renumbers the devices, so their own model variables cannot be read.
+    lines += ["egatep GATEP 0 xbias.ampd 0 1", "egaten GATEN 0 xbias.ampf 0 1",
+              "edrainp DRAINP 0 VBIAS 0 1", "edrainn DRAINN 0 VBIAS 0 1",
+              f"xcopyp DRAINP GATEP VDD VDD sg13_lv_pmos {pmos}",
+              f"xcopyn DRAINN GATEN 0 0 sg13_lv_nmos {nmos}", ""]
+
+    control = [
+        "op",
+        "let loop_error_mv = 1000 * ((v(vdd) - v(xbias.rlow)) - v(vdd) / 3)",
+        "let pmos_margin_v = v(vdd) - v(vbias) - abs(@n.xcopyp.nsg13_lv_pmos[vdss])",
+        "let nmos_margin_v = v(vbias) - @n.xcopyn.nsg13_lv_nmos[vdss]",
+        f"print {' '.join(AMPLIFIER_FIGURES)}",
+    ]
+    lines += [".control", *control, "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def amplifier_figures(values):
+    """Printed figures of the amplifier run, with the lesser margin of its two output devices."""
+    missing = [name for name in AMPLIFIER_FIGURES if name not in values]
+    if missing:
+        raise LoopError(f"amplifier run printed no {', '.join(missing)}")
+    return {
+        "loop_error_mv": values["loop_error_mv"],
+        "pmos_margin_v": values["pmos_margin_v"],
+        "nmos_margin_v": values["nmos_margin_v"],
+        "amp_margin_v": least(values["pmos_margin_v"], values["nmos_margin_v"]),
+    }
