@@ -59,16 +59,16 @@ XR40 REF34 REF35 VSS rppd w=0.5u l=2.38u b=0
 XR41 REF35 VSS VSS rppd w=0.5u l=2.38u b=0
 
 * move VBIAS until the replica's low output meets the reference
-XM8 AMPD RLOW AMPT VSS sg13_lv_nmos w=2u l=4u ng=1
-XM9 AMPE VREF AMPT VSS sg13_lv_nmos w=2u l=4u ng=1
+XM8 AMPD RLOW AMPT VSS sg13_lv_nmos w=4u l=4u ng=1
+XM9 AMPE VREF AMPT VSS sg13_lv_nmos w=4u l=4u ng=1
 
 * mirror both input currents onto VBIAS, so that VBIAS can swing to within a VDSAT of either rail
 XM10 AMPD AMPD VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 XM11 VBIAS AMPD VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 XM17 AMPE AMPE VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 XM18 AMPF AMPE VDD VDD sg13_lv_pmos w=8u l=1u ng=4
-XM19 AMPF AMPF VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XM20 VBIAS AMPF VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XM19 AMPF AMPF VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+XM20 VBIAS AMPF VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 
 * set the amplifier's current with a resistor tail
 XR42 AMPT AMPT1 VSS rppd w=0.5u l=2.38u b=0
@@ -88,4 +88,8 @@ XM14 VSS VBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XM15 VSS VBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XM16 VSS VBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XM21 VSS VBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XM22 VSS VBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XM23 VSS VBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XM24 VSS VBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XM25 VSS VBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 .ends cml_bias_1

@@ -72,16 +72,16 @@ class BiasSize(TailSize):
     sink_units: int = 2
     leak_w: float = 32.0
     leak_fingers: int = 16
-    amp_w: float = 2.0
+    amp_w: float = 4.0
     amp_l: float = 4.0
     mirror_w: float = 8.0
     mirror_l: float = 1.0
     mirror_fingers: int = 4
     lower_mirror_w: float = 2.0
-    lower_mirror_l: float = 2.0
+    lower_mirror_l: float = 4.0
     cap_w: float = 4.0
     cap_l: float = 4.0
-    caps: int = 6
+    caps: int = 10
     load_w: float = fixed(0.50)
     load_l: float = 2.38
 
