@@ -563,13 +563,13 @@ def jobs(out, netlists, corners, stimuli=STIMULI, supplies=SUPPLIES):
             for corner, stimulus, supply in cases(corners, stimuli, supplies)]
 
 
-def study(out, netlists, corners, jobs_at_once, program="ngspice", report=print):
+def study(out, netlists, corners, jobs_at_once, program="ngspice", report=print, stimuli=STIMULI, supplies=SUPPLIES):
     """Run every corner, stimulus and supply; returns {(corner, stimulus, supply): (figures, checks)}."""
-    runs = jobs(out, netlists, corners)
+    runs = jobs(out, netlists, corners, stimuli, supplies)
     report(f"supply: {len(runs)} ngspice runs, {jobs_at_once} at once, into {out}")
     values = run_all(runs, workers=jobs_at_once, program=program, report=report)
     results = {}
-    for (corner, stimulus, supply), run, printed in zip(cases(corners), runs, values):
+    for (corner, stimulus, supply), run, printed in zip(cases(corners, stimuli, supplies), runs, values):
         figures, checks = analyse(run.folder, stimulus, values=printed)
         check(checks, str(run.folder))
         results[corner.name, stimulus.name, supply.name] = (figures, checks)
