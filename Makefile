@@ -18,7 +18,7 @@ LIBS := $(CORNERS:%=build/lib/sg13cml_%.lib)
 LAYOUT_SOURCES := $(filter-out src/sg13cml/characterise/% src/sg13cml/study/% src/sg13cml/liberty.py src/sg13cml/verilog.py,$(shell find src/sg13cml -name '*.py'))
 CHAR_SOURCES := $(shell find src/sg13cml/characterise -name '*.py') src/sg13cml/liberty.py src/sg13cml/records.py src/sg13cml/template.py
 
-.PHONY: all venv gds cell-gds lef extract lib views datasheets study study-levels check test signoff clean
+.PHONY: all venv gds cell-gds lef extract lib views datasheets study study-levels headroom check test signoff clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib
@@ -90,6 +90,13 @@ study-levels: | $(VENV)/.installed
 study: $(NETLISTS) build/study/kit/sg13g2_buf_1.spice | $(VENV)/.study
 	PYTHONPATH=src $(PY) -m sg13cml.study.supply --extracted build/extracted --kit build/study/kit/sg13g2_buf_1.spice \
 		--out build/study/supply --report doc/study/cml_buf_1.rst --plot build/study/cml_buf_1.png --jobs $(JOBS)
+
+# tail sink candidates on extracted cells, outside CI: make headroom [CANDIDATE=NAME] [SAMPLES=N]
+SAMPLES ?= 300
+CORES ?= 1
+headroom: build/study/kit/sg13g2_buf_1.spice | $(VENV)/.installed
+	PYTHONPATH=src $(PY) -m sg13cml.study.headroom $(if $(CANDIDATE),--candidate $(CANDIDATE)) --samples $(SAMPLES) \
+		--jobs $(JOBS) --cores $(CORES) --report doc/study/headroom.rst
 
 $(VENV)/.study: $(VENV)/.installed
 	$(VENV)/bin/pip install --quiet -e '.[study]'

@@ -10,6 +10,7 @@ make check    # run the tests, then signoff run signoff/cml.toml
 make datasheets RUN="the clean-clone CI run of commit 1a2b3c4"   # doc/cells/ from the last sign-off run
 make study-levels   # sigma shares of a two-level stack's levels by device group (doc/study/levels.rst)
 make study          # supply current of cml_buf_1 against sg13g2_buf_1 (doc/study/cml_buf_1.rst)
+make headroom CANDIDATE=sink_8_0p3   # one tail sink candidate on extracted cells (doc/study/headroom.rst)
 ```
 
 `make check` ends with the output of `signoff run signoff/cml.toml`. Only its last line `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which `make check` prints first.
