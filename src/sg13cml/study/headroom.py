@@ -511,9 +511,11 @@ def sampled_figures(folder, run, rows, spreads, command):
     found = []
     for name in names:
         figure = f"{run.bench}.{name}"
-        judged = [row for row in rows.values() if row.figure == figure]
+        # Bound by the nominal row; a sampled row of the same figure is signoff's own, and merge() checks
+        # that the two agree.
+        judged = [row for row in rows.values() if row.figure == figure and not row.samples]
         if len(judged) != 1:
-            raise HeadroomError(f"{len(judged)} rows of {CONFIG} judge {figure}, expected one")
+            raise HeadroomError(f"{len(judged)} nominal rows of {CONFIG} judge {figure}, expected one")
         lower, upper, sigma = three_sigma(values[name])
         if name not in spreads.get(run.corner, {}):
             raise HeadroomError(f"signoff printed no spread of {figure} at {run.corner}")
