@@ -98,6 +98,7 @@ CANDIDATES = (
     Candidate("sink_16_0p3", "16u", "0.3u", "4", 0),
     Candidate("sink_8_0p3", "8u", "0.3u", "2", 0),
     Candidate("sink_12_0p4", "12u", "0.4u", "4", 0),
+    Candidate("sink_16_0p6", "16u", "0.6u", "4", 0),
 )
 BY_NAME = {candidate.name: candidate for candidate in CANDIDATES}
 
