@@ -29,11 +29,11 @@ def numbered(prefix, first, last):
 # A device added to a cell fails the study until it is entered here.
 GROUPS = {
     "sinks": {"cml_bias_1": ["XM3", "XM4"], "cml_buf_1": ["XM3", "XM4"], "two_level_stack": ["XM7"]},
-    "divider": {"cml_bias_1": numbered("XR", 6, 41)},
+    "divider": {"cml_bias_1": ["XR5"] + numbered("XR", 7, 41)},
     "loads": {"cml_buf_1": numbered("XR", 1, 4), "two_level_stack": numbered("XR", 1, 4)},
-    "amplifier": {"cml_bias_1": numbered("XM", 8, 16) + numbered("XR", 42, 50)},
+    "amplifier": {"cml_bias_1": numbered("XM", 8, 25) + numbered("XR", 42, 50)},
     "pairs": {"cml_buf_1": ["XM1", "XM2"], "two_level_stack": numbered("XM", 1, 6)},
-    "replica": {"cml_bias_1": numbered("XM", 1, 2) + numbered("XM", 5, 7) + numbered("XR", 1, 5)},
+    "replica": {"cml_bias_1": numbered("XM", 1, 2) + numbered("XM", 5, 7) + numbered("XR", 1, 4)},
 }
 
 
