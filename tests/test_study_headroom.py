@@ -348,3 +348,43 @@ def test_report_without_a_figure_fails(tmp_path, result):
 def test_report_of_no_candidate_fails(tmp_path):
     with pytest.raises(HeadroomError, match="no candidate"):
         write_report(tmp_path / "headroom.rst", [])
+
+
+# signoff sim's exit code
+MISSED_OUTPUT = """buf_1_levels typ_1p20V_25C mismatch: swing_v=0.37194..0.45723(sigma 0.0118)
+row buf_1_low_level, met: 0.3825095 V (at least 0.33) at typ_1p20V_25C, 3sigma of 300 samples
+row buf_1_swing_max_mismatch, missed: 0.4584005 V (at most 0.45) at typ_1p20V_25C, 3sigma of 300 samples
+Not a sign-off. Extracted netlists; runs in build/signoff/x/spec
+"""
+
+
+def stand_in(tmp_path, text, code):
+    program = tmp_path / "stand_in.sh"
+    (tmp_path / "output.txt").write_text(text)
+    program.write_text(f"#!/bin/sh\ncat {tmp_path / 'output.txt'}\nexit {code}\n")
+    program.chmod(0o755)
+    return [str(program)]
+
+
+def test_a_sim_that_only_missed_rows_counts_as_run(tmp_path):
+    print("signoff sim exiting with 1 for a missed row")
+    out = headroom.execute(stand_in(tmp_path, MISSED_OUTPUT, 1), tmp_path, tmp_path / "log", misses=True)
+    assert "missed" in out
+
+
+@pytest.mark.parametrize("text, code", [
+    (MISSED_OUTPUT, 2),
+    (MISSED_OUTPUT.replace("missed:", "met:"), 1),
+    (MISSED_OUTPUT.replace("Not a sign-off.", "Traceback"), 1),
+    (MISSED_OUTPUT + "row buf_1_high_level, fail: no value\n", 1),
+    ("", 1),
+])
+def test_a_sim_that_failed_otherwise_fails(tmp_path, text, code):
+    print(f"signoff sim exiting with {code}")
+    with pytest.raises(HeadroomError, match="exited with"):
+        headroom.execute(stand_in(tmp_path, text, code), tmp_path, tmp_path / "log", misses=True)
+
+
+def test_misses_are_failures_unless_asked(tmp_path):
+    with pytest.raises(HeadroomError, match="exited with 1"):
+        headroom.execute(stand_in(tmp_path, MISSED_OUTPUT, 1), tmp_path, tmp_path / "log")

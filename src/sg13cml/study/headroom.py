@@ -280,8 +280,23 @@ def signoff_runs(samples, corners=CORNER_NAMES):
     return runs
 
 
-def execute(command, cwd, log, environment=None):
-    """Run a command into a log file; raise when it fails. Returns its output."""
+MISSED_ROW = re.compile(r"^row \S+, missed", re.M)
+ROW_LINE = re.compile(r"^row \S+, ", re.M)
+JUDGED_ROW = re.compile(r"^row \S+, (?:met|missed)\b", re.M)
+SIM_END = "Not a sign-off."
+
+
+def only_missed(stdout):
+    """True when a signoff sim that exited with 1 did so only because rows were measured and missed:
+    it printed at least one missed row, no row line other than met or missed, and its closing line."""
+    rows = ROW_LINE.findall(stdout)
+    return (bool(MISSED_ROW.search(stdout)) and len(rows) == len(JUDGED_ROW.findall(stdout))
+            and any(line.startswith(SIM_END) for line in stdout.splitlines()))
+
+
+def execute(command, cwd, log, environment=None, misses=False):
+    """Run a command into a log file; raise when it fails. Returns its output. With misses, a signoff
+    sim that exits with 1 only for missed rows counts as run, because a missed row is a figure."""
     environment = dict(os.environ, OMP_NUM_THREADS="1", **(environment or {}))
     try:
         process = subprocess.run(command, cwd=cwd, capture_output=True, text=True, env=environment)
@@ -289,6 +304,8 @@ def execute(command, cwd, log, environment=None):
         raise HeadroomError(f"cannot start {command[0]}") from None
     Path(log).parent.mkdir(parents=True, exist_ok=True)
     Path(log).write_text(f"$ {' '.join(command)}\n(in {cwd})\n{process.stdout}\n{process.stderr}")
+    if process.returncode == 1 and misses and only_missed(process.stdout):
+        return process.stdout
     if process.returncode != 0:
         raise HeadroomError(f"{' '.join(command)} exited with {process.returncode}; see {log}")
     return process.stdout
@@ -657,7 +674,7 @@ def measure(project, candidate, samples, cores, report=print):
         command = run.command(cores)
         say(f"[{number}/{steps}] {' '.join(command)}")
         began = time.monotonic()
-        stdout = execute(command, root, root / "logs" / f"{run.key}.log")
+        stdout = execute(command, root, root / "logs" / f"{run.key}.log", misses=True)
         merge(figures, run_figures(root / run.out / "spec", run, rows, list(CORNER_NAMES), stdout, " ".join(command)))
         say(f"    {time.monotonic() - began:.0f} s")
 
