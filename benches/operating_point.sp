@@ -15,9 +15,9 @@ xload Y Y_N Z Z_N VBIAS VDDLOAD 0 cml_buf_1
 * copy each tail sink with its drain held at the probed drain node
 * Extraction renumbers the cells' own devices, so their model variables cannot be read. These copies
 * carry the same size, gate and drain voltage, and the kit model's vdss of a copy stands for VDSAT.
-* The buffer's sink drains into FOOT, below the always-on series device, and not into TAIL.
+* Each sink's drain is its cell's tail node, TAIL in the buffer and RTAIL in the replica.
 xbufsink BUFSINK VBIAS 0 0 sg13_lv_nmos w=8u l=0.6u ng=2
-ebufsink BUFSINK 0 xdut.foot 0 1
+ebufsink BUFSINK 0 xdut.tail 0 1
 xrepsink REPSINK VBIAS 0 0 sg13_lv_nmos w=8u l=0.6u ng=2
 erepsink REPSINK 0 xbias.rtail 0 1
 
@@ -31,8 +31,8 @@ let level = v(vdd) - 0.33
 set low = "$&level"
 let level = v(xdut.tail)
 set tail_high = "$&level"
-let level = v(xdut.foot)
-set foot_high = "$&level"
+let level = v(bufsink)
+set drain_high = "$&level"
 let level = @n.xbufsink.nsg13_lv_nmos[vdss]
 set vdsat_high = "$&level"
 let level = -1e6 * i(vdd)
@@ -40,10 +40,11 @@ set supply_high = "$&level"
 let level = -1e6 * i(ebufsink)
 set copy_high = "$&level"
 let replica_tail_v = v(xbias.rtail)
+let replica_sink_drain_v = v(repsink)
 let replica_vdsat_v = @n.xrepsink.nsg13_lv_nmos[vdss]
 let replica_margin_v = replica_tail_v - replica_vdsat_v
 let replica_tail_ua = -1e6 * i(erepsink)
-print replica_tail_v replica_vdsat_v replica_margin_v replica_tail_ua
+print replica_tail_v replica_sink_drain_v replica_vdsat_v replica_margin_v replica_tail_ua
 let level = replica_margin_v
 set replica_margin = "$&level"
 
@@ -52,7 +53,7 @@ alter va dc = $low
 alter van dc = $high
 op
 let tail_low = v(xdut.tail)
-let foot_low = v(xdut.foot)
+let drain_low = v(bufsink)
 let vdsat_low = @n.xbufsink.nsg13_lv_nmos[vdss]
 let supply_low = -1e6 * i(vdd)
 let copy_low = -1e6 * i(ebufsink)
@@ -66,21 +67,21 @@ if ($tail_high) lt tail_low
 end
 
 * pick the state with the lesser margin
-let margin_high = ($foot_high) - ($vdsat_high)
-let margin_low = foot_low - vdsat_low
+let margin_high = ($drain_high) - ($vdsat_high)
+let margin_low = drain_low - vdsat_low
 let buf_margin_v = margin_low
-let buf_foot_v = foot_low
+let buf_sink_drain_v = drain_low
 let buf_vdsat_v = vdsat_low
 let buf_tail_ua = supply_low
 let copy_ua = copy_low
 if margin_high lt margin_low
   let buf_margin_v = margin_high
-  let buf_foot_v = ($foot_high)
+  let buf_sink_drain_v = ($drain_high)
   let buf_vdsat_v = ($vdsat_high)
   let buf_tail_ua = ($supply_high)
   let copy_ua = ($copy_high)
 end
-print buf_tail_v buf_foot_v buf_vdsat_v buf_margin_v buf_tail_ua
+print buf_tail_v buf_sink_drain_v buf_vdsat_v buf_margin_v buf_tail_ua
 
 * pick the lesser margin of the buffer and the replica
 let margin_v = buf_margin_v

@@ -10,9 +10,6 @@ XR4 LOAD Y VSS rppd w=0.5u l=2.38u b=0
 XM1 Y_N A TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XM2 Y A_N TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
-* hold the sink at the replica's VDS
-XM4 TAIL VDD FOOT VSS sg13_lv_nmos w=8u l=0.13u ng=4
-
 * sink the tail current
-XM3 FOOT VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2
+XM3 TAIL VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2
 .ends cml_buf_1

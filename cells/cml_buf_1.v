@@ -15,10 +15,10 @@ module cml_buf_1 (A, A_N, Y, Y_N, VBIAS, VDD, VSS);
   not (Y_N, A);
 
   specify
-    (A => Y) = (0.0455, 0.0427);
-    (A => Y_N) = (0.0465, 0.0434);
-    (A_N => Y) = (0.0455, 0.0427);
-    (A_N => Y_N) = (0.0465, 0.0434);
+    (A => Y) = (0.0468, 0.0429);
+    (A => Y_N) = (0.0478, 0.0436);
+    (A_N => Y) = (0.0468, 0.0429);
+    (A_N => Y_N) = (0.0478, 0.0436);
   endspecify
 endmodule
 `endcelldefine

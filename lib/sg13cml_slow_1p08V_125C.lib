@@ -39,8 +39,8 @@ library (sg13cml_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
   }
   cell (cml_bias_1) {
-    area : 711.245;
-    cell_leakage_power : 318838;
+    area : 1040.26;
+    cell_leakage_power : 332830;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -58,14 +58,14 @@ library (sg13cml_slow_1p08V_125C) {
   }
   cell (cml_buf_1) {
     area : 72.576;
-    cell_leakage_power : 139206;
+    cell_leakage_power : 140997;
     leakage_power () {
       when : "!A&A_N";
-      value : 139206;
+      value : 140997;
     }
     leakage_power () {
       when : "A&!A_N";
-      value : 139206;
+      value : 140997;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -79,18 +79,18 @@ library (sg13cml_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0148791;
-      rise_capacitance : 0.0148816;
-      fall_capacitance : 0.0148766;
+      capacitance : 0.0149446;
+      rise_capacitance : 0.0149473;
+      fall_capacitance : 0.0149419;
       max_transition : 0.2;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0149204;
-      rise_capacitance : 0.0149234;
-      fall_capacitance : 0.0149175;
+      capacitance : 0.0149682;
+      rise_capacitance : 0.0149716;
+      fall_capacitance : 0.0149649;
       max_transition : 0.2;
     }
     pin (VBIAS) {
@@ -98,9 +98,9 @@ library (sg13cml_slow_1p08V_125C) {
       is_analog : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0449369;
-      rise_capacitance : 0.0449369;
-      fall_capacitance : 0.0449369;
+      capacitance : 0.0433589;
+      rise_capacitance : 0.0433589;
+      fall_capacitance : 0.0433589;
     }
     pin (Y) {
       direction : output;
@@ -116,41 +116,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0244842, 0.0326309, 0.0530148, 0.0937689, 0.175234", \
-            "0.0241592, 0.0313033, 0.0506164, 0.0906982, 0.171799", \
-            "0.0221449, 0.0309429, 0.0503152, 0.0884491, 0.168479", \
-            "0.0220489, 0.031018, 0.0517281, 0.0900155, 0.166368", \
-            "0.0231493, 0.0325014, 0.0547189, 0.0950443, 0.170254");
+            "0.0244022, 0.0325359, 0.0529242, 0.093705, 0.175182", \
+            "0.0246013, 0.0317139, 0.0510192, 0.0911394, 0.172304", \
+            "0.0242277, 0.0326474, 0.051499, 0.08976, 0.169878", \
+            "0.0248454, 0.0335192, 0.0537211, 0.0917008, 0.168471", \
+            "0.0248345, 0.0342577, 0.0564706, 0.0966264, 0.171873");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.036241, 0.0524034, 0.0930115, 0.174299, 0.33703", \
-            "0.0435483, 0.0568959, 0.0938226, 0.174317, 0.337028", \
-            "0.0609066, 0.0701808, 0.10204, 0.176797, 0.336995", \
-            "0.0999949, 0.105901, 0.125552, 0.189197, 0.340639", \
-            "0.169516, 0.172747, 0.186458, 0.229644, 0.360302");
+            "0.0359885, 0.0522086, 0.0928303, 0.174211, 0.33682", \
+            "0.0426335, 0.0561084, 0.0933224, 0.174159, 0.336842", \
+            "0.0586376, 0.0681655, 0.100638, 0.17617, 0.336772", \
+            "0.093329, 0.0999612, 0.121228, 0.18686, 0.339805", \
+            "0.15834, 0.162665, 0.178413, 0.224381, 0.357684");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0214572, 0.0285113, 0.0474055, 0.0879772, 0.170029", \
-            "0.0236978, 0.0289627, 0.0448548, 0.0834523, 0.165788", \
-            "0.027994, 0.0340949, 0.046907, 0.079723, 0.161071", \
-            "0.0302892, 0.0382353, 0.0553639, 0.0845031, 0.156665", \
-            "0.0314589, 0.0408269, 0.0622853, 0.0991504, 0.163427");
+            "0.0209528, 0.0283982, 0.0485307, 0.0898923, 0.171369", \
+            "0.0227585, 0.0280752, 0.0454017, 0.0863091, 0.168175", \
+            "0.0263317, 0.0327887, 0.0467284, 0.0833813, 0.165349", \
+            "0.0285647, 0.0367992, 0.0548172, 0.0862415, 0.162979", \
+            "0.0304118, 0.0398648, 0.0617287, 0.0997751, 0.167433");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0298618, 0.0477301, 0.092847, 0.178162, 0.342504", \
-            "0.023769, 0.0376507, 0.0829309, 0.172664, 0.340546", \
-            "0.0328936, 0.0390628, 0.0739146, 0.163482, 0.335848", \
-            "0.0629511, 0.0674324, 0.0824197, 0.159332, 0.326946", \
-            "0.128279, 0.131445, 0.143288, 0.180325, 0.331956");
+            "0.0323543, 0.0512371, 0.0951618, 0.178291, 0.340358", \
+            "0.0255466, 0.042625, 0.0886187, 0.175273, 0.339838", \
+            "0.0350921, 0.0432933, 0.0845435, 0.169647, 0.337709", \
+            "0.0670552, 0.0722867, 0.0923525, 0.170644, 0.332203", \
+            "0.134479, 0.137948, 0.150994, 0.195288, 0.341177");
         }
       }
       timing () {
@@ -161,41 +161,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0244842, 0.0326309, 0.0530148, 0.0937689, 0.175234", \
-            "0.0241592, 0.0313033, 0.0506164, 0.0906982, 0.171799", \
-            "0.0221449, 0.0309429, 0.0503152, 0.0884491, 0.168479", \
-            "0.0220489, 0.031018, 0.0517281, 0.0900155, 0.166368", \
-            "0.0231493, 0.0325014, 0.0547189, 0.0950443, 0.170254");
+            "0.0244022, 0.0325359, 0.0529242, 0.093705, 0.175182", \
+            "0.0246013, 0.0317139, 0.0510192, 0.0911394, 0.172304", \
+            "0.0242277, 0.0326474, 0.051499, 0.08976, 0.169878", \
+            "0.0248454, 0.0335192, 0.0537211, 0.0917008, 0.168471", \
+            "0.0248345, 0.0342577, 0.0564706, 0.0966264, 0.171873");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.036241, 0.0524034, 0.0930115, 0.174299, 0.33703", \
-            "0.0435483, 0.0568959, 0.0938226, 0.174317, 0.337028", \
-            "0.0609066, 0.0701808, 0.10204, 0.176797, 0.336995", \
-            "0.0999949, 0.105901, 0.125552, 0.189197, 0.340639", \
-            "0.169516, 0.172747, 0.186458, 0.229644, 0.360302");
+            "0.0359885, 0.0522086, 0.0928303, 0.174211, 0.33682", \
+            "0.0426335, 0.0561084, 0.0933224, 0.174159, 0.336842", \
+            "0.0586376, 0.0681655, 0.100638, 0.17617, 0.336772", \
+            "0.093329, 0.0999612, 0.121228, 0.18686, 0.339805", \
+            "0.15834, 0.162665, 0.178413, 0.224381, 0.357684");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0214572, 0.0285113, 0.0474055, 0.0879772, 0.170029", \
-            "0.0236978, 0.0289627, 0.0448548, 0.0834523, 0.165788", \
-            "0.027994, 0.0340949, 0.046907, 0.079723, 0.161071", \
-            "0.0302892, 0.0382353, 0.0553639, 0.0845031, 0.156665", \
-            "0.0314589, 0.0408269, 0.0622853, 0.0991504, 0.163427");
+            "0.0209528, 0.0283982, 0.0485307, 0.0898923, 0.171369", \
+            "0.0227585, 0.0280752, 0.0454017, 0.0863091, 0.168175", \
+            "0.0263317, 0.0327887, 0.0467284, 0.0833813, 0.165349", \
+            "0.0285647, 0.0367992, 0.0548172, 0.0862415, 0.162979", \
+            "0.0304118, 0.0398648, 0.0617287, 0.0997751, 0.167433");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0298618, 0.0477301, 0.092847, 0.178162, 0.342504", \
-            "0.023769, 0.0376507, 0.0829309, 0.172664, 0.340546", \
-            "0.0328936, 0.0390628, 0.0739146, 0.163482, 0.335848", \
-            "0.0629511, 0.0674324, 0.0824197, 0.159332, 0.326946", \
-            "0.128279, 0.131445, 0.143288, 0.180325, 0.331956");
+            "0.0323543, 0.0512371, 0.0951618, 0.178291, 0.340358", \
+            "0.0255466, 0.042625, 0.0886187, 0.175273, 0.339838", \
+            "0.0350921, 0.0432933, 0.0845435, 0.169647, 0.337709", \
+            "0.0670552, 0.0722867, 0.0923525, 0.170644, 0.332203", \
+            "0.134479, 0.137948, 0.150994, 0.195288, 0.341177");
         }
       }
       internal_power () {
@@ -204,21 +204,21 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.00118722, -0.00583895, -0.0174661, -0.0407237, -0.0872399", \
-            "-0.0012481, -0.00589875, -0.0175259, -0.0407813, -0.0872964", \
-            "-0.0013472, -0.00599892, -0.0176261, -0.0408836, -0.0873977", \
-            "-0.00153413, -0.00619018, -0.0178227, -0.0410835, -0.0875997", \
-            "-0.00189441, -0.0065537, -0.018196, -0.0414654, -0.0879892");
+            "-0.00117157, -0.00582032, -0.0174422, -0.0406849, -0.0871702", \
+            "-0.00123833, -0.00588708, -0.0175079, -0.0407516, -0.0872359", \
+            "-0.00134181, -0.00599164, -0.0176157, -0.0408594, -0.0873459", \
+            "-0.00153431, -0.00618846, -0.0178179, -0.0410681, -0.0875589", \
+            "-0.00190462, -0.00656417, -0.0182044, -0.0414676, -0.0879703");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.00112782, -0.00577955, -0.0174056, -0.0406621, -0.0871751", \
-            "-0.00118978, -0.00583935, -0.0174643, -0.0407197, -0.0872316", \
-            "-0.00128996, -0.0059406, -0.0175667, -0.040821, -0.0873329", \
-            "-0.00147797, -0.00613294, -0.0177644, -0.041022, -0.087536", \
-            "-0.00183717, -0.00649646, -0.0181377, -0.0414049, -0.0879255");
+            "-0.00114349, -0.00579224, -0.017413, -0.0406557, -0.0871411", \
+            "-0.00121133, -0.005859, -0.0174798, -0.0407225, -0.0872068", \
+            "-0.00131481, -0.00596464, -0.0175876, -0.0408314, -0.0873167", \
+            "-0.00150731, -0.00616146, -0.0177909, -0.0410411, -0.0875297", \
+            "-0.00187654, -0.00653609, -0.0181763, -0.0414395, -0.0879411");
         }
       }
     }
@@ -236,41 +236,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0256939, 0.0338385, 0.0542096, 0.0949679, 0.176465", \
-            "0.0252576, 0.0324583, 0.0518119, 0.091912, 0.173057", \
-            "0.0235535, 0.0322984, 0.0514413, 0.0896392, 0.169703", \
-            "0.0233913, 0.0322901, 0.0529116, 0.0911293, 0.167601", \
-            "0.0244824, 0.033797, 0.0559199, 0.0961572, 0.171344");
+            "0.025643, 0.0337749, 0.054155, 0.094954, 0.176401", \
+            "0.0257121, 0.032885, 0.0522425, 0.0924199, 0.173582", \
+            "0.0255599, 0.0339549, 0.0526162, 0.0909842, 0.171184", \
+            "0.0260443, 0.0346872, 0.0548458, 0.0927766, 0.169701", \
+            "0.0259975, 0.0354087, 0.0575711, 0.097688, 0.172929");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0379543, 0.0541447, 0.0947783, 0.176047, 0.338844", \
-            "0.0447784, 0.0583004, 0.0953505, 0.176077, 0.338831", \
-            "0.0616533, 0.0712892, 0.103503, 0.178528, 0.338784", \
-            "0.100559, 0.106292, 0.126601, 0.19064, 0.342383", \
-            "0.16971, 0.173008, 0.187282, 0.230801, 0.361901");
+            "0.0377546, 0.0540429, 0.0947692, 0.176126, 0.338786", \
+            "0.0437645, 0.0574953, 0.094956, 0.175974, 0.338743", \
+            "0.0591373, 0.0691263, 0.102077, 0.177896, 0.338727", \
+            "0.0937244, 0.100239, 0.122239, 0.188351, 0.341618", \
+            "0.158611, 0.163086, 0.179174, 0.225516, 0.359291");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0224958, 0.0295962, 0.0485809, 0.0891535, 0.171175", \
-            "0.0244352, 0.0298086, 0.045893, 0.084603, 0.166926", \
-            "0.0289039, 0.0349229, 0.0476878, 0.0808321, 0.162252", \
-            "0.0314008, 0.0392517, 0.0562588, 0.0853009, 0.157793", \
-            "0.0327196, 0.042035, 0.0633813, 0.100112, 0.164395");
+            "0.0220679, 0.0295399, 0.0496311, 0.0908588, 0.172258", \
+            "0.0234713, 0.0289482, 0.0464629, 0.0872783, 0.169069", \
+            "0.0272144, 0.0336056, 0.0475455, 0.0844073, 0.166237", \
+            "0.0295966, 0.0377508, 0.0556699, 0.0870906, 0.163893", \
+            "0.0315303, 0.0409387, 0.0627059, 0.100653, 0.168335");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0316511, 0.0495046, 0.0944247, 0.179542, 0.343745", \
-            "0.0249881, 0.0393103, 0.0847168, 0.174168, 0.34184", \
-            "0.0332152, 0.0399898, 0.0756926, 0.165101, 0.337267", \
-            "0.0633386, 0.0679755, 0.0835192, 0.160985, 0.328436", \
-            "0.128525, 0.131874, 0.144024, 0.181757, 0.333492");
+            "0.0335116, 0.0520374, 0.0956879, 0.178668, 0.340718", \
+            "0.0267424, 0.0437723, 0.089422, 0.175829, 0.340226", \
+            "0.0354458, 0.0443204, 0.085544, 0.170423, 0.33818", \
+            "0.0673663, 0.0728014, 0.0935486, 0.171605, 0.332917", \
+            "0.134592, 0.138233, 0.151492, 0.196448, 0.342015");
         }
       }
       timing () {
@@ -281,41 +281,41 @@ library (sg13cml_slow_1p08V_125C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0256939, 0.0338385, 0.0542096, 0.0949679, 0.176465", \
-            "0.0252576, 0.0324583, 0.0518119, 0.091912, 0.173057", \
-            "0.0235535, 0.0322984, 0.0514413, 0.0896392, 0.169703", \
-            "0.0233913, 0.0322901, 0.0529116, 0.0911293, 0.167601", \
-            "0.0244824, 0.033797, 0.0559199, 0.0961572, 0.171344");
+            "0.025643, 0.0337749, 0.054155, 0.094954, 0.176401", \
+            "0.0257121, 0.032885, 0.0522425, 0.0924199, 0.173582", \
+            "0.0255599, 0.0339549, 0.0526162, 0.0909842, 0.171184", \
+            "0.0260443, 0.0346872, 0.0548458, 0.0927766, 0.169701", \
+            "0.0259975, 0.0354087, 0.0575711, 0.097688, 0.172929");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0379543, 0.0541447, 0.0947783, 0.176047, 0.338844", \
-            "0.0447784, 0.0583004, 0.0953505, 0.176077, 0.338831", \
-            "0.0616533, 0.0712892, 0.103503, 0.178528, 0.338784", \
-            "0.100559, 0.106292, 0.126601, 0.19064, 0.342383", \
-            "0.16971, 0.173008, 0.187282, 0.230801, 0.361901");
+            "0.0377546, 0.0540429, 0.0947692, 0.176126, 0.338786", \
+            "0.0437645, 0.0574953, 0.094956, 0.175974, 0.338743", \
+            "0.0591373, 0.0691263, 0.102077, 0.177896, 0.338727", \
+            "0.0937244, 0.100239, 0.122239, 0.188351, 0.341618", \
+            "0.158611, 0.163086, 0.179174, 0.225516, 0.359291");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0224958, 0.0295962, 0.0485809, 0.0891535, 0.171175", \
-            "0.0244352, 0.0298086, 0.045893, 0.084603, 0.166926", \
-            "0.0289039, 0.0349229, 0.0476878, 0.0808321, 0.162252", \
-            "0.0314008, 0.0392517, 0.0562588, 0.0853009, 0.157793", \
-            "0.0327196, 0.042035, 0.0633813, 0.100112, 0.164395");
+            "0.0220679, 0.0295399, 0.0496311, 0.0908588, 0.172258", \
+            "0.0234713, 0.0289482, 0.0464629, 0.0872783, 0.169069", \
+            "0.0272144, 0.0336056, 0.0475455, 0.0844073, 0.166237", \
+            "0.0295966, 0.0377508, 0.0556699, 0.0870906, 0.163893", \
+            "0.0315303, 0.0409387, 0.0627059, 0.100653, 0.168335");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0316511, 0.0495046, 0.0944247, 0.179542, 0.343745", \
-            "0.0249881, 0.0393103, 0.0847168, 0.174168, 0.34184", \
-            "0.0332152, 0.0399898, 0.0756926, 0.165101, 0.337267", \
-            "0.0633386, 0.0679755, 0.0835192, 0.160985, 0.328436", \
-            "0.128525, 0.131874, 0.144024, 0.181757, 0.333492");
+            "0.0335116, 0.0520374, 0.0956879, 0.178668, 0.340718", \
+            "0.0267424, 0.0437723, 0.089422, 0.175829, 0.340226", \
+            "0.0354458, 0.0443204, 0.085544, 0.170423, 0.33818", \
+            "0.0673663, 0.0728014, 0.0935486, 0.171605, 0.332917", \
+            "0.134592, 0.138233, 0.151492, 0.196448, 0.342015");
         }
       }
     }

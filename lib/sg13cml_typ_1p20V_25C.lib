@@ -39,8 +39,8 @@ library (sg13cml_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
   }
   cell (cml_bias_1) {
-    area : 711.245;
-    cell_leakage_power : 427112;
+    area : 1040.26;
+    cell_leakage_power : 448542;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -58,14 +58,14 @@ library (sg13cml_typ_1p20V_25C) {
   }
   cell (cml_buf_1) {
     area : 72.576;
-    cell_leakage_power : 183398;
+    cell_leakage_power : 184282;
     leakage_power () {
       when : "!A&A_N";
-      value : 183398;
+      value : 184282;
     }
     leakage_power () {
       when : "A&!A_N";
-      value : 183398;
+      value : 184282;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -79,18 +79,18 @@ library (sg13cml_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0158435;
-      rise_capacitance : 0.015846;
-      fall_capacitance : 0.0158411;
+      capacitance : 0.0158703;
+      rise_capacitance : 0.0158725;
+      fall_capacitance : 0.0158681;
       max_transition : 0.2;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0158903;
-      rise_capacitance : 0.0158938;
-      fall_capacitance : 0.0158867;
+      capacitance : 0.0158986;
+      rise_capacitance : 0.0159022;
+      fall_capacitance : 0.0158951;
       max_transition : 0.2;
     }
     pin (VBIAS) {
@@ -98,9 +98,9 @@ library (sg13cml_typ_1p20V_25C) {
       is_analog : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0452675;
-      rise_capacitance : 0.0452675;
-      fall_capacitance : 0.0452675;
+      capacitance : 0.0446509;
+      rise_capacitance : 0.0446509;
+      fall_capacitance : 0.0446509;
     }
     pin (Y) {
       direction : output;
@@ -116,41 +116,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0216909, 0.0290457, 0.0475587, 0.0847178, 0.159042", \
-            "0.0216323, 0.0279067, 0.045265, 0.0816887, 0.155657", \
-            "0.0196712, 0.0275066, 0.0455257, 0.0798629, 0.15269", \
-            "0.0205437, 0.0285666, 0.0471817, 0.082096, 0.151225", \
-            "0.0218198, 0.0303401, 0.050541, 0.0872301, 0.155424");
+            "0.0217001, 0.0290576, 0.047597, 0.0847826, 0.159138", \
+            "0.0222498, 0.0285175, 0.0459191, 0.0824373, 0.156446", \
+            "0.0218049, 0.0292754, 0.0468265, 0.0814132, 0.154386", \
+            "0.0226902, 0.0305645, 0.0488559, 0.0837411, 0.15328", \
+            "0.0226366, 0.0312687, 0.0516086, 0.0883135, 0.15677");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.03282, 0.0475564, 0.0846485, 0.158893, 0.307493", \
-            "0.0407275, 0.0525804, 0.0861492, 0.158825, 0.307485", \
-            "0.058402, 0.0660217, 0.0940232, 0.161794, 0.307413", \
-            "0.0947025, 0.0998518, 0.117266, 0.17385, 0.311358", \
-            "0.159227, 0.1624, 0.174639, 0.21374, 0.33095");
+            "0.0325813, 0.0474112, 0.0845367, 0.15882, 0.307388", \
+            "0.039683, 0.0517265, 0.0856437, 0.158762, 0.307382", \
+            "0.0553695, 0.0634524, 0.092448, 0.161091, 0.307313", \
+            "0.0868188, 0.0930823, 0.112589, 0.171471, 0.310615", \
+            "0.149411, 0.153263, 0.167231, 0.208788, 0.328511");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0190486, 0.0253462, 0.0426126, 0.0799374, 0.15499", \
-            "0.0216245, 0.0259605, 0.0398531, 0.0752224, 0.150688", \
-            "0.0248586, 0.0305747, 0.0427368, 0.0715948, 0.146233", \
-            "0.026473, 0.0338727, 0.0499331, 0.0774837, 0.142081", \
-            "0.0272524, 0.0358395, 0.0556981, 0.0900599, 0.150141");
+            "0.0185905, 0.0253474, 0.0438759, 0.0817452, 0.15617", \
+            "0.0208475, 0.0252888, 0.0407993, 0.0783514, 0.1532", \
+            "0.0234789, 0.0295812, 0.0429478, 0.0757634, 0.15061", \
+            "0.0253607, 0.0330174, 0.0498864, 0.0796229, 0.148502", \
+            "0.02694, 0.0355977, 0.0557794, 0.0911265, 0.154142");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.026091, 0.0427474, 0.0844517, 0.162489, 0.312696", \
-            "0.0208488, 0.032924, 0.0745494, 0.157101, 0.310982", \
-            "0.0317702, 0.0362901, 0.0667392, 0.148845, 0.306242", \
-            "0.0609379, 0.0650926, 0.0782235, 0.146178, 0.298616", \
-            "0.124838, 0.127616, 0.138404, 0.169812, 0.305054");
+            "0.0288342, 0.0463589, 0.0865639, 0.162461, 0.310617", \
+            "0.0230101, 0.038585, 0.0805359, 0.159669, 0.310194", \
+            "0.034435, 0.0407177, 0.0776889, 0.154874, 0.30811", \
+            "0.065233, 0.0700385, 0.0869954, 0.157016, 0.303652", \
+            "0.130481, 0.133516, 0.14527, 0.182807, 0.313838");
         }
       }
       timing () {
@@ -161,41 +161,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0216909, 0.0290457, 0.0475587, 0.0847178, 0.159042", \
-            "0.0216323, 0.0279067, 0.045265, 0.0816887, 0.155657", \
-            "0.0196712, 0.0275066, 0.0455257, 0.0798629, 0.15269", \
-            "0.0205437, 0.0285666, 0.0471817, 0.082096, 0.151225", \
-            "0.0218198, 0.0303401, 0.050541, 0.0872301, 0.155424");
+            "0.0217001, 0.0290576, 0.047597, 0.0847826, 0.159138", \
+            "0.0222498, 0.0285175, 0.0459191, 0.0824373, 0.156446", \
+            "0.0218049, 0.0292754, 0.0468265, 0.0814132, 0.154386", \
+            "0.0226902, 0.0305645, 0.0488559, 0.0837411, 0.15328", \
+            "0.0226366, 0.0312687, 0.0516086, 0.0883135, 0.15677");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.03282, 0.0475564, 0.0846485, 0.158893, 0.307493", \
-            "0.0407275, 0.0525804, 0.0861492, 0.158825, 0.307485", \
-            "0.058402, 0.0660217, 0.0940232, 0.161794, 0.307413", \
-            "0.0947025, 0.0998518, 0.117266, 0.17385, 0.311358", \
-            "0.159227, 0.1624, 0.174639, 0.21374, 0.33095");
+            "0.0325813, 0.0474112, 0.0845367, 0.15882, 0.307388", \
+            "0.039683, 0.0517265, 0.0856437, 0.158762, 0.307382", \
+            "0.0553695, 0.0634524, 0.092448, 0.161091, 0.307313", \
+            "0.0868188, 0.0930823, 0.112589, 0.171471, 0.310615", \
+            "0.149411, 0.153263, 0.167231, 0.208788, 0.328511");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0190486, 0.0253462, 0.0426126, 0.0799374, 0.15499", \
-            "0.0216245, 0.0259605, 0.0398531, 0.0752224, 0.150688", \
-            "0.0248586, 0.0305747, 0.0427368, 0.0715948, 0.146233", \
-            "0.026473, 0.0338727, 0.0499331, 0.0774837, 0.142081", \
-            "0.0272524, 0.0358395, 0.0556981, 0.0900599, 0.150141");
+            "0.0185905, 0.0253474, 0.0438759, 0.0817452, 0.15617", \
+            "0.0208475, 0.0252888, 0.0407993, 0.0783514, 0.1532", \
+            "0.0234789, 0.0295812, 0.0429478, 0.0757634, 0.15061", \
+            "0.0253607, 0.0330174, 0.0498864, 0.0796229, 0.148502", \
+            "0.02694, 0.0355977, 0.0557794, 0.0911265, 0.154142");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.026091, 0.0427474, 0.0844517, 0.162489, 0.312696", \
-            "0.0208488, 0.032924, 0.0745494, 0.157101, 0.310982", \
-            "0.0317702, 0.0362901, 0.0667392, 0.148845, 0.306242", \
-            "0.0609379, 0.0650926, 0.0782235, 0.146178, 0.298616", \
-            "0.124838, 0.127616, 0.138404, 0.169812, 0.305054");
+            "0.0288342, 0.0463589, 0.0865639, 0.162461, 0.310617", \
+            "0.0230101, 0.038585, 0.0805359, 0.159669, 0.310194", \
+            "0.034435, 0.0407177, 0.0776889, 0.154874, 0.30811", \
+            "0.065233, 0.0700385, 0.0869954, 0.157016, 0.303652", \
+            "0.130481, 0.133516, 0.14527, 0.182807, 0.313838");
         }
       }
       internal_power () {
@@ -204,21 +204,21 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.00146833, -0.00721875, -0.0215882, -0.0503296, -0.107816", \
-            "-0.00152927, -0.0072773, -0.0216444, -0.0503845, -0.10787", \
-            "-0.00162042, -0.00736964, -0.0217391, -0.050478, -0.107962", \
-            "-0.00178958, -0.0075424, -0.0219167, -0.0506568, -0.108141", \
-            "-0.00211463, -0.00786866, -0.0222513, -0.0509987, -0.108484");
+            "-0.0014506, -0.00719494, -0.0215522, -0.0502691, -0.107703", \
+            "-0.00152525, -0.0072684, -0.0216269, -0.0503426, -0.107776", \
+            "-0.00163885, -0.00738439, -0.0217441, -0.0504622, -0.107896", \
+            "-0.00184932, -0.00759967, -0.0219665, -0.0506906, -0.108128", \
+            "-0.00225578, -0.00801093, -0.0223898, -0.0511283, -0.108579");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "-0.00140473, -0.00715275, -0.021521, -0.0502612, -0.107746", \
-            "-0.00146447, -0.0072113, -0.0215784, -0.0503161, -0.107799", \
-            "-0.00155802, -0.00730484, -0.0216731, -0.0504096, -0.107891", \
-            "-0.00172718, -0.0074788, -0.0218519, -0.0505896, -0.10807", \
-            "-0.00204983, -0.00780506, -0.0221853, -0.0509315, -0.108414");
+            "-0.0014266, -0.00717094, -0.0215282, -0.0502439, -0.107678", \
+            "-0.00150245, -0.0072456, -0.0216029, -0.0503186, -0.107751", \
+            "-0.00161605, -0.00736159, -0.0217213, -0.0504382, -0.107871", \
+            "-0.00182532, -0.00757567, -0.0219437, -0.0506678, -0.108104", \
+            "-0.00223298, -0.00798813, -0.022367, -0.0511055, -0.108555");
         }
       }
     }
@@ -236,41 +236,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0227698, 0.0301207, 0.0486377, 0.0857811, 0.160124", \
-            "0.0225858, 0.0289275, 0.0463296, 0.082778, 0.15677", \
-            "0.0208941, 0.0286618, 0.0465114, 0.0809247, 0.153791", \
-            "0.0217187, 0.0296794, 0.0482045, 0.0831576, 0.152293", \
-            "0.0230055, 0.0314906, 0.051618, 0.0882227, 0.156436");
+            "0.0228117, 0.0301638, 0.0487163, 0.0859199, 0.160268", \
+            "0.023204, 0.0295432, 0.0470116, 0.0835583, 0.15758", \
+            "0.0229318, 0.0303761, 0.0478022, 0.082503, 0.155543", \
+            "0.0237297, 0.0315739, 0.0498308, 0.0847033, 0.154386", \
+            "0.0236562, 0.0322804, 0.0525843, 0.0892405, 0.157752");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0343708, 0.0491468, 0.0862775, 0.160528, 0.30914", \
-            "0.0418359, 0.0538752, 0.0875649, 0.160468, 0.309106", \
-            "0.0589613, 0.066948, 0.0953655, 0.163312, 0.309045", \
-            "0.0950999, 0.100582, 0.118134, 0.175252, 0.312928", \
-            "0.159401, 0.162741, 0.175298, 0.214687, 0.332382");
+            "0.0342007, 0.049075, 0.0862988, 0.160595, 0.309138", \
+            "0.0406782, 0.0529849, 0.0871301, 0.160481, 0.309154", \
+            "0.0557515, 0.0642951, 0.0937577, 0.162674, 0.30907", \
+            "0.0871129, 0.0937166, 0.113476, 0.172877, 0.312249", \
+            "0.149614, 0.153637, 0.167721, 0.209755, 0.329948");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0199538, 0.0263065, 0.0436506, 0.080979, 0.155993", \
-            "0.022207, 0.0266634, 0.0407493, 0.076268, 0.151715", \
-            "0.0256861, 0.0313241, 0.043363, 0.0725829, 0.147273", \
-            "0.0274861, 0.0348034, 0.0507467, 0.0782441, 0.143099", \
-            "0.0283844, 0.0369297, 0.0566805, 0.0909162, 0.150986");
+            "0.0195515, 0.0263456, 0.0448349, 0.0825764, 0.156894", \
+            "0.0214145, 0.0260081, 0.0417198, 0.0791934, 0.153907", \
+            "0.0242678, 0.0303105, 0.0435998, 0.076646, 0.15139", \
+            "0.02628, 0.0338717, 0.050638, 0.0803634, 0.149311", \
+            "0.0279271, 0.0365438, 0.0566353, 0.0918865, 0.154931");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.027773, 0.0443983, 0.0858408, 0.163697, 0.313857", \
-            "0.0218688, 0.0344073, 0.0761241, 0.158414, 0.312189", \
-            "0.0321725, 0.0369953, 0.0683759, 0.15022, 0.307587", \
-            "0.0612585, 0.0655861, 0.0790188, 0.147703, 0.299988", \
-            "0.125036, 0.127953, 0.138892, 0.170914, 0.306473");
+            "0.0298654, 0.0470315, 0.0870097, 0.162747, 0.310951", \
+            "0.0240515, 0.0396495, 0.0812105, 0.160142, 0.310571", \
+            "0.0348289, 0.0415736, 0.0785672, 0.155533, 0.308545", \
+            "0.0654758, 0.0704463, 0.0879653, 0.15782, 0.304287", \
+            "0.130575, 0.13371, 0.145743, 0.183788, 0.314591");
         }
       }
       timing () {
@@ -281,41 +281,41 @@ library (sg13cml_typ_1p20V_25C) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0227698, 0.0301207, 0.0486377, 0.0857811, 0.160124", \
-            "0.0225858, 0.0289275, 0.0463296, 0.082778, 0.15677", \
-            "0.0208941, 0.0286618, 0.0465114, 0.0809247, 0.153791", \
-            "0.0217187, 0.0296794, 0.0482045, 0.0831576, 0.152293", \
-            "0.0230055, 0.0314906, 0.051618, 0.0882227, 0.156436");
+            "0.0228117, 0.0301638, 0.0487163, 0.0859199, 0.160268", \
+            "0.023204, 0.0295432, 0.0470116, 0.0835583, 0.15758", \
+            "0.0229318, 0.0303761, 0.0478022, 0.082503, 0.155543", \
+            "0.0237297, 0.0315739, 0.0498308, 0.0847033, 0.154386", \
+            "0.0236562, 0.0322804, 0.0525843, 0.0892405, 0.157752");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0343708, 0.0491468, 0.0862775, 0.160528, 0.30914", \
-            "0.0418359, 0.0538752, 0.0875649, 0.160468, 0.309106", \
-            "0.0589613, 0.066948, 0.0953655, 0.163312, 0.309045", \
-            "0.0950999, 0.100582, 0.118134, 0.175252, 0.312928", \
-            "0.159401, 0.162741, 0.175298, 0.214687, 0.332382");
+            "0.0342007, 0.049075, 0.0862988, 0.160595, 0.309138", \
+            "0.0406782, 0.0529849, 0.0871301, 0.160481, 0.309154", \
+            "0.0557515, 0.0642951, 0.0937577, 0.162674, 0.30907", \
+            "0.0871129, 0.0937166, 0.113476, 0.172877, 0.312249", \
+            "0.149614, 0.153637, 0.167721, 0.209755, 0.329948");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.0199538, 0.0263065, 0.0436506, 0.080979, 0.155993", \
-            "0.022207, 0.0266634, 0.0407493, 0.076268, 0.151715", \
-            "0.0256861, 0.0313241, 0.043363, 0.0725829, 0.147273", \
-            "0.0274861, 0.0348034, 0.0507467, 0.0782441, 0.143099", \
-            "0.0283844, 0.0369297, 0.0566805, 0.0909162, 0.150986");
+            "0.0195515, 0.0263456, 0.0448349, 0.0825764, 0.156894", \
+            "0.0214145, 0.0260081, 0.0417198, 0.0791934, 0.153907", \
+            "0.0242678, 0.0303105, 0.0435998, 0.076646, 0.15139", \
+            "0.02628, 0.0338717, 0.050638, 0.0803634, 0.149311", \
+            "0.0279271, 0.0365438, 0.0566353, 0.0918865, 0.154931");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.2");
           index_2 ("0.001, 0.005, 0.015, 0.035, 0.075");
           values ( \
-            "0.027773, 0.0443983, 0.0858408, 0.163697, 0.313857", \
-            "0.0218688, 0.0344073, 0.0761241, 0.158414, 0.312189", \
-            "0.0321725, 0.0369953, 0.0683759, 0.15022, 0.307587", \
-            "0.0612585, 0.0655861, 0.0790188, 0.147703, 0.299988", \
-            "0.125036, 0.127953, 0.138892, 0.170914, 0.306473");
+            "0.0298654, 0.0470315, 0.0870097, 0.162747, 0.310951", \
+            "0.0240515, 0.0396495, 0.0812105, 0.160142, 0.310571", \
+            "0.0348289, 0.0415736, 0.0785672, 0.155533, 0.308545", \
+            "0.0654758, 0.0704463, 0.0879653, 0.15782, 0.304287", \
+            "0.130575, 0.13371, 0.145743, 0.183788, 0.314591");
         }
       }
     }

@@ -13,8 +13,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
 
 OPERATING_POINT = (
-    "replica_tail_v", "replica_vdsat_v", "replica_margin_v", "replica_tail_ua",
-    "buf_tail_v", "buf_foot_v", "buf_vdsat_v", "buf_margin_v", "buf_tail_ua", "margin_v",
+    "replica_tail_v", "replica_sink_drain_v", "replica_vdsat_v", "replica_margin_v", "replica_tail_ua",
+    "buf_tail_v", "buf_sink_drain_v", "buf_vdsat_v", "buf_margin_v", "buf_tail_ua", "margin_v",
 )
 CHAIN = ("third_high_drop_v", "third_low_drop_v", "third_swing_v", "third_swing_max_v")
 
@@ -73,7 +73,6 @@ def op_levels(**changes):
         "stub_tail_a_high": 0.45, "stub_tail_a_low": 0.45,
         "stub_supply_a_high": 150e-6, "stub_supply_a_low": 150e-6,
         "stub_pull_a_high": 0.0, "stub_pull_a_low": 0.0,
-        "stub_drop_a_high": 0.0, "stub_drop_a_low": 0.0,
     }
     levels.update(changes)
     return levels
@@ -87,7 +86,7 @@ def run_op(tmp_path, name, levels, stub=None, **options):
 def mirrored(levels):
     """The same levels with the buffer's two input states swapped."""
     swapped = dict(levels)
-    for key in ("stub_tail", "stub_supply", "stub_pull", "stub_drop"):
+    for key in ("stub_tail", "stub_supply", "stub_pull"):
         swapped[f"{key}_a_high"], swapped[f"{key}_a_low"] = levels[f"{key}_a_low"], levels[f"{key}_a_high"]
     return swapped
 
@@ -163,51 +162,12 @@ def test_op_margin_just_below_zero(tmp_path, vdsat, level, figure):
     assert result["margin_v"] == pytest.approx(result[figure], abs=1e-5)
 
 
-# Series drops (A high, A low) in V, the larger in each state once
-FOOT_DROPS = {"drop_a_high_larger": (0.08, 0.03), "drop_a_low_larger": (0.03, 0.08)}
-
-# Each edit probes the pair's common source instead of the sink's drain in one state.
-TAIL_PROBES = {
-    "a_high": ("let level = v(xdut.foot)", "let level = v(xdut.tail)"),
-    "a_low": ("let foot_low = v(xdut.foot)", "let foot_low = v(xdut.tail)"),
-}
-
-
-def foot_levels(case):
-    high, low = FOOT_DROPS[case]
-    return op_levels(stub_drop_a_high=high, stub_drop_a_low=low)
-
-
-def foot_misses(result, case):
-    """Figures of result that are off from the foot below the larger drop."""
-    foot = 0.45 - max(FOOT_DROPS[case])
-    expected = {"buf_tail_v": 0.45, "buf_foot_v": foot, "buf_margin_v": foot - result["buf_vdsat_v"]}
-    return [name for name, value in expected.items() if abs(result[name] - value) > 1e-5]
-
-
-@pytest.mark.parametrize("case", FOOT_DROPS)
-def test_op_margin_is_taken_at_the_foot(tmp_path, case):
-    result = run_op(tmp_path, case, foot_levels(case))
-    print(f"{case}: tail {result['buf_tail_v']:.4f} V, foot {result['buf_foot_v']:.4f} V,"
-          f" margin {result['buf_margin_v']:.4f} V")
-    assert not foot_misses(result, case)
-    assert result["margin_v"] == pytest.approx(result["buf_margin_v"], abs=1e-5)
-
-
-@pytest.mark.parametrize("state", TAIL_PROBES)
-def test_op_margin_at_the_tail_in_one_state_is_caught(tmp_path, state):
-    old, new = TAIL_PROBES[state]
-
-    def probed(body):
-        assert body.count(old) == 1, f"operating_point has no single line with {old!r}"
-        return body.replace(old, new)
-
-    caught = 0
-    for case in FOOT_DROPS:
-        wrong = foot_misses(run_op(tmp_path, case, foot_levels(case), edit=probed), case)
-        print(f"tail probed with A {state.split('_')[1]}, {case}: {', '.join(wrong) or 'no figure'} off")
-        caught += bool(wrong)
-    assert caught
+def test_op_reads_each_sink_at_its_tail(split_runs):
+    forward, backward = split_runs
+    for result in (forward, backward):
+        # the drain of the state with the lesser margin, which has the higher tail here
+        assert result["buf_sink_drain_v"] == pytest.approx(0.45, abs=1e-6)
+        assert result["replica_sink_drain_v"] == pytest.approx(result["replica_tail_v"], abs=1e-6)
 
 
 def test_op_margin_just_above_zero(tmp_path, vdsat):
@@ -217,12 +177,10 @@ def test_op_margin_just_above_zero(tmp_path, vdsat):
 
 @pytest.mark.parametrize("left_out, deck_edit", [
     (("btail ",), None),
-    (("bfoot ",), None),
     (("vrtail ",), None),
     ((), lambda body: body.replace("xdut.tail", "xdut.tial")),
-    ((), lambda body: body.replace("xdut.foot", "xdut.fout")),
-], ids=["buffer_without_tail", "buffer_without_foot", "bias_without_rtail", "deck_probes_a_missing_net",
-        "deck_probes_a_missing_foot"])
+    ((), lambda body: body.replace("xbias.rtail", "xbias.rtial")),
+], ids=["buffer_without_tail", "bias_without_rtail", "deck_probes_a_missing_net", "deck_probes_a_missing_rtail"])
 def test_op_fails_on_a_missing_net(tmp_path, left_out, deck_edit):
     with pytest.raises(SimulationError):
         run_op(tmp_path, "missing", op_levels(), stub=stand_in("bench_op_cells.sp", *left_out), edit=deck_edit)

@@ -146,6 +146,34 @@ def test_candidate_root_gets_its_netlists(tmp_path):
     assert " VDD FOOT " not in (tmp_path / "cells/cml_buf_1.spice").read_text()
 
 
+def test_a_series_candidate_gets_the_device_back(tmp_path):
+    print("series device added to the committed cells, which have none")
+    for name in ("cells", "benches"):
+        shutil.copytree(ROOT / name, tmp_path / name)
+    headroom.write_netlists(tmp_path, BY_NAME["sink_8_0p6_series"], drawn=0)
+    cells = (tmp_path / "cells/cml_buf_1.spice").read_text()
+    bench = (tmp_path / "benches/operating_point.sp").read_text()
+    assert "XM4 TAIL VDD FOOT VSS sg13_lv_nmos w=8u l=0.13u ng=4" in cells
+    assert "XM3 FOOT VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2" in cells
+    assert "ebufsink BUFSINK 0 xdut.foot 0 1" in bench and bench.count("xdut.foot") == 1
+    assert drop_series(cells, "cells") == (ROOT / "cells/cml_buf_1.spice").read_text()
+
+
+@pytest.mark.parametrize("rule, message", [
+    (lambda text: headroom.add_series(text, "no_sink"), "0 tail sinks"),
+    (lambda text: headroom.probe_foot(text, "no_sink"), "0 copies"),
+])
+def test_adding_the_series_device_without_a_sink_fails(rule, message):
+    with pytest.raises(HeadroomError, match=message):
+        rule((CASES / "headroom_no_sink.spice").read_text())
+
+
+def test_adding_a_second_foot_fails():
+    text = (ROOT / "cells/cml_buf_1.spice").read_text().replace("XM1 Y_N A TAIL", "XM1 Y_N A FOOT")
+    with pytest.raises(HeadroomError, match="FOOT is there"):
+        headroom.add_series(text, "cells")
+
+
 # signoff's table and values
 
 def spec_folder(tmp_path, values="headroom_values.csv", table="headroom_table.md"):

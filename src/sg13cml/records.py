@@ -59,7 +59,7 @@ class BufferSize(TailSize):
     load_w: float = 0.50
     load_l: float = 2.38
     segments: int = 2
-    series: int = 1
+    series: int = 0
 
 
 @dataclass(frozen=True)

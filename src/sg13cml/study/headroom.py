@@ -45,6 +45,8 @@ SERIES_FILE = "cells/cml_buf_1.spice"
 PROBE_FILE = "benches/operating_point.sp"
 PROBE = re.compile(r"\bxdut\.foot\b", re.I)
 PROBE_TAIL = "xdut.tail"
+SINK_PROBE = re.compile(r"^(ebufsink\s+\S+\s+\S+\s+)xdut\.tail\b", re.I | re.M)
+FOOT = "FOOT"
 
 # signoff's output
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -216,15 +218,50 @@ def probe_tail(text, source):
     return changed
 
 
-def write_netlists(root, candidate):
-    """Rewrite the root's schematics and benches for the candidate."""
+def add_series(text, source, size=None):
+    """The buffer's schematic with an always-on series device, the size of one side of its pair, between
+    TAIL and the sink's drain, which becomes FOOT."""
+    size = RECORDS[BUFFER].sizes if size is None else size
+    lines = text.splitlines()
+    found = [(first, last, device) for first, last, body in statements(lines)
+             if (device := mos(body)) and is_sink(device[1])]
+    if len(found) != 1:
+        raise HeadroomError(f"{source}: {len(found)} tail sinks, expected one to put a series device above")
+    if any(FOOT in re.sub(r"\s*=\s*", "=", body).upper().split() for _, _, body in statements(lines)):
+        raise HeadroomError(f"{source}: a net {FOOT} is there already")
+    first, _, (name, nodes, _) = found[0]
+    tail = nodes[0]
+    words = lines[first].split()
+    words[1] = FOOT
+    lines[first] = " ".join(words)
+    device = (f"XM4 {tail} VDD {FOOT} VSS {SINK_MODEL} w={size.pair_w:g}u l={size.pair_l:g}u "
+              f"ng={size.pair_fingers}")
+    start = first
+    while start > 0 and lines[start - 1].lstrip().startswith("*"):
+        start -= 1
+    lines[start:start] = ["* hold the sink at the replica's VDS", device, ""]
+    return "\n".join(lines) + "\n"
+
+
+def probe_foot(text, source):
+    """The operating-point bench with its copy of the buffer's sink held at the foot."""
+    changed, count = SINK_PROBE.subn(lambda match: match.group(1) + "xdut.foot", text)
+    if count != 1:
+        raise HeadroomError(f"{source}: {count} copies of the buffer's sink held at xdut.tail, expected one")
+    return changed
+
+
+def write_netlists(root, candidate, drawn=None):
+    """Rewrite the root's schematics and benches for the candidate; drawn is the series setting of the
+    committed cells."""
+    drawn = RECORDS[BUFFER].sizes.series if drawn is None else drawn
     for name in SINK_FILES:
         path = Path(root) / name
         text = rewrite_sinks(path.read_text(), candidate, path)
-        if candidate.series == 0 and name == SERIES_FILE:
-            text = drop_series(text, path)
-        if candidate.series == 0 and name == PROBE_FILE:
-            text = probe_tail(text, path)
+        if candidate.series != drawn and name == SERIES_FILE:
+            text = drop_series(text, path) if drawn else add_series(text, path)
+        if candidate.series != drawn and name == PROBE_FILE:
+            text = probe_tail(text, path) if drawn else probe_foot(text, path)
         path.write_text(text)
 
 

@@ -28,7 +28,7 @@ def numbered(prefix, first, last):
 # Each kit device of the study's subcircuits goes in exactly one group, by subcircuit and instance.
 # A device added to a cell fails the study until it is entered here.
 GROUPS = {
-    "sinks": {"cml_bias_1": ["XM3", "XM4"], "cml_buf_1": ["XM3", "XM4"], "two_level_stack": ["XM7"]},
+    "sinks": {"cml_bias_1": ["XM3", "XM4"], "cml_buf_1": ["XM3"], "two_level_stack": ["XM7"]},
     "divider": {"cml_bias_1": ["XR5"] + numbered("XR", 7, 41)},
     "loads": {"cml_buf_1": numbered("XR", 1, 4), "two_level_stack": numbered("XR", 1, 4)},
     "amplifier": {"cml_bias_1": numbered("XM", 8, 25) + numbered("XR", 42, 50)},
