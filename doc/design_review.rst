@@ -144,11 +144,11 @@ Two changes of this library's layout depart from the slice template in doc/templ
      - reason
      - checked by
    * - T1
-     - The always-on series device of cml_buf_1 (an 8u/0.13u sg13_lv_nmos) sits in the upper band, right of the loads and above the sink, although the band table allows only rppd strips or PMOS in an NWell there.
+     - With series=1, the always-on series device of cml_buf_1 (an 8u/0.13u sg13_lv_nmos) sits in the upper band, right of the loads and above the sink, although the band table allows only rppd strips or PMOS in an NWell there. The library's cml_buf_1 is drawn with series=0 since R22, so only a cell drawn with the option departs.
      - In the device band it needs 21 sites instead of 15, which makes the buffer 40 % larger.
-     - DRC, LVS and abutment of signoff, which place the cell beside itself and the bias cell in flipped rows.
+     - DRC, LVS and abutment of signoff, run on a copy of the project with the series=1 GDS, schematic and LEF in place for each sink size of doc/study/headroom.rst, on the bias cell of commit a9fb6b7. That run is not repeated in CI, which checks the library's own series=0 cells.
    * - T2
      - cml_bias_1 uses Metal3 for two lines: RLOW over the copy of the off lower devices, and VREF to the amplifier and to the copies' gates.
-     - Both lines cross Metal2 bars of the device band that no Metal2 or Metal1 route can pass at 147 sites.
+     - Both lines cross Metal2 bars of the device band that no Metal2 or Metal1 route can pass without widening the cell.
      - DRC, LVS and the LEF check of signoff. The LEF carries the Metal3 as an obstruction, so the router loses two horizontal tracks over the bias cell.
 

@@ -35,7 +35,7 @@ upper band             6.30 to 9.66        rppd strips, or PMOS in an NWell
 
 The band edge is y = 6.30. Poly of the device band stays at or below y = 6.06, which keeps it 0.20 from the SalBlock of the lowest strip.
 
-Two cells depart from this table, and doc/design_review.rst lists both as T1 and T2 for review. cml_buf_1 has its always-on series device (8u/0.13u, gate on VDD) in the upper band, right of its loads. The tail takes the device's inner diffusion columns and the foot its outer ones, because every fF from the tail to VSS adds to the supply-current ripple at each edge. cml_bias_1 runs two lines on Metal3, which its LEF declares as obstructions.
+Two cells can depart from this table, and doc/design_review.rst lists both as T1 and T2 for review. cml_buf_1 drawn with series=1 has an always-on series device (8u/0.13u, gate on VDD) in the upper band, right of its loads, with the tail on the device's inner diffusion columns. The library's cml_buf_1 is drawn with series=0 and has no such device. cml_bias_1 runs two lines on Metal3, which its LEF declares as obstructions.
 
 Each cell's tail sink sits next to the bias line. Its Activ starts at y = 1.26 and its gate reaches VBIAS with a short Metal1 stub and one Via1 at y = 0.84.
 
