@@ -97,13 +97,38 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
    * - R17
      - The sampled level rows of cml_buf_1 pass with thin margins at both ends, so a change made for R15 can break the larger swing at the typical corner.
      - medium
-     - Every change to the bias cell was measured at both ends (doc/study/levels.rst), and the sampled rows stay in the gating run. cml_buf_1 has an always-on series device in its tail, gate on VDD, which puts its sink at the replica's VDS, so that it no longer runs about 2 % above the replica's current.
+     - Every change to the bias cell was measured at both ends (doc/study/levels.rst), and the sampled rows stay in the gating run. cml_buf_1 has an always-on series device in its tail, gate on VDD, which puts its sink at the replica's VDS, so that it no longer runs about 2 % above the replica's current. R22 takes the device out again.
      - Rows buf_1_low_level and buf_1_swing_max_mismatch of bench buf_1_levels, 30 samples at both corners. In the clean-clone CI run of commit cb03502, mean less three sigma of the low output of cml_buf_1 is 0.353 V at slow_1p08V_125C, 23 mV above the limit, and mean plus three sigma of the larger swing is 0.435 V at typ_1p20V_25C, 15 mV under it.
    * - R18
      - The characteriser's tests passed with six wrong picks planted in a copy (least instead of greatest max_transition and max_capacitance, flip() not inverting, mean instead of worst tables, a zero delay accepted, the settle check on one output and side, a Liberty result at the wrong temperature). The benches' picks had no tests.
      - medium
      - A test for each pick with unequal values in both orders or a case just past the limit, and each bench's control block run on stand-in cells with unequal outputs in both orders.
      - tests/test_characterise.py, tests/test_liberty.py and tests/test_benches.py. Each of the six changes, written into a scratch copy of the characteriser, failed at least one of the new tests. The toggle search now stops at the first failing rate (tests/test_toggle.py).
+   * - R19
+     - A project row unmet:stretch:bias_1_supply (356 uA at typ against the stated 300 uA) fails sign-off's lock check, because the locked list allowed only 'tool:' rows.
+     - high
+     - The locked list carries unmet:stretch:*, so every measured and missed stated row is listed with its figure, corner and limit.
+     - ``signoff lock`` in CI. signoff/pending lists unmet:stretch:bias_1_supply (373.78 uA at typ_1p20V_25C and 308.18 uA at slow_1p08V_125C against 300 uA) and the two sink-margin rows under mismatch of R21, from the sign-off run of commit aed5ab2.
+   * - R20
+     - The bias amplifier's output device (4u/2u) sits 9 mV inside triode at typ and 88 mV at ff, 1.32 V, -40 C, and the replica swings 4.9 mV over VDD/3 at typ and 6.3 mV under at slow before mismatch. A sink with less VDSAT lowers VBIAS further.
+     - high
+     - The suggested wider, shorter input pair does not help. That device's VDS less VDSAT is about VBIAS less VREF plus its threshold whatever the pair's size, and a schematic sweep of the old amplifier, made for this change and not kept in the project, gave -36 mV at typ for 8u/1u and -57 mV for 16u/0.5u. The amplifier now mirrors both input currents onto VBIAS, through a second PMOS mirror and an NMOS mirror (2u/4u), so that VBIAS is driven by two output devices whose sources sit on the rails. The input pair is 4u/4u and the NMOS mirror 4u long, because the mirrors' mismatch counts at the input in the ratio of their transconductance to the pair's, and ten loop capacitors instead of five keep the phase margin above 60 degrees at ff. The bias cell grows from 147 to 215 sites (1040 instead of 711 um2) and from 356 to 374 uA at typ.
+     - Rows bias_1_loop_error (within 10 mV) and bias_1_amp_margin (at least 0) on bench bias_1_loop, and the same rows with the suffix _fast on bench bias_1_loop_fast. The margins are read on copies of the two output devices held at their gate and drain voltages, which tests/test_loop.py checks against the devices' own vdss on the schematic. In the sign-off run of commit aed5ab2 the error is 1.69, 1.20 and 2.03 mV at typ_1p20V_25C, slow_1p08V_125C and the fast cold point, and the lesser margin 0.212, 0.195 and 0.203 V. Before, on the schematic of commit a9fb6b7 read on the old output device itself, they were 4.9, -6.3 and 28.8 mV and -0.009, 0.047 and -0.088 V. The schematic's DC point equals the extracted cell's, because the extraction adds only capacitance. The least phase margin is 70.9, 80.3 and 62.6 degrees.
+   * - R21
+     - The sweep rejected an 8u/0.3u sink on a mismatch bench that reads about 20 mV low (ideal one-unit replica, no leak copy).
+     - medium
+     - No short sink was excluded before it ran on cml_bias_1 with its replica sinks changed alike, with 300 samples on extracted cells.
+     - doc/study/headroom.rst, six candidates on extracted cells with 300 samples at both corners. Both 0.3u sinks fail a binding row, the larger swing of cml_buf_1 at typ_1p20V_25C at mean plus three sigma (0.458 V for 16u/0.3u and 0.455 V for 8u/0.3u), and not the low level. The kept 8u/0.6u sink leaves 82 mV of saturation margin in cml_buf_1 and 22 mV in the replica at slow_1p08V_125C at mean less three sigma (30 samples, sign-off run of commit aed5ab2), under the stated 0.10 V, so both rows are listed as unmet:stretch in signoff/pending.
+   * - R22
+     - The series device does not put the buffer's sink at the replica's VDS, and it costs half the peak to peak of the supply current.
+     - medium
+     - The replica's gates sit on the divider's first tap (33 mV below VDD at typ and 30 mV at slow), and the amplifier and the leak copies draw from VDD. The series device is now the PCell option series, and cml_buf_1 is drawn without it. Its tail node then sits 63 mV above the replica's at slow, because the replica copies a two-level stack.
+     - The benches operating_point and bias_1, and doc/study/headroom.rst, where the 8u/0.6u sink with and without the device runs on the same bench. Without it, the peak to peak of the supply current at 1 GHz is 42.6 instead of 57.4 uA at typ and 32.9 instead of 42.3 uA at slow, and every harmonic at 2, 4 and 8 GHz is 0.5 to 1.5 dB lower. The buffer's delay grows from 44.0 to 48.2 ps at typ and from 47.8 to 51.1 ps at slow, and its toggle rate from 3.13 to 3.20 GHz at typ and from 2.61 to 2.71 GHz at slow.
+   * - R23
+     - A cml_buf_2 with pairs wide enough for its tail node at slow has about 45 fF of input, so a root driving two or three of them carries 90 to 135 fF against the 50 fF rule, and the 2 GHz tree target is beyond the flip-flop itself.
+     - medium
+     - The tree is sized for the stated 1.0 GHz: about 100 fF on a cml_buf_2 and 50 fF on a cml_buf_1, a cml_buf_2 input counted as 45 fF, a root with at most two intermediates, and the root's swing printed.
+     - Not covered yet. The clock-swing figures come with the core bench of cml_core and the lfsr5 bench of cml_lfsr5.
 
 Second review
 -------------

@@ -81,20 +81,19 @@ Signal pins are Metal1 rectangles centred on the pin grid, x = n × 0.48. VDD an
 Operating point
 ---------------
 
-Every 1x cell steers the current of one 8u/0.6u tail sink, whose gate is VBIAS. The replica in cml_bias_1 copies two cells at once, with two such sinks. The figures below are the extracted cells' own, from the benches operating_point and bias_1 in the clean-clone CI run of commit cb03502. VDSAT is the kit model's saturation voltage (vdss) of a copy of the sink at the same gate and drain voltage.
+Every 1x cell steers the current of one 8u/0.6u tail sink, whose gate is VBIAS. The replica in cml_bias_1 copies two cells at once, with two such sinks. The figures below are the extracted cells' own, from the benches operating_point and bias_1 in the sign-off run of commit aed5ab2. VDSAT is the kit model's saturation voltage (vdss) of a copy of the sink at the same gate and drain voltage. Each sink's drain is its cell's tail node.
 
 =======================================  =================  ===================
 quantity                                 typ_1p20V_25C      slow_1p08V_125C
 =======================================  =================  ===================
-tail current of one replica sink         151.9 uA           127.3 uA
-tail current of cml_buf_1                152.8 uA           128.9 uA
-tail node of cml_buf_1 (TAIL)            0.502 V            0.401 V
-sink drain of cml_buf_1 (FOOT)           0.445 V            0.340 V
-tail node of the replica                 0.427 V            0.317 V
-sink VDSAT                               0.243 V            0.302 V
-sink VDS less VDSAT, cml_buf_1           0.202 V            0.038 V
-sink VDS less VDSAT, replica             0.184 V            0.015 V
-VDD less VHIGH                           0.042 V            0.054 V
+tail current of one replica sink         150.3 uA           127.1 uA
+tail current of cml_buf_1                153.6 uA           130.6 uA
+tail node of cml_buf_1 (TAIL)            0.502 V            0.399 V
+tail node of the replica (RTAIL)         0.435 V            0.336 V
+sink VDSAT                               0.242 V            0.301 V
+sink VDS less VDSAT, cml_buf_1           0.260 V            0.099 V
+sink VDS less VDSAT, replica             0.193 V            0.035 V
+VDD less VHIGH                           0.033 V            0.030 V
 =======================================  =================  ===================
 
-The replica copies two two-level stacks, so its tail node is the one that a two-level cell will have, less the drop that the copies of the off devices add to VHIGH. At the slow corner its sinks keep only 15 mV of saturation margin. The series device of cml_buf_1 puts the buffer's sink drain 23 mV above the replica's tail node at slow, where the buffer carries 1.2 % more current than one replica sink, and 0.6 % at typ.
+The replica's held-on gates sit on the divider's first tap, VDD/36 below VDD, and only gates hang on that tap. The replica copies two two-level stacks, whose lower device runs at a small VDS, so its tail node is the one that a two-level cell will have. At the slow corner its sinks keep 35 mV of saturation margin. A one-level cell such as cml_buf_1 has no device between its pair and its sink, so its tail node sits 63 mV above the replica's at slow, and it carries 2.7 % more current than one replica sink at slow and 2.1 % at typ.

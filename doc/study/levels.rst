@@ -71,3 +71,8 @@ step  change                                                              stack 
 The divider of step 1 shows no change of the whole within the spread of 300 samples, but the study puts its own share down from 2.5 to 0.8 mV, and its current falls from 74 to 25 uA at typ, so it was kept. Both larger amplifier pairs lowered the mean at slow by more than they cut the sigma, so the pair stays 4u/2u. The second replica unit was the largest single gain in sigma and was kept. The loads of step 3b gained 1.8 mV for three more resistor columns and were not kept. The copies of step 4 raised the mean by 6 mV at slow. Gates at the tap of step 4b raised it by another 6 mV, but the tap would need a second reference line through the cell, so the built cell doubles the copies on VREF instead (step 6). The series device of step 5 lowers cml_buf_1's larger swing at typ by 7 mV and leaves the stack unchanged.
 
 The stack reaches 0.33 V at slow in the schematic with 8.5 mV to spare at 300 samples, so the 0.50 V lower-level class is not needed on these figures. The gating row takes 30 samples, whose mean less three sigma scatters by a few mV around the 300-sample figure. With seeds 1 to 30 the schematic gives 0.3296 V at slow, a miss by 0.4 mV, both from ``signoff sim --schematic`` and from the study's whole run, which agree to 0.01 mV. The extracted cells draw other numbers for the same seeds, because extraction renames and reorders the devices. Their figures, which gate, are given in doc/design_review.rst, rows R15 and R17.
+
+Later changes
+-------------
+
+The bias cell was rebuilt after these steps (doc/design_review.rst, rows R20 and R22). Its amplifier now mirrors both input currents onto VBIAS, with a 4u/4u input pair, and the replica's gates sit on the divider's first tap with the copies' drains on VDD. The replica then no longer sits below the cells' VDS, so the stack's mean at slow falls back towards VDD/3. The figures of the current cells, with 300 samples on the extracted cells, are in doc/study/headroom.rst.
