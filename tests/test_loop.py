@@ -444,10 +444,10 @@ def test_sink_length_of_the_buffer():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("XM3 FOOT VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2", "", "no device gated"),
-    ("XM3 FOOT VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2",
-     "XM3 FOOT VBIAS VSS VSS sg13_lv_nmos w=4u l=0.6u\nXM5 FOOT VBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u", "unequal length"),
-    ("XM3 FOOT VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2", "XM3 FOOT VBIAS VSS VSS sg13_lv_nmos w=8u ng=2", "without l"),
+    ("XM3 TAIL VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2", "", "no device gated"),
+    ("XM3 TAIL VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2",
+     "XM3 TAIL VBIAS VSS VSS sg13_lv_nmos w=4u l=0.6u\nXM5 TAIL VBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u", "unequal length"),
+    ("XM3 TAIL VBIAS VSS VSS sg13_lv_nmos w=8u l=0.6u ng=2", "XM3 TAIL VBIAS VSS VSS sg13_lv_nmos w=8u ng=2", "without l"),
 ])
 def test_sink_length_garbled_fails(old, new, message):
     text = (ROOT / "cells" / "cml_buf_1.spice").read_text()

@@ -166,7 +166,7 @@ def test_unknown_parameter_and_cell_raise():
     ({"segments": "3"}, "segments"),
     ({"sink_l": "0.125u"}, "sink_l"),
     ({"pair_fingers": "5"}, "pair_fingers"),
-    ({"pair_w": "15.96u", "sink_w": "1.2u"}, "sink_w"),
+    ({"pair_w": "15.96u", "sink_w": "1.2u", "series": "1"}, "sink_w"),
 ])
 def test_buffer_bad_parameter_raises(values, parameter):
     with raises_for(parameter):
@@ -382,8 +382,8 @@ def test_buffer_without_series_joins_tail_and_sink(sink):
 
 
 def test_buffer_with_series_keeps_tail_off_the_sink():
-    layout, cell = produce("cml_buf_1")
-    print("cml_buf_1 defaults: TAIL and FOOT meet only through the series device")
+    layout, cell = produce("cml_buf_1", {"series": "1"})
+    print("cml_buf_1 with series=1: TAIL and FOOT meet only through the series device")
     texts = {text.string: text for text in layer_texts(layout, cell, "Metal2.text")}
     assert {"TAIL", "FOOT"} <= set(texts)
     regions = conductors(layout, cell)

@@ -113,7 +113,7 @@ def test_pcell_defaults_come_from_the_sizes():
     assert parameters(RECORDS["cml_buf_1"].sizes) == {
         "pair_w": "8u", "pair_l": "0.13u", "pair_fingers": "4",
         "sink_w": "8u", "sink_l": "0.6u", "sink_fingers": "2",
-        "load_w": "0.5u", "load_l": "2.38u", "segments": "2", "series": "1",
+        "load_w": "0.5u", "load_l": "2.38u", "segments": "2", "series": "0",
     }
     assert "load_w" not in parameters(RECORDS["cml_bias_1"].sizes)
 

@@ -106,7 +106,7 @@ def test_a_changed_canvas_moves_the_bias_line():
 
 # Cells
 
-@pytest.mark.parametrize("name, sites", [("cml_buf_1", 15), ("cml_bias_1", 147)])
+@pytest.mark.parametrize("name, sites", [("cml_buf_1", 15), ("cml_bias_1", 215)])
 def test_cell_width_is_whole_sites(name, sites):
     layout = build_cell(name)
     cell = layout.cell(name)
@@ -114,14 +114,14 @@ def test_cell_width_is_whole_sites(name, sites):
     assert boundary == [pya.DBox(0, 0, sites * 0.48, 10.08)]
 
 
-def test_buffer_labels_its_ports_tail_and_foot():
+def test_buffer_labels_its_ports_and_tail():
     layout = build_cell("cml_buf_1")
     cell = layout.cell("cml_buf_1")
     labels = set()
     for name in ("Metal1.text", "Metal2.text"):
         layer = layout.find_layer(pya.LayerInfo(*LAYERS[name]))
         labels.update(shape.text_string for shape in cell.shapes(layer).each() if shape.is_text())
-    assert labels == {"A", "A_N", "Y", "Y_N", "VBIAS", "VDD", "VSS", "TAIL", "FOOT"}
+    assert labels == {"A", "A_N", "Y", "Y_N", "VBIAS", "VDD", "VSS", "TAIL"}
 
 
 def test_bias_cell_labels_its_ports_and_probed_nets():
@@ -131,7 +131,7 @@ def test_bias_cell_labels_its_ports_and_probed_nets():
     for name in ("Metal1.text", "Metal2.text"):
         layer = layout.find_layer(pya.LayerInfo(*LAYERS[name]))
         labels.update(shape.text_string for shape in cell.shapes(layer).each() if shape.is_text())
-    assert labels == {"VBIAS", "VDD", "VSS", "RTAIL", "RLOW", "VHIGH"}
+    assert labels == {"VBIAS", "VDD", "VSS", "RTAIL", "RLOW", "VHIGH", "AMPT", "AMPF", "AMPD", "AMPE"}
 
 
 def test_signal_pins_on_the_pin_grid():
