@@ -769,7 +769,7 @@ def level_rows(results, bench):
     for result in results:
         row = [result["candidate"]["name"], str(result["samples"])]
         for corner in CORNER_NAMES:
-            for name in ("low_drop_v", "swing_v", "swing_max_v"):
+            for name in ("low_drop_v", "high_drop_v", "swing_v", "swing_max_v"):
                 row.append(millivolts(find(result, f"{bench}.{name}", corner, level_kind(result))))
         rows.append(row)
     return rows
@@ -778,7 +778,8 @@ def level_rows(results, bench):
 def level_header():
     header = ["candidate", "samples"]
     for corner in CORNER_NAMES:
-        header += [f"VDD less low, {corner}", f"smaller swing, {corner}", f"larger swing, {corner}"]
+        header += [f"VDD less low, {corner}", f"VDD less high, {corner}", f"smaller swing, {corner}",
+                   f"larger swing, {corner}"]
     return header
 
 
@@ -918,17 +919,18 @@ def write_report(path, results):
         "The runner makes a project root for each candidate in build/headroom/NAME, with copies of signoff/, "
         "benches/ and cells/ and links to src/ and .venv/. In that root it builds the GDS with "
         "``python -m sg13cml.build --set``, gives every sink instance of the schematics and benches the "
-        "candidate's size, and runs ``signoff sim`` on each bench at both corners. Without the series device, the "
-        f"device of {BUFFER} gated by VDD is removed, its foot node becomes TAIL, and the operating-point bench "
-        "probes xdut.tail. The root's cells are then extracted by ``signoff extract`` for the supply-current deck "
+        "candidate's size, and runs ``signoff sim`` on each bench at both corners. Where a candidate's series "
+        f"setting differs from the committed {BUFFER}'s, its schematic gains or loses the device gated by VDD "
+        "between TAIL and the sink's drain (FOOT), and the operating-point bench holds its copy of the sink at "
+        "that drain. The root's cells are then extracted by ``signoff extract`` for the supply-current deck "
         "of ``make study`` (1 GHz square wave, ideal supply), and every figure is written to figures.json with "
         "its command. The command that measured each candidate and its commit are listed below.",
         "",
         *simple_table(["candidate", "commit", "samples", "time", "command"], run_rows(results)),
         "",
         "A figure under mismatch is signoff's own statistic where it prints one (the sampled rows of values.csv). "
-        "The operating-point rows carry no samples, so their sampled margins are taken from each sample's log as "
-        "the mean less three sample standard deviations, and checked against the spread that signoff prints. "
+        "The operating-point margins are also taken from each sample's log as the mean less three sample "
+        "standard deviations, which must agree with signoff's sampled rows and with the spread that it prints. "
         "With 0 samples signoff leaves the sampled rows out, and the level tables give the nominal levels.",
         "",
         *heading(f"Levels of {BUFFER}", "-"),
