@@ -47,14 +47,14 @@ Sign-off runs every bench at both corners on the extracted netlists. The benches
 | bench | prints |
 |---|---|
 | bias_1 | tail current of one 1x sink on VBIAS, and the bias cell's supply current |
-| bias_1_loop | phase margin of the VBIAS loop (Tian's method, loop opened at the replica sink's gate), and the VBIAS excursion and settling after an input edge, with one and with 20 cml_buf_1 on the line |
+| bias_1_loop | phase margin of the VBIAS loop (Tian's method, loop opened at the replica sink's gate), and the VBIAS excursion and settling after an input edge, with one and with 20 cml_buf_1 on the line; the replica's swing less VDD/3 and the VDS less VDSAT of the bias amplifier's output devices |
 | bias_1_loop_fast | the same at ff, 1.32 V and -40 C, on models that the runner sets itself |
 | buf_1 | DC swing, levels, supply current and delay of cml_buf_1 |
 | buf_1_levels | levels and swing of cml_buf_1 under device mismatch |
 | two_level_levels | levels and swing under device mismatch, and the off lower device's share, of a schematic two-level stack of cml_buf_1's devices on cml_bias_1, until cml_mux2_1 is drawn |
 | buf_1_toggle | highest input rate below the first rate at which an output swings less than 0.30 V, found by a scan in 1.9 GHz steps and seven halvings |
 | buf_1_chain | levels and swing of the third of three cml_buf_1 in a chain |
-| operating_point | tail node, VDS less VDSAT and current of the tail sinks of cml_buf_1 and of the replica |
+| operating_point | tail node, sink drain, VDS less VDSAT and current of the tail sinks of cml_buf_1 and of the replica, also under device mismatch |
 
 ## Using the PCells in KLayout
 
