@@ -42,7 +42,7 @@ sink_12_0p4        commit 0fe47a7  300      1350 s  ``python -m sg13cml.study.he
 sink_16_0p6        commit dea45d6  300      2081 s  ``python -m sg13cml.study.headroom --candidate sink_16_0p6 --samples 300``
 =================  ==============  =======  ======  ================================================================================
 
-A figure under mismatch is signoff's own statistic where it prints one (the sampled rows of values.csv). The operating-point margins are also taken from each sample's log as the mean less three sample standard deviations, which must agree with signoff's sampled rows and with the spread that it prints. With 0 samples signoff leaves the sampled rows out, and the level tables give the nominal levels.
+signoff runs sample N with the seed N, so every candidate sees the same seeds, 1 to the number of samples. A figure under mismatch is signoff's own statistic where it prints one (the sampled rows of values.csv). The operating-point margins are also taken from each sample's log as the mean less three sample standard deviations, which must agree with signoff's sampled rows and with the spread that it prints. With 0 samples signoff leaves the sampled rows out, and the level tables give the nominal levels.
 
 Levels of cml_buf_1
 -------------------

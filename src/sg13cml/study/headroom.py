@@ -928,6 +928,7 @@ def write_report(path, results):
         "",
         *simple_table(["candidate", "commit", "samples", "time", "command"], run_rows(results)),
         "",
+        "signoff runs sample N with the seed N, so every candidate sees the same seeds, 1 to the number of samples. "
         "A figure under mismatch is signoff's own statistic where it prints one (the sampled rows of values.csv). "
         "The operating-point margins are also taken from each sample's log as the mean less three sample "
         "standard deviations, which must agree with signoff's sampled rows and with the spread that it prints. "
