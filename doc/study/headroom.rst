@@ -218,7 +218,7 @@ sink_8_0p6_series  today's cell, 41 mV of margin in the buffer's sink at slow
 sink_8_0p6         passes every binding row, 99 mV of margin in the buffer's sink at slow, harmonics lower
 =================  ===========================================================================================
 
-A short sink has less VDSAT, but its current matches worse, and the two 0.3u sinks lose the larger swing at typ. The wider sinks give the most margin (95 to 104 mV in the replica at slow), but their drain capacitance on the tail node raises the even harmonics. Every sink other than 8u/0.6u also lowers VBIAS, which costs the bias loop 5 to 7 degrees of phase margin at ff and takes it under the stated 60 degrees.
+A short sink has less VDSAT, but its current matches worse, and the two 0.3u sinks lose the larger swing at typ. The other sinks give more margin (95 to 135 mV in the replica at slow), but the wider ones put more drain capacitance on the tail node, which raises the even harmonics. Every sink other than 8u/0.6u also lowers VBIAS, which costs the bias loop 5 to 12 degrees of phase margin at ff and takes it under the stated 60 degrees.
 
 Leaving out the series device lowers the peak to peak of the supply current from 57.4 to 42.6 uA at typ and from 42.3 to 32.9 uA at slow, and every harmonic at 2, 4 and 8 GHz by 0.5 to 1.5 dB. It costs delay, 48.2 instead of 44.0 ps at typ and 51.1 instead of 47.8 ps at slow, because the sink's drain capacitance now sits on the tail node, while the toggle rate rises from 2.61 to 2.71 GHz at slow. The levels stay inside their rows: the larger swing at typ grows from 430.7 to 439.0 mV and the low level at slow from 348.3 to 356.2 mV.
 
