@@ -22,7 +22,7 @@ TYPICAL = "typ_1p20V_25C"
 
 @pytest.fixture(scope="module")
 def rows():
-    return load_rows(ROOT / "signoff" / "cml.toml")
+    return load_rows(ROOT / "signoff" / "cml.toml", ROOT)
 
 
 def sizes(text, source="test"):
@@ -416,3 +416,25 @@ def test_a_sim_that_failed_otherwise_fails(tmp_path, text, code):
 def test_misses_are_failures_unless_asked(tmp_path):
     with pytest.raises(HeadroomError, match="exited with 1"):
         headroom.execute(stand_in(tmp_path, MISSED_OUTPUT, 1), tmp_path, tmp_path / "log")
+
+
+# spec rows
+def test_rows_carry_their_figures_and_samples(rows):
+    assert rows["buf_1_low_level"].figure == "buf_1_levels.low_drop_v"
+    assert rows["buf_1_low_level"].samples == 30
+    assert rows["bias_1_tail"].samples == 0
+
+
+def test_rows_without_their_included_limits_fail(tmp_path):
+    print("configuration read from a root without the limits file")
+    with pytest.raises(HeadroomError, match="no configuration"):
+        load_rows(ROOT / "signoff" / "cml.toml", tmp_path)
+
+
+def test_a_row_without_a_figure_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "cml.limits.toml", tmp_path / "signoff")
+    text = (ROOT / "signoff" / "cml.toml").read_text().replace('figure = "bias_1_loop.loop_error_mv"\n', "", 1)
+    (tmp_path / "signoff" / "cml.toml").write_text(text)
+    with pytest.raises(HeadroomError, match="without a figure: bias_1_loop_error"):
+        load_rows(tmp_path / "signoff" / "cml.toml", tmp_path)

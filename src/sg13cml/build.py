@@ -41,15 +41,13 @@ def build_cell(name: str, settings: Optional[Dict[str, str]] = None) -> pya.Layo
     """Draw one cell flat in a fresh layout, with PCell values in place of the record's."""
     if name not in CELLS:
         raise ValueError(f"cell: no cell named {name!r}; known cells are {', '.join(sorted(CELLS))}")
-    size = cell_size(name, settings or {})
+    module = MODULES[name]
+    size = cell_size(name, settings or {}) or module.RECORD.sizes
     layout = pya.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     drawing = Drawing(cell)
-    if size is None:
-        CELLS[name](drawing)
-    else:
-        MODULES[name].draw(drawing, size)
+    module.draw(drawing, size)
     drawing.merge()
     return layout
 

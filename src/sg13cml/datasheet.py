@@ -129,6 +129,8 @@ class Spec:
     stretch: bool
     about: str
     corners: list | None
+    figure: str = ""
+    samples: int = 0
 
 
 @dataclass
@@ -148,11 +150,13 @@ def read_toml(path):
         raise DatasheetError(f"{path}: {error}") from error
 
 
-def load_config(path):
-    """Corners, spec rows and ports of a sign-off configuration and the files it includes."""
+def load_config(path, root="."):
+    """Corners, spec rows and ports of a sign-off configuration and the files it includes, whose paths are
+    relative to the project's root."""
     top = read_toml(path)
     included = top.get("include", [])
-    documents = [read_toml(name) for name in ([included] if isinstance(included, str) else included)] + [top]
+    documents = [read_toml(Path(root) / name) for name in ([included] if isinstance(included, str) else included)]
+    documents.append(top)
 
     corners = {}
     specs = {}
@@ -171,7 +175,7 @@ def load_config(path):
                     raise DatasheetError(f"{path}: {key} of spec row {entry['name']} is not a number")
             specs[entry["name"]] = Spec(entry["name"], entry.get("min"), entry.get("max"), entry.get("unit", ""),
                                         bool(entry.get("stretch", False)), entry.get("about", ""),
-                                        entry.get("corners"))
+                                        entry.get("corners"), entry.get("figure", ""), int(entry.get("samples", 0)))
         for entry in document.get("cell", []):
             if "ports" in entry:
                 ports[entry["name"]] = entry["ports"].split()

@@ -429,10 +429,9 @@ def amplifier_deck(title, header, bias, sizes):
              "xbias VBIAS VDD 0 cml_bias_1", ""]
 
     # Extraction renumbers the devices, so their own model variables cannot be read.
-    lines += ["egatep GATEP 0 xbias.ampd 0 1", "egaten GATEN 0 xbias.ampf 0 1",
-              "edrainp DRAINP 0 VBIAS 0 1", "edrainn DRAINN 0 VBIAS 0 1",
-              f"xcopyp DRAINP GATEP VDD VDD sg13_lv_pmos {pmos}",
-              f"xcopyn DRAINN GATEN 0 0 sg13_lv_nmos {nmos}", ""]
+    lines += ["egatep GATEP 0 xbias.ampd 0 1", "egaten GATEN 0 xbias.ampf 0 1", "edrain DRAIN 0 VBIAS 0 1",
+              f"xcopyp DRAIN GATEP VDD VDD sg13_lv_pmos {pmos}",
+              f"xcopyn DRAIN GATEN 0 0 sg13_lv_nmos {nmos}", ""]
 
     control = [
         "op",

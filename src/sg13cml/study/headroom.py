@@ -15,8 +15,7 @@ from pathlib import Path
 
 from ..characterise.corners import CORNERS
 from ..characterise.ngspice import parse
-from ..datasheet import DatasheetError, Measured, heading, read_values, row_columns, simple_table
-from ..datasheet import read_toml as datasheet_toml
+from ..datasheet import DatasheetError, Measured, heading, load_config, read_values, row_columns, simple_table
 from ..draw import LAYERS
 from ..records import RECORDS, parameters
 from . import supply
@@ -350,41 +349,18 @@ def execute(command, cwd, log, environment=None, misses=False):
 
 # Reading signoff's output
 
-@dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    minimum: float
-    maximum: float
-    unit: str
-    about: str
-    samples: int
-    corners: tuple
-
-
-def load_rows(path):
-    """The spec rows of a sign-off configuration and the files it includes."""
-    top = read_toml(path)
-    included = top.get("include", [])
-    rows = {}
-    for document in [read_toml(Path(path).parents[1] / name)
-                     for name in ([included] if isinstance(included, str) else included)] + [top]:
-        for entry in document.get("spec", []):
-            if "name" not in entry or "figure" not in entry:
-                raise HeadroomError(f"{path}: a [[spec]] entry has no name or figure")
-            rows[entry["name"]] = Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
-                                      entry.get("unit", ""), entry.get("about", ""), int(entry.get("samples", 0)),
-                                      tuple(entry.get("corners", ())))
-    if not rows:
-        raise HeadroomError(f"{path}: no spec rows")
-    return rows
-
-
-def read_toml(path):
+def load_rows(path, root):
+    """The spec rows of a sign-off configuration and the files it includes, as the datasheets read them."""
     try:
-        return datasheet_toml(path)
+        rows = load_config(path, root).specs
     except DatasheetError as error:
         raise HeadroomError(str(error)) from None
+    if not rows:
+        raise HeadroomError(f"{path}: no spec rows")
+    unnamed = [name for name, row in rows.items() if not row.figure]
+    if unnamed:
+        raise HeadroomError(f"{path}: spec rows without a figure: {', '.join(unnamed)}")
+    return rows
 
 
 def bench_rows(rows, run):
@@ -705,7 +681,7 @@ def measure(project, candidate, samples, cores, report=print):
     write_netlists(root, candidate)
 
     # run every bench
-    rows = load_rows(root / CONFIG)
+    rows = load_rows(root / CONFIG, root)
     figures = {}
     for number, run in enumerate(runs, 2):
         command = run.command(cores)
