@@ -114,8 +114,9 @@ def test_tian_on_unilateral_two_port():
 
 # Tian's injection on a small circuit
 def two_pole_case(folder, text):
-    lines = [text.rstrip(), ".control", *loop.injection_lines(), "let deck_done = 1", "print deck_done",
-             "quit", ".endc", ".end", ""]
+    """Loop gain of a case opened at vbias and vgate by the bench's own break and injections."""
+    lines = [text.rstrip(), *loop.break_lines("vbias", "vgate"), ".control", *loop.injection_lines(),
+             "let deck_done = 1", "print deck_done", "quit", ".endc", ".end", ""]
     run(Run(folder, "\n".join(lines), ("deck_done",)), timeout=120)
     return loop.loop_gain(folder / loop.GAIN_FILE)
 
@@ -147,6 +148,65 @@ def test_tian_break_sign_swapped_fails(tmp_path):
     frequency, gain = two_pole_case(tmp_path, text)
     with pytest.raises(loop.LoopError, match="not negative feedback"):
         loop.margin(frequency, gain)
+
+
+# A break turned round must not give the known margin, so that the case above guards both sources.
+@pytest.mark.parametrize("old, new", [("iinject 0 vbias", "iinject vbias 0"),
+                                      ("vinject vbias vgate", "vinject vgate vbias")])
+def test_two_pole_case_rejects_a_break_turned_round(tmp_path, monkeypatch, old, new):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so ngspice's OSDI lines cannot be written")
+    right = loop.break_lines
+
+    # turn one source of the break round
+    def turned(*arguments):
+        lines = right(*arguments)
+        assert sum(line.lower().startswith(old) for line in lines) == 1, f"no line {old} in {lines}"
+        return [new + line[len(old):] if line.lower().startswith(old) else line for line in lines]
+
+    monkeypatch.setattr(loop, "break_lines", turned)
+    print(f"ngspice: two-stage loop with {new}")
+    frequency, gain = two_pole_case(tmp_path, (CASES / "loop_two_pole.sp").read_text())
+    first_pole, second_pole = 1 / (2 * math.pi * 100e3 * 1e-12), 1 / (2 * math.pi * 1e3 * 1e-12)
+    expected, _ = two_pole_margin(100.0, first_pole, second_pole)
+    try:
+        phase_margin, _ = loop.margin(frequency, gain)
+    except loop.LoopError as error:
+        print(f"turned break: {error}")
+        return
+    print(f"turned break: {phase_margin:.3f} deg, known {expected:.3f} deg")
+    assert abs(phase_margin - expected) > 1.0
+
+
+# loop break in the deck
+def test_deck_break_sources_and_port(tmp_path):
+    decks = written_decks(tmp_path)
+    for load, text in decks.items():
+        statements, depth = [], 0
+        for line in loop.logical_lines(text):
+            word = line.split()[0].lower()
+            depth += word == ".subckt"
+            if depth == 0:
+                statements.append(line.split())
+            depth -= word == ".ends"
+        sources = {words[0].lower(): [node.upper() for node in words[1:3]] for words in statements
+                   if words[0].lower() in ("vinject", "iinject")}
+        print(f"{load}: break sources {sources}")
+
+        # voltage source from VBIAS (+) to the break port, current into VBIAS
+        assert sources == {"vinject": ["VBIAS", loop.BREAK_PORT], "iinject": ["0", "VBIAS"]}
+
+        # the port reaches only the opened bias cell and the voltage source
+        users = [words[0].lower() for words in statements
+                 if not words[0].startswith(".") and loop.BREAK_PORT in [word.upper() for word in words[1:]]]
+        assert users == ["xbias", "vinject"]
+        bias = next(words for words in statements if words[0].lower() == "xbias")
+        assert [word.upper() for word in bias[1:]] == ["VBIAS", "VDDBIAS", "0", loop.BREAK_PORT,
+                                                       "CML_BIAS_1_OPEN"]
+
+        # the injections step the sources that the break holds
+        control = "\n".join(loop.injection_lines())
+        assert "i(vinject)" in control and "alter iinject acmag = 1" in control
 
 
 # loop break in the netlist
@@ -318,9 +378,14 @@ FAKE_DONE = "vbias_op = 0.5\\ndeck_done = 1\\nloop_error_mv = 1.5\\npmos_margin_
 
 def runner(tmp_path, fake_output, *arguments, corner="typ_1p20V_25C"):
     """Runs the bench with a stand-in ngspice that prints fake_output and writes no tables."""
+    return bench_with(tmp_path, f"printf '{fake_output}'", *arguments, corner=corner)
+
+
+def bench_with(tmp_path, body, *arguments, corner="typ_1p20V_25C"):
+    """Runs the bench with a stand-in ngspice, a shell script of body."""
     program = tmp_path / "bin" / "ngspice"
     program.parent.mkdir()
-    program.write_text(f"#!/bin/sh\nprintf '{fake_output}'\n")
+    program.write_text(f"#!/bin/sh\n{body}\n")
     program.chmod(0o755)
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment["PATH"] = f"{program.parent}:{environment['PATH']}"
@@ -350,6 +415,39 @@ def test_runner_fails_without_buffer(tmp_path):
     done = runner(tmp_path, "", "--netlist", str(netlist))
     assert done.returncode != 0
     assert "no cml_buf_1" in done.stderr
+
+
+def test_runner_takes_each_figure_from_its_own_run(tmp_path):
+    # Every folder prints amplifier values of its own, so a figure read from the wrong run shows.
+    stand_in = CASES / "loop_ngspice.py"
+    done = bench_with(tmp_path, f'exec "{sys.executable}" "{stand_in}" "$@"', "--netlist",
+                      str(CASES / "loop_cells.spice"))
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    figures = {name: float(value) for name, value in printed.items()}
+
+    # amplifier figures from the amplifier run alone
+    assert figures["loop_error_mv"] == -2.5
+    assert figures["pmos_margin_v"] == 0.21 and figures["nmos_margin_v"] == 0.18
+    assert figures["amp_margin_v"] == 0.18
+
+    # loop figures from each load's tables, against the two-pole margins and the kicks
+    one = two_pole_margin(100.0, 1.6e6, 160e6)
+    row = two_pole_margin(300.0, 0.8e6, 120e6)
+    print(f"known margins: one {one[0]:.3f} deg, row {row[0]:.3f} deg")
+    assert figures["phase_margin_one_deg"] == pytest.approx(one[0], abs=0.05)
+    assert figures["phase_margin_row_deg"] == pytest.approx(row[0], abs=0.05)
+    assert figures["unity_one_mhz"] == pytest.approx(one[1] * 1e-6, rel=2e-3)
+    assert figures["unity_row_mhz"] == pytest.approx(row[1] * 1e-6, rel=2e-3)
+    assert figures["phase_margin_deg"] == figures["phase_margin_row_deg"]
+
+    # The kick starts one 0.1 ns sample after the edge, so its peak and its decay are one step late.
+    for load, size, constant in (("one", 2.0, 5.0), ("row", 3.0, 8.0)):
+        assert figures[f"disturbance_{load}_mv"] == pytest.approx(size * math.exp(-0.1 / constant), rel=1e-4)
+        assert figures[f"settle_{load}_ns"] == pytest.approx(constant * math.log(10) + 0.1, rel=1e-3)
+    assert figures["disturbance_mv"] == figures["disturbance_row_mv"]
+    assert figures["settle_ns"] == figures["settle_row_ns"]
 
 
 # decks that the runner writes

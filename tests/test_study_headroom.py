@@ -1,6 +1,7 @@
 # Headroom candidates: build settings, netlist rules, signoff's output and the report
 import json
 import shutil
+import statistics
 from pathlib import Path
 
 import pytest
@@ -323,6 +324,126 @@ def test_a_missing_sample_log_fails(tmp_path, rows, monkeypatch):
     _, spreads = printed(SPREADS, "operating_point")
     with pytest.raises(HeadroomError, match="sample 2"):
         sampled_figures(tmp_path, SignoffRun("operating_point", "slow_1p08V_125C", 3), rows, spreads, "")
+
+
+OPERATING_POINT_SAMPLES = {
+    **SAMPLES,
+    "buf_tail_v": (4.0296000000e-01, 3.9820000000e-01, 4.0348000000e-01),
+    "replica_tail_v": (3.1807000000e-01, 3.2165000000e-01, 3.2101400000e-01),
+}
+NOMINAL_ROWS = {"buf_margin_v": "buf_1_sink_margin", "replica_margin_v": "bias_1_replica_margin",
+                "buf_tail_v": "buf_1_tail_node", "replica_tail_v": "bias_1_replica_tail"}
+
+
+def test_every_sampled_figure_is_bounded_by_its_nominal_row(tmp_path, rows):
+    names = headroom.SAMPLED_FIGURES["operating_point"]
+
+    # find each figure's nominal row in the configuration
+    nominal = {}
+    for name in names:
+        judged = [row for row in rows.values() if row.figure == f"operating_point.{name}" and not row.samples]
+        assert len(judged) == 1, name
+        nominal[name] = judged[0]
+    print("nominal rows: " + ", ".join(f"{name} {row.name}" for name, row in nominal.items()))
+    assert {name: row.name for name, row in nominal.items()} == NOMINAL_ROWS
+
+    # check that the margins also have a sampled row to be confused with
+    sampled = {row.figure for row in rows.values() if row.samples}
+    assert {"operating_point.buf_margin_v", "operating_point.replica_margin_v"} <= sampled
+
+    # take every figure from the samples' logs
+    sample_logs(tmp_path, OPERATING_POINT_SAMPLES)
+    _, spreads = printed(SPREADS, "operating_point")
+    found = sampled_figures(tmp_path, SignoffRun("operating_point", "slow_1p08V_125C", 3), rows, spreads, "sim")
+    assert [figure.figure for figure in found] == [f"operating_point.{name}" for name in names]
+
+    # compare each with its nominal row's worse side
+    for name, figure in zip(names, found):
+        row = nominal[name]
+        values = OPERATING_POINT_SAMPLES[name]
+        mean, sigma = statistics.fmean(values), statistics.stdev(values)
+        print(f"{figure.figure}: {figure.value:.6g} {figure.unit}, {figure.statistic}, {figure.source}")
+        assert row.minimum is not None or row.maximum is not None, row.name
+        if row.minimum is not None:
+            wanted, side = mean - 3 * sigma, "less"
+        else:
+            wanted, side = mean + 3 * sigma, "plus"
+        assert figure.value == pytest.approx(wanted, rel=1e-12), name
+        assert figure.statistic == f"mean {side} three sigma of 3 samples", name
+        assert figure.unit == row.unit, name
+        assert figure.source.endswith(f"row {row.name}"), name
+        assert (figure.where, figure.kind) == ("slow_1p08V_125C", "sampled"), name
+
+
+# Supply figures
+
+SUPPLY_CORNERS = {"typ_1p20V_25C": 0, "slow_1p08V_125C": 1000}
+SUPPLY_SIDES = {"cml": 0, "kit": 100}
+
+
+def harmonic_ua(side, corner, order):
+    return SUPPLY_CORNERS[corner] + SUPPLY_SIDES[side] + order
+
+
+def swing_ua(side, corner):
+    return SUPPLY_CORNERS[corner] + SUPPLY_SIDES[side] + 50
+
+
+def supply_stand_ins(monkeypatch, calls, count=10):
+    """Stand-ins of execute and supply.study whose figures name their side, corner and harmonic, in A."""
+    def study(out, netlists, corners, cores, report=print, stimuli=(), supplies=()):
+        calls.append(("study", [corner.name for corner in corners], stimuli, supplies))
+        results = {}
+        for corner in corners:
+            figures = {}
+            for side in SUPPLY_SIDES:
+                harmonics = [harmonic_ua(side, corner.name, order) * 1e-6 for order in range(1, count + 1)]
+                figures[side] = headroom.supply.Figures(0.0, swing_ua(side, corner.name) * 1e-6, harmonics, 0.0)
+            for stimulus in stimuli:
+                for source in supplies:
+                    results[corner.name, stimulus.name, source.name] = (figures, None)
+        return results
+
+    monkeypatch.setattr(headroom, "execute", lambda command, *args, **kwargs: calls.append(("execute", command)))
+    monkeypatch.setattr(headroom.supply, "study", study)
+
+
+def test_supply_figures_take_each_harmonic_of_its_side_and_corner(tmp_path, monkeypatch):
+    calls = []
+    supply_stand_ins(monkeypatch, calls)
+    found = headroom.supply_figures(tmp_path, tmp_path / "kit.spice", 1, print)
+
+    # check the one study run on the 1 GHz square wave and the ideal supply
+    print("supply study asked for: " + ", ".join(str(call[:2]) for call in calls))
+    assert [call[0] for call in calls] == ["execute", "study"]
+    assert calls[0][1][:2] == ["signoff", "extract"]
+    _, corners, stimuli, supplies = calls[1]
+    assert corners == ["typ_1p20V_25C", "slow_1p08V_125C"]
+    assert [(stimulus.name, stimulus.kind, stimulus.clock_hz) for stimulus in stimuli] == [
+        ("square_1ghz", "square", 1e9)]
+    assert [(source.name, source.resistance, source.inductance) for source in supplies] == [("ideal", 0.0, 0.0)]
+
+    # compare every figure with its side's harmonic at its corner
+    wanted = {}
+    for corner in SUPPLY_CORNERS:
+        for side in SUPPLY_SIDES:
+            wanted[f"supply.{side}_pp_ua", corner] = swing_ua(side, corner)
+            for ghz in (2, 4, 8):
+                wanted[f"supply.{side}_{ghz}ghz_ua", corner] = harmonic_ua(side, corner, ghz)
+    for figure in found:
+        print(f"{figure.figure} at {figure.where}: {figure.value:.6g} {figure.unit}")
+    assert sorted((figure.figure, figure.where) for figure in found) == sorted(wanted)
+    for figure in found:
+        assert figure.value == pytest.approx(wanted[figure.figure, figure.where], rel=1e-12), figure.figure
+        assert (figure.kind, figure.unit) == ("nominal", "uA"), figure.figure
+
+
+@pytest.mark.parametrize("count, missing", [(0, 2), (7, 8)])
+def test_supply_figures_without_the_harmonic_fail(tmp_path, monkeypatch, count, missing):
+    print(f"supply study with {count} harmonics, short of {missing} GHz")
+    supply_stand_ins(monkeypatch, [], count)
+    with pytest.raises(HeadroomError, match=f"at typ_1p20V_25C gives no harmonic at {missing} GHz"):
+        headroom.supply_figures(tmp_path, tmp_path / "kit.spice", 1, print)
 
 
 # Report

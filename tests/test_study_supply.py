@@ -7,12 +7,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sg13cml.characterise.cells import HIGH_OFFSET, LOW_OFFSET
+from sg13cml.characterise.cells import CELLS, HIGH_OFFSET, LOW_OFFSET
 from sg13cml.characterise.corners import CORNERS
 from sg13cml.study import supply
 from sg13cml.study.supply import (BIAS_CELL, CELL, COLUMNS, EDGE_COLUMNS, EDGE_SECONDS, GRID_SECONDS, HIGHEST_HZ, KIT_CELL,
-                                  LEAD_SECONDS, STIMULI, SUPPLIES, Checks, StudyError, analyse, check, deck,
-                                  peak_to_peak, prbs7, read_fourier, read_waves, spectrum, stop_time)
+                                  LEAD_SECONDS, STIMULI, SUPPLIES, Checks, Figures, StudyError, analyse, check, deck,
+                                  peak_to_peak, prbs7, read_fourier, read_waves, spectrum, stop_time, write_report)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -714,6 +714,88 @@ def test_deck_supply_sources(models, stimulus, supply_name):
         assert float(passives[f"c{side}cell"][2]) == 1e-12
 
 
+def subckt_ports(path, name):
+    """Port order of one subcircuit in a SPICE file, continuation lines joined."""
+    statements = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    found = [words[2:] for words in map(str.split, statements)
+             if words[:1] and words[0].lower() == ".subckt" and words[1:2] == [name]]
+    assert len(found) == 1, f"{path}: {len(found)} subcircuits named {name}"
+    return tuple(word for word in found[0] if "=" not in word)
+
+
+@pytest.fixture
+def kit_ports(models):
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    ports = subckt_ports(path, KIT_CELL)
+    print(f"{KIT_CELL} from {path}: {' '.join(ports)}")
+    return ports
+
+
+SUPPLIED = ("xbias", "xdrive", "xcell", "xload", "xkdrive", "xkcell", "xkload")
+
+# the sources whose currents the study reads, and the cell each is to feed alone
+MEASURED = {dict(COLUMNS)["cml_supply"][2:-1]: "xcell", dict(COLUMNS)["kit_supply"][2:-1]: "xkcell"}
+
+
+def rail(node, passives):
+    """Nodes tied to node through the passives, ground left out."""
+    found, pending = {node}, [node]
+    while pending:
+        here = pending.pop()
+        for ends in passives:
+            if here in ends:
+                for other in ends:
+                    if other != "0" and other not in found:
+                        found.add(other)
+                        pending.append(other)
+    return found
+
+
+@pytest.mark.parametrize("supply_name", list(SUPPLY))
+@pytest.mark.parametrize("stimulus", list(STIMULUS))
+def test_deck_every_instance_on_its_own_supply(models, kit_ports, stimulus, supply_name):
+    lines = netlist_part(deck_lines("typ_1p20V_25C", stimulus, supply_name))[1:]
+    ports = {CELL: CELLS[CELL].ports, BIAS_CELL: CELLS[BIAS_CELL].ports, KIT_CELL: kit_ports}
+    elements = [line.split() for line in lines if line[:1].lower() in ("x", "v", "r", "l", "c")]
+    sources = {words[0]: words[1:] for words in elements if words[0][0].lower() == "v"}
+    passives = [words[1:3] for words in elements if words[0][0].lower() in "rlc"]
+
+    # name the nodes of every instance by its subcircuit's ports
+    pins = {}
+    for words in elements:
+        if words[0][0].lower() == "x":
+            name, nodes, subckt = words[0], words[1:-1], words[-1]
+            assert len(nodes) == len(ports[subckt]), f"{name}: {len(nodes)} nodes for the ports {ports[subckt]}"
+            pins[name] = dict(zip(ports[subckt], nodes))
+    assert sorted(pins) == sorted(SUPPLIED)
+
+    # check that each instance has a source of its own
+    owners = {}
+    for name in SUPPLIED:
+        node, ground = pins[name]["VDD"], pins[name]["VSS"]
+        assert ground == "0", f"{name}: VSS on {ground}, not 0"
+        tied = rail(node, passives)
+        feeding = sorted(source for source, words in sources.items() if set(words[:2]) & tied)
+        assert len(feeding) == 1, f"{name}: supply node {node} is driven by {feeding or 'no source'}, not one source"
+        source = feeding[0]
+        assert sources[source][1:] == ["0", "{vdd}"], f"{name}: {source} is {' '.join(sources[source])}"
+        shared = sorted(other for other in SUPPLIED if other != name and set(pins[other].values()) & tied)
+        assert not shared, f"{name}: supply node {node}, fed by {source}, also reaches {', '.join(shared)}"
+        owners[source] = name
+        print(f"{stimulus}, {supply_name}: {name} VDD on {node} from {source}, VSS on 0")
+
+    # check that the measured sources feed the cells under test
+    for source, name in MEASURED.items():
+        assert owners.get(source) == name, f"{source} feeds {owners.get(source, 'no instance')}, not {name}"
+        if supply_name == "ideal":
+            assert sources[source][0] == pins[name]["VDD"], f"{source} is on {sources[source][0]}, not at {name}"
+
+
 @pytest.mark.parametrize("stimulus", list(STIMULUS))
 def test_deck_window_and_fourier(models, stimulus):
     lines = deck_lines("slow_1p08V_125C", stimulus, "network")
@@ -847,6 +929,74 @@ def test_prbs7_period_127(seed):
 def test_prbs7_bad_seed_fails(seed):
     with pytest.raises(ValueError, match="nonzero 7-bit"):
         prbs7(seed)
+
+
+# Report
+
+# deviations of two runs, every field apart, and the report's text of each
+LARGER = Checks(fourier=0.0042, mean=0.0123, peak=0.00031, delay=0.27e-12)
+SMALLER = Checks(fourier=0.0017, mean=0.0045, peak=0.00012, delay=0.09e-12)
+SHOWN = {"fourier": ("0.4200 %", "0.1700 %"), "mean": ("1.230 %", "0.450 %"), "peak": ("0.03100 %", "0.01200 %"),
+         "delay": ("0.2700 ps", "0.0900 ps")}
+HAND = (64e-6, 62.5e-6)
+
+# first words of each row of the check table
+CHECK_ROWS = {"fourier": "FFT against", "mean": "mean current of", "peak": "peak to peak against",
+              "delay": "rise and fall delays", "hand": "fundamental of a 100 uA"}
+
+
+def report_figures(stimulus):
+    count = round(HIGHEST_HZ / stimulus.clock_hz)
+    cml = Figures(152e-6, 16e-6, [6e-6 / harmonic for harmonic in range(1, count + 1)], 48.6e-12, 0.008, 0.022)
+    kit = Figures(31e-6, 128e-6, [40e-6 / harmonic for harmonic in range(1, count + 1)], 54.3e-12)
+    return {"cml": cml, "kit": kit}
+
+
+def table_after(lines, title):
+    """Rows of the simple table under a heading, each split at the columns of its rules."""
+    start = lines.index(title)
+    rules = [index for index in range(start, len(lines)) if lines[index].startswith("=")][:3]
+    spans, position = [], 0
+    for rule in lines[rules[0]].split("  "):
+        spans.append((position, position + len(rule)))
+        position += len(rule) + 2
+    return [[lines[index][first:last].strip() for first, last in spans] for index in range(rules[1] + 1, rules[2])]
+
+
+@pytest.mark.parametrize("larger_first", [True, False], ids=["first_larger", "second_larger"])
+def test_report_shows_worst_of_every_check(tmp_path, larger_first):
+    corners = list(CORNERS)
+    first = (corners[0], STIMULI[0].name, SUPPLIES[0].name)
+    second = (corners[-1], STIMULI[-1].name, SUPPLIES[-1].name)
+    results = {}
+    for corner in corners:
+        for stimulus in STIMULI:
+            for item in SUPPLIES:
+                results[corner, stimulus.name, item.name] = (report_figures(stimulus), SMALLER)
+    larger_run = first if larger_first else second
+    results[larger_run] = (results[larger_run][0], LARGER)
+    print(f"larger deviations in {larger_run}, smaller in the other {len(results) - 1} runs")
+
+    # write the report and read its check table
+    path = tmp_path / "doc" / "report.rst"
+    write_report(path, results, corners, "a synthetic run", tmp_path / "plot.png", HAND)
+    rows = table_after(path.read_text().splitlines(), "Checks of the study's figures")
+    found = {field: [row for row in rows if row[0].startswith(words)] for field, words in CHECK_ROWS.items()}
+    assert all(len(matched) == 1 for matched in found.values()), f"check rows {rows}"
+
+    # check each worst deviation against the larger run
+    limits = {field: f"{100 * limit:g} %" for field, limit in LIMITS.items()}
+    limits["delay"] = f"{supply.DELAY_TOLERANCE * 1e12:g} ps"
+    for field, (larger, smaller) in SHOWN.items():
+        row = found[field][0]
+        print(f"{field}: worst deviation {row[1]}, limit {row[2]}")
+        assert row[1] == larger, f"{field}: worst deviation shows {row[1]}, not the larger {larger} (smaller {smaller})"
+        assert row[2] == limits[field]
+
+    # check the hand check's pair
+    row = found["hand"][0]
+    print(f"hand: {row[1]}, limit {row[2]}")
+    assert row[1:] == ["2.4000 %", f"{100 * supply.HAND_TOLERANCE:g} %"]
 
 
 # Command line

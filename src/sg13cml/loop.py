@@ -349,6 +349,11 @@ def figures(one, row):
     return values
 
 
+def break_lines(node="VBIAS", port=BREAK_PORT, source="vinject", current="iinject"):
+    """The loop break that injection_lines drives: source from node (+) to port, current into node."""
+    return [f"{source} {node} {port} dc 0 ac 1", f"{current} 0 {node} dc 0 ac 0"]
+
+
 def injection_lines(node="vbias", source="vinject", current="iinject"):
     """Control lines of the two AC runs, which write GAIN_FILE for loop_gain.
 
@@ -383,8 +388,7 @@ def deck(title, header, bias, buffer, load_count):
     # bias cell on its own supply, loop opened by a zero voltage source
     lines += ["vbiassupply VDDBIAS 0 {vdd}",
               f"xbias VBIAS VDDBIAS 0 {BREAK_PORT} cml_bias_1_open",
-              f"vinject VBIAS {BREAK_PORT} dc 0 ac 1",
-              "iinject 0 VBIAS dc 0 ac 0", ""]
+              *break_lines(), ""]
 
     # loads on their own supply, the first one switching
     lines += ["vload VDDLOAD 0 {vdd}",

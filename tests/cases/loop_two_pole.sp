@@ -1,4 +1,5 @@
 * loop_two_pole: two transconductor stages with a known loop gain, opened at vbias and vgate
+* The test adds the break of sg13cml.loop between vbias (+) and vgate.
 
 * invert into 100 kOhm and 1 pF
 g1 stage 0 vgate 0 1m
@@ -11,7 +12,3 @@ r2 vbias 0 2k
 c2 vbias 0 0.5p
 rb vgate 0 2k
 cb vgate 0 0.5p
-
-* break
-vinject vbias vgate dc 0 ac 1
-iinject 0 vbias dc 0 ac 0

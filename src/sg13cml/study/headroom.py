@@ -620,6 +620,8 @@ def supply_figures(root, kit, cores, report):
         pairs = [("pp", cml.peak_to_peak, kit_side.peak_to_peak)]
         for ghz in HARMONICS_GHZ:
             index = round(ghz * 1e9 / stimulus.clock_hz) - 1
+            if index >= min(len(cml.harmonics), len(kit_side.harmonics)):
+                raise HeadroomError(f"the supply study at {corner} gives no harmonic at {ghz} GHz")
             pairs.append((f"{ghz}ghz", cml.harmonics[index], kit_side.harmonics[index]))
         for name, ours, theirs in pairs:
             for side, value in (("cml", ours), ("kit", theirs)):
