@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from sg13cml import loop
 from sg13cml.characterise.cells import CELLS, HIGH_OFFSET, LOW_OFFSET
 from sg13cml.characterise.corners import CORNERS
 from sg13cml.study import supply
@@ -714,24 +715,11 @@ def test_deck_supply_sources(models, stimulus, supply_name):
         assert float(passives[f"c{side}cell"][2]) == 1e-12
 
 
-def subckt_ports(path, name):
-    """Port order of one subcircuit in a SPICE file, continuation lines joined."""
-    statements = []
-    for line in Path(path).read_text(errors="replace").splitlines():
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
-    found = [words[2:] for words in map(str.split, statements)
-             if words[:1] and words[0].lower() == ".subckt" and words[1:2] == [name]]
-    assert len(found) == 1, f"{path}: {len(found)} subcircuits named {name}"
-    return tuple(word for word in found[0] if "=" not in word)
-
-
 @pytest.fixture
 def kit_ports(models):
     path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    ports = subckt_ports(path, KIT_CELL)
+    header = loop.subcircuit(path.read_text(errors="replace"), KIT_CELL)[0].split()
+    ports = tuple(word for word in header[2:] if "=" not in word)
     print(f"{KIT_CELL} from {path}: {' '.join(ports)}")
     return ports
 
