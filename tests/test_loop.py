@@ -32,6 +32,11 @@ def two_pole_margin(dc_gain, first_pole, second_pole):
     return 180 - math.degrees(math.atan(unity / first_pole) + math.atan(unity / second_pole)), unity
 
 
+# the two-pole case: 1 mS * 100 kOhm, then 1 mS * (2 kOhm || 2 kOhm), poles of 100 kOhm * 1 pF and 1 kOhm * 1 pF
+TWO_POLE_GAIN = 100.0
+TWO_POLE_POLES = (1 / (2 * math.pi * 100e3 * 1e-12), 1 / (2 * math.pi * 1e3 * 1e-12))
+
+
 def sweep():
     decades = math.log10(loop.SWEEP_STOP / loop.SWEEP_START)
     return np.logspace(math.log10(loop.SWEEP_START), math.log10(loop.SWEEP_STOP),
@@ -127,17 +132,16 @@ def test_tian_break_matches_two_pole_circuit(tmp_path):
     print("ngspice: two-stage transconductor loop")
     frequency, gain = two_pole_case(tmp_path, (CASES / "loop_two_pole.sp").read_text())
 
-    # 1 mS * 100 kOhm, then 1 mS * (2 kOhm || 2 kOhm), poles of 100 kOhm * 1 pF and 1 kOhm * 1 pF
-    first_pole, second_pole = 1 / (2 * math.pi * 100e3 * 1e-12), 1 / (2 * math.pi * 1e3 * 1e-12)
-    expected, expected_unity = two_pole_margin(100.0, first_pole, second_pole)
+    first_pole, second_pole = TWO_POLE_POLES
+    expected, expected_unity = two_pole_margin(TWO_POLE_GAIN, first_pole, second_pole)
     phase_margin, unity = loop.margin(frequency, gain)
     print(f"two-pole circuit: {phase_margin:.3f} deg at {unity:.4g} Hz, expected {expected:.3f} deg")
-    assert abs(gain[0]) == pytest.approx(100.0, rel=1e-3)
+    assert abs(gain[0]) == pytest.approx(TWO_POLE_GAIN, rel=1e-3)
     assert phase_margin == pytest.approx(expected, abs=1.0)
     assert unity == pytest.approx(expected_unity, rel=0.01)
 
     # a gain off by two would be caught
-    doubled, _ = two_pole_margin(200.0, first_pole, second_pole)
+    doubled, _ = two_pole_margin(2 * TWO_POLE_GAIN, first_pole, second_pole)
     assert abs(doubled - expected) > 5
 
 
@@ -167,8 +171,7 @@ def test_two_pole_case_rejects_a_break_turned_round(tmp_path, monkeypatch, old, 
     monkeypatch.setattr(loop, "break_lines", turned)
     print(f"ngspice: two-stage loop with {new}")
     frequency, gain = two_pole_case(tmp_path, (CASES / "loop_two_pole.sp").read_text())
-    first_pole, second_pole = 1 / (2 * math.pi * 100e3 * 1e-12), 1 / (2 * math.pi * 1e3 * 1e-12)
-    expected, _ = two_pole_margin(100.0, first_pole, second_pole)
+    expected, _ = two_pole_margin(TWO_POLE_GAIN, *TWO_POLE_POLES)
     try:
         phase_margin, _ = loop.margin(frequency, gain)
     except loop.LoopError as error:

@@ -3,8 +3,9 @@ import math
 import sys
 from pathlib import Path
 
-SWEEP_START, SWEEP_STOP, POINTS_PER_DECADE = 1e3, 100e9, 40
-EDGE, STOP, STEP = 2e-9, 202e-9, 0.1e-9
+from sg13cml.loop import EDGE_START, GAIN_FILE, POINTS_PER_DECADE, SWEEP_START, SWEEP_STOP, WAVE_FILE, WINDOW
+
+STEP = 0.1e-9
 
 # loop gain (DC gain, poles in Hz), VBIAS kick (V, time constant in s) and printed values of each folder
 RUNS = {
@@ -30,9 +31,9 @@ def gain_table(dc_gain, first_pole, second_pole):
 
 def wave_table(size, constant):
     lines = ["time v(vbias)"]
-    for index in range(round(STOP / STEP) + 1):
+    for index in range(round((EDGE_START + WINDOW) / STEP) + 1):
         time = index * STEP
-        kick = size * math.exp(-(time - EDGE) / constant) if time > EDGE else 0.0
+        kick = size * math.exp(-(time - EDGE_START) / constant) if time > EDGE_START else 0.0
         lines.append(f"{time:.12e} {0.5 + kick:.12e}")
     return "\n".join(lines) + "\n"
 
@@ -41,8 +42,8 @@ def wave_table(size, constant):
 folder = Path.cwd()
 loop_gain, kick, values = RUNS[folder.name]
 if loop_gain:
-    (folder / "loop_gain.dat").write_text(gain_table(*loop_gain))
-    (folder / "vbias.dat").write_text(wave_table(*kick))
+    (folder / GAIN_FILE).write_text(gain_table(*loop_gain))
+    (folder / WAVE_FILE).write_text(wave_table(*kick))
 for name, value in values.items():
     print(f"{name} = {value}")
 sys.exit(0)
