@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := cml_bias_1 cml_buf_1
+CELLS := cml_bias_1 cml_buf_1 cml_mux2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS ?= 2
@@ -86,10 +86,15 @@ study-levels: | $(VENV)/.installed
 	PYTHONPATH=src $(PY) -m sg13cml.study.shares --corner typ_1p20V_25C --samples 100 --figure swing_max_v \
 		--out build/study/levels_typ --jobs $(JOBS)
 
-# supply current of cml_buf_1 against the kit buffer, outside CI
-study: $(NETLISTS) build/study/kit/sg13g2_buf_1.spice | $(VENV)/.study
+# supply current of cml_buf_1 and cml_mux2_1 against the kit cells, outside CI
+study: $(NETLISTS) build/study/kit/sg13g2_buf_1.spice build/study/kit/sg13g2_mux2_1.spice | $(VENV)/.study
 	PYTHONPATH=src $(PY) -m sg13cml.study.supply --extracted build/extracted --kit build/study/kit/sg13g2_buf_1.spice \
-		--out build/study/supply --report doc/study/cml_buf_1.rst --plot build/study/cml_buf_1.png --jobs $(JOBS)
+		--out build/study/supply --report doc/study/cml_buf_1.rst --plot build/study/cml_buf_1.png --jobs $(JOBS) \
+		--command 'make study'
+	PYTHONPATH=src $(PY) -m sg13cml.study.supply --cell cml_mux2_1 --extracted build/extracted \
+		--kit build/study/kit/sg13g2_mux2_1.spice --kit build/study/kit/sg13g2_buf_1.spice \
+		--out build/study/supply_mux --report doc/study/cml_mux2_1.rst --plot build/study/cml_mux2_1.png --jobs $(JOBS) \
+		--command 'make study'
 
 # tail sink candidates on extracted cells, outside CI: make headroom [CANDIDATE=NAME] [SAMPLES=N]
 SAMPLES ?= 300

@@ -129,6 +129,31 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - medium
      - The tree is sized for the stated 1.0 GHz: about 100 fF on a cml_buf_2 and 50 fF on a cml_buf_1, a cml_buf_2 input counted as 45 fF, a root with at most two intermediates, and the root's swing printed.
      - Not covered yet. The clock-swing figures come with the core bench of cml_core and the lfsr5 bench of cml_lfsr5.
+   * - R24
+     - A holding pair narrower than the tracking pair loses the latch's levels in hold at the slow corner with D opposite to the stored value (6 um keeps 28 mV on the low level, 3 um flips to D), because the whole tail then flows through the holding pair and the off G device's leak is steered against the state.
+     - high
+     - The holding pair is as wide as the tracking pair, and the level rows of a storing cell are taken in hold with D opposite to the stored value, after a stored 1 and after a stored 0.
+     - Not covered yet. The sampled hold rows come with the level benches of cml_dlat_1 and cml_dff_1 (later cml_rxlat_1) at slow_1p08V_125C.
+   * - R25
+     - A latch in hold has no defined DC state, so a bare operating point lands on the balanced point, `.nodeset` picks a state unreliably, and a divide-by-two from a balanced start does not toggle for several nanoseconds.
+     - high
+     - Every bench of a storing cell writes its state first and reads both stored values, the divide-by-two starts from `.ic` and drops its first cycles, and the latch and the flip-flop each get a sign-off start.
+     - Not covered yet. The level, steering and toggle benches and the [[cell]] entries come with cml_dlat_1 and cml_dff_1.
+   * - R26
+     - A 10 % push-out setup lies far from the real boundary (about 125 ps at typ where the flip-flop still stores at 40 ps), while sign-off requires the cell to be disturbed 30 % short of each constraint, and the latch has no clock-to-Q at its closing edge.
+     - high
+     - Setup and hold are the least separation at which the right value is stored, by bisection to 0.5 ps over a fixed count of steps against the closing edge, with the 10 % push-out separations printed beside them in the datasheet.
+     - Not covered yet. The constraint items of check arcs and a second search in a hand-written deck come with the sequential characteriser of cml_dlat_1.
+   * - R27
+     - A clock tree of at most two levels serves four flip-flops, while cml_lfsr5 has five and five receiver latches, and a cml_buf_1 leaf on 50 fF gives edges of about 0.235 ns at slow, beyond a clock-slew index that ends at 0.2 ns.
+     - high
+     - The tree takes as many levels as the block needs, each buffer driving two buffer inputs or one storing cell, and the storing cells' clock-slew index reaches 0.35 ns.
+     - Not covered yet. The clock swing and edge time at every storing cell come with the core and lfsr5 benches, and the index with the Liberty of cml_dlat_1 and cml_dff_1.
+   * - R28
+     - Sequential characterisation of the latch and the flip-flop needs about 1,800 transients at two corners, about 105 CPU-minutes in schematic, which fits the 120-minute limit on 2 cores only if extraction costs each run less than about 1.6 times.
+     - medium (risk)
+     - One ngspice process runs a whole search, one extracted run is timed before the grids are fixed, and doc/ci_budget.rst records the step on 8 and on 2 cores.
+     - Not covered yet. The budget figures come with the CI runs of the latch and flip-flop issues.
 
 Second review
 -------------

@@ -1,9 +1,11 @@
 # Characteriser parts without ngspice
+import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from sg13cml import liberty
 from sg13cml.characterise import CELLS, FIXTURE, HIGH_OFFSET, LOW_OFFSET, cell, corner
 from sg13cml.characterise import decks, measure
 from sg13cml.characterise.cells import Cell, evaluate, sense, side_states, when
@@ -365,3 +367,136 @@ def test_deck_has_fixture_levels_and_ramp():
     assert any(line.startswith("meas tran k0_d_y trig v(a) val=1.02 rise=1 targ v(y) val=0.9935 rise=1")
                for line in lines)
     assert plan[0]["middle"] == pytest.approx(1e-10, rel=1e-9, abs=0)
+
+
+# Two-level mux on a stand-in with unequal side states
+MUX = cell("cml_mux2_1")
+MUX_SIDES = {"A0": [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}], "A1": [{"A0": 0, "S": 1}, {"A0": 1, "S": 1}],
+             "S": [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}]}
+
+
+def mux_states(low=0.87, high=1.197, supply=1.8e-4):
+    values = {}
+    for index, state in enumerate(MUX.states()):
+        y = MUX.value("Y", state)
+        values.update({f"s{index}_supply": supply, f"s{index}_v_vbias": 0.6,
+                       f"s{index}_v_y": high if y else low, f"s{index}_v_y_n": low if y else high})
+        values.update({f"s{index}_i_{pin.lower()}": 1e-14 for pin in MUX.input_pins()})
+    return read_static(MUX, TYPICAL, values)
+
+
+def mux_edge(states, pin, rising, side, delay, energy=0.0):
+    """One edge of pin in one side state at one load; energy is the supply energy beyond static."""
+    before, after, thresholds = switching(MUX, states, pin, rising, side)
+    outputs, values = {}, {}
+    for output in ("Y", "Y_N"):
+        names = tuple(f"k0_{kind}_{output.lower()}" for kind in "dse")
+        outputs[output] = names
+        values.update({names[0]: delay, names[1]: 2 * delay, names[2]: thresholds[output][1]})
+    charge = -4.2e-15 if rising else 4.2e-15
+    values.update({"k0_qdd": -(1.8e-4 * 2e-9 + energy) / 1.2, f"k0_q_{pin.lower()}": charge,
+                   f"k0_q_{pin.lower()}_n": -charge})
+    plan = [{"loads": {"Y": 1e-15, "Y_N": 1e-15}, "stop": 2e-9, "middle": 1e-10, "outputs": outputs, "supply": "k0_qdd",
+             "charges": {pin: f"k0_q_{pin.lower()}", f"{pin}_N": f"k0_q_{pin.lower()}_n"}}]
+    run = {"run": Run(Path(f"{pin}_{rising}_{side}"), "", ()), "pin": pin, "rising": rising, "before": before,
+           "after": after, "thresholds": thresholds, "slew_index": 0, "plan": plan}
+    return run, values
+
+
+def mux_runs(states, delays, energies=None, skip=()):
+    """Every edge of every side state; delays and energies map (pin, side number, rising) to a value."""
+    runs, results = [], []
+    for pin, sides in MUX_SIDES.items():
+        for number, side in enumerate(sides):
+            for rising in (True, False):
+                key = (pin, number, rising)
+                if key in skip:
+                    continue
+                run, values = mux_edge(states, pin, rising, side, delays.get(key, 2e-11), (energies or {}).get(key, 0.0))
+                runs.append(run)
+                results.append(values)
+    return runs, results
+
+
+def test_mux_side_states_and_senses():
+    print("side states and senses of cml_mux2_1 from its function")
+    for pin, sides in MUX_SIDES.items():
+        assert side_states(MUX, pin) == sides
+    assert sense(MUX, "Y", "A0") == sense(MUX, "Y", "A1") == "positive_unate"
+    assert sense(MUX, "Y", "S") == "non_unate"
+
+
+@pytest.mark.parametrize("slower", [0, 1], ids=["first_side_slower", "second_side_slower"])
+def test_mux_tables_take_the_slowest_side_state(slower):
+    states = mux_states()
+    delays = {}
+    for pin, slow, fast in (("A0", 3e-11, 2e-11), ("A1", 3e-11, 2e-11), ("S", 5e-11, 4e-11)):
+        for rising in (True, False):
+            delays[(pin, slower, rising)] = slow
+            delays[(pin, 1 - slower, rising)] = fast
+
+    # Y rises with S in the first side state and with the fall of S in the second, so that
+    # each edge of Y from S meets one slow and one fast run.
+    energies = {("S", 0, True): 1e-15, ("S", 1, False): 3e-15}
+    runs, results = mux_runs(states, delays, energies)
+    arcs, power, _ = measure.tables(MUX, TYPICAL, states, runs, results, GRID)
+
+    found = {(arc["related_pin"], arc["pin"]): arc for arc in arcs}
+    assert len(found) == len(arcs) == 12
+    for related in ("A0", "A0_N", "A1", "A1_N"):
+        for output in ("Y", "Y_N"):
+            assert found[(related, output)]["cell_rise"] == found[(related, output)]["cell_fall"] == [[3e-11]]
+    for related in ("S", "S_N"):
+        for output in ("Y", "Y_N"):
+            arc = found[(related, output)]
+            print(f"{related} to {output}: {arc['sense']}, rise {arc['cell_rise']}, fall {arc['cell_fall']}")
+            assert arc["sense"] == "non_unate"
+            assert arc["cell_rise"] == arc["cell_fall"] == [[5e-11]]
+            assert arc["rise_transition"] == [[1e-10]]
+
+    # energy of a rise of Y from S is the mean of its two side states
+    [select] = [entry for entry in power if entry["related_pin"] == "S"]
+    assert select["rise_supply_beyond_static"] == [[pytest.approx(2e-15, abs=1e-21)]]
+
+
+@pytest.mark.parametrize("skip", [("A0", 1, True), ("A1", 0, False), ("S", 1, True), ("S", 0, False)],
+                         ids=lambda key: f"{key[0]}_side{key[1]}_{'rise' if key[2] else 'fall'}")
+def test_mux_missing_side_state_fails(skip):
+    states = mux_states()
+    runs, results = mux_runs(states, {}, skip=(skip,))
+    pin, number, rising = skip
+    with pytest.raises(CharacterisationError, match=f"no {'rise' if rising else 'fall'} of {pin} was run with "
+                                                    f"{re.escape(when(MUX_SIDES[pin][number]))}"):
+        measure.tables(MUX, TYPICAL, states, runs, results, GRID)
+
+
+def test_mux_missing_load_fails():
+    states = mux_states()
+    runs, results = mux_runs(states, {})
+    with pytest.raises(CharacterisationError, match="at 1 grid points, the first at 10 ps and 5 fF"):
+        measure.tables(MUX, TYPICAL, states, runs, results, ((10e-12,), (1e-15, 5e-15)))
+
+
+def test_fewer_results_than_runs_fail():
+    states = mux_states()
+    runs, results = mux_runs(states, {})
+    with pytest.raises(CharacterisationError, match="11 results for 12 runs"):
+        assemble(MUX, TYPICAL, states, runs, results[:-1], GRID)
+
+
+def test_mux_library_has_no_when_on_arcs():
+    print("write the stand-in mux into Liberty and read its arcs back")
+    states = mux_states()
+    runs, results = mux_runs(states, {("S", 0, True): 5e-11})
+    arcs, power, capacitance = measure.tables(MUX, TYPICAL, states, runs, results, GRID)
+    result = {"cell": MUX.name, "corner": TYPICAL.name, "vdd": TYPICAL.vdd, "temp": TYPICAL.temp, "area_um2": 169.344,
+              "functions": dict(MUX.functions), "bias_output": False, "slews_s": list(GRID[0]), "loads_f": list(GRID[1]),
+              "states": states, "leakage_w": 1.8e-4, "capacitance_f": capacitance, "arcs": arcs, "power": power}
+    [group] = liberty.parse(liberty.write(TYPICAL.name, [result])).find("cell")
+    [output] = group.find("pin", "Y")
+    timings = {timing.attribute("related_pin"): timing for timing in output.find("timing")}
+    assert sorted(timings) == ["A0", "A0_N", "A1", "A1_N", "S", "S_N"]
+    assert all(timing.attribute("when") is None for timing in timings.values())
+    assert timings["S"].attribute("timing_sense") == timings["S_N"].attribute("timing_sense") == "non_unate"
+    assert liberty.values(timings["S"].find("cell_rise")[0]) == [[pytest.approx(0.05)]]
+    assert liberty.values(timings["S"].find("cell_fall")[0]) == [[pytest.approx(0.02)]]

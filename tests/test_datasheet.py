@@ -125,6 +125,17 @@ def test_command_line_writes_every_cell(tmp_path, capsys):
     assert "datasheet: wrote" in capsys.readouterr().out
 
 
+def test_command_line_fails_for_a_configured_cell_without_text(tmp_path, capsys):
+    print("run the command line on a configuration with a cell that has no datasheet text")
+    config = tmp_path / "config.toml"
+    text = CONFIG.read_text()
+    config.write_text(text + '\n[[cell]]\nname = "cml_nokit_1"\nports = "A A_N Y Y_N VBIAS VDD VSS"\n')
+    assert datasheet.main(["--run", RUN, "--config", str(config), "--values", str(VALUES),
+                           "--out", str(tmp_path / "out")]) == 1
+    assert "cml_nokit_1" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
 def test_real_libraries(tmp_path):
     print("generate the buffer's datasheet from the committed Liberty files")
     typical, slow = Path("lib/sg13cml_typ_1p20V_25C.lib"), Path("lib/sg13cml_slow_1p08V_125C.lib")
@@ -408,8 +419,8 @@ def test_sampled_place_of_an_unknown_point(tmp_path):
 
 
 def test_cell_without_text():
-    with pytest.raises(datasheet.DatasheetError, match="no datasheet text for cell cml_mux2_1"):
-        generate(names=["cml_mux2_1"])
+    with pytest.raises(datasheet.DatasheetError, match="no datasheet text for cell cml_nokit_1"):
+        generate(names=["cml_nokit_1"])
 
 
 def test_run_must_be_named():
@@ -433,6 +444,18 @@ def test_failure_exits_non_zero_and_writes_nothing(tmp_path):
 # Every line of the measured tables names a row that the specification holds
 def test_every_line_names_a_row_of_the_case():
     config = datasheet.load_config(CONFIG)
+    for name, lines in datasheet.LINES.items():
+        if name not in config.ports:
+            continue
+        for line in lines:
+            for row in [line.row, *line.points.values()]:
+                assert row in config.specs, row
+
+
+def test_every_line_names_a_row_of_the_library():
+    print("look up every datasheet line in signoff/cml.toml")
+    config = datasheet.load_config(ROOT / "signoff" / "cml.toml", root=ROOT)
+    assert sorted(datasheet.LINES) == sorted(config.ports)
     for lines in datasheet.LINES.values():
         for line in lines:
             for row in [line.row, *line.points.values()]:

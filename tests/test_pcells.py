@@ -390,3 +390,89 @@ def test_buffer_with_series_keeps_tail_off_the_sink():
     tail = net_under(regions, "Metal2", spot(layout, texts["TAIL"]))
     assert (tail["Metal2"] & spot(layout, texts["FOOT"])).is_empty()
     assert len(device_activs(layout, cell)) == 3
+
+
+# Multiplexer
+
+@pytest.mark.parametrize("values, parameter", [
+    ({"pair_w": "16u"}, "pair_w"),
+    ({"sink_w": "9.26u"}, "sink_w"),
+    ({"segments": "3"}, "segments"),
+    ({"pair_fingers": "3"}, "pair_fingers"),
+    ({"pair_w": "5.6u", "pair_fingers": "4"}, "pair_w"),
+    ({"pair_w": "14.48u"}, "pair_w"),
+    ({"pair_w": "4u", "pair_fingers": "2"}, "pair_fingers"),
+])
+def test_mux_bad_parameter_raises(values, parameter):
+    with raises_for(parameter):
+        produce("cml_mux2_1", values)
+
+
+def test_mux_just_inside_limits():
+    assert drawn("cml_mux2_1", {"pair_w": "14.4u"})
+    assert drawn("cml_mux2_1", {"pair_w": "6.08u"})
+    assert drawn("cml_mux2_1", {"sink_w": "9.24u"})
+    assert drawn("cml_mux2_1", {"segments": "1"})
+
+
+MUX_VALUES = [None, {"pair_w": "14.4u"}, {"pair_w": "12u", "pair_fingers": "6"}, {"sink_w": "9.24u"}, {"segments": "1"}]
+MUX_IDS = ["defaults", "pair_w_14.4u", "six_fingers", "sink_w_9.24u", "segments_1"]
+INNER = ("TAIL", "FEED0", "FEED1")
+
+
+def labelled(layout, cell, names):
+    """Each named label as (layer, spot), from the Metal1 and Metal2 texts."""
+    seeds = {}
+    for layer in ("Metal1", "Metal2"):
+        for text in layer_texts(layout, cell, f"{layer}.text"):
+            if text.string in names:
+                assert text.string not in seeds, f"{text.string} is labelled twice"
+                seeds[text.string] = (layer, spot(layout, text))
+    return seeds
+
+
+@pytest.mark.parametrize("values", MUX_VALUES, ids=MUX_IDS)
+def test_mux_nets_apart(values):
+    layout, cell = produce("cml_mux2_1", values)
+    names = (*record("cml_mux2_1").port_names, *INNER)
+    print(f"cml_mux2_1 {values or 'defaults'}: trace {' '.join(names)} through Metal1 to Metal3")
+    regions = conductors(layout, cell)
+    seeds = labelled(layout, cell, names)
+    assert sorted(seeds) == sorted(names), f"labels missing: {sorted(set(names) - set(seeds))}"
+
+    # Check that the inner labels carry no pin
+    for name in INNER:
+        layer, seed = seeds[name]
+        assert layer == "Metal2" and not (regions["Metal2"] & seed).is_empty(), name
+        for pin in ("Metal1.pin", "Metal2.pin"):
+            assert (layer_region(layout, cell, pin) & seed).is_empty(), f"{name} on {pin}"
+
+    # Check that no net reaches another's label
+    shorts = set()
+    for name, (layer, seed) in seeds.items():
+        net = net_under(regions, layer, seed)
+        for other, (other_layer, other_seed) in seeds.items():
+            if other != name and not (net[other_layer] & other_seed).is_empty():
+                shorts.add(" to ".join(sorted((name, other))))
+    assert sorted(shorts) == []
+
+
+@pytest.mark.parametrize("values", MUX_VALUES, ids=MUX_IDS)
+def test_mux_levels_joined_as_the_schematic(values):
+    layout, cell = produce("cml_mux2_1", values)
+    print(f"cml_mux2_1 {values or 'defaults'}: find the devices that each net reaches by Via1")
+    regions = conductors(layout, cell)
+    seeds = labelled(layout, cell, ("Y", "Y_N", *INNER))
+
+    # Name the four devices from the left: A0 pair, A1 pair, S pair, sink
+    activs = sorted(device_activs(layout, cell), key=lambda polygon: polygon.bbox().left)
+    assert len(activs) == 4
+    places = dict(zip(("A0", "A1", "S", "sink"), activs))
+
+    reached = {}
+    for name, (layer, seed) in seeds.items():
+        vias = net_under(regions, layer, seed)["Via1"]
+        reached[name] = sorted(place for place, activ in places.items() if not vias.interacting(pya.Region(activ)).is_empty())
+    assert reached == {
+        "Y": ["A0", "A1"], "Y_N": ["A0", "A1"], "FEED0": ["A0", "S"], "FEED1": ["A1", "S"], "TAIL": ["S", "sink"],
+    }

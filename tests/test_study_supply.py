@@ -1007,3 +1007,548 @@ def test_main_missing_netlist_fails(tmp_path, monkeypatch, capsys, missing):
     assert printed.out.startswith("supply: square-wave fundamental")
     assert printed.err == f"supply: no netlist {paths[missing]} for {missing}\n"
     assert not out.exists() and not report.exists() and not plot.exists()
+
+
+# Multiplexer: deck
+
+MUX = supply.MUX
+MUX_STIMULUS = {stimulus.name: stimulus for stimulus in MUX.stimuli}
+MUX_NETLISTS = {MUX.cell: "cells/cml_mux2_1.spice", BIAS_CELL: "cells/cml_bias_1.spice",
+                supply.CML_BUFFER: "cells/cml_buf_1.spice", MUX.kit_cell: "kit/sg13g2_mux2_1.spice",
+                supply.KIT_BUFFER: "kit/sg13g2_buf_1.spice"}
+MUX_SUPPLIED = ("xbias", "xdrive_a0", "xdrive_a1", "xdrive_s", "xcell", "xload", "xkdrive_a0", "xkdrive_a1",
+                "xkdrive_s", "xkcell", "xkload")
+
+# level of each held input, by stimulus
+MUX_HELD = {"select_1ghz": {"A0": 0, "A1": 1}, "select_2ghz": {"A0": 0, "A1": 1}, "pattern_1ghz": {"A0": 0, "S": 1}}
+MUX_TOGGLED = {"select_1ghz": "S", "select_2ghz": "S", "pattern_1ghz": "A1"}
+
+
+def mux_deck_lines(corner, stimulus, supply_name):
+    return deck(CORNERS[corner], MUX_STIMULUS[stimulus], SUPPLY[supply_name], MUX_NETLISTS, MUX).splitlines()
+
+
+def kit_library_ports(name):
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    header = loop.subcircuit(path.read_text(errors="replace"), name)[0].split()
+    return tuple(word for word in header[2:] if "=" not in word)
+
+
+@pytest.mark.parametrize("name, ports", [(MUX.kit_cell, MUX.kit_ports), (supply.KIT_BUFFER, supply.KIT_BUFFER_PORTS)])
+def test_kit_ports_as_in_the_kit_library(models, name, ports):
+    found = kit_library_ports(name)
+    print(f"{name}: {' '.join(found)}")
+    assert found == ports
+
+
+def instances(lines, ports):
+    """Each instance's nodes by port name, and its subcircuit."""
+    found = {}
+    for words in (line.split() for line in lines if line[:1].lower() == "x"):
+        name, nodes, subckt = words[0], words[1:-1], words[-1]
+        assert len(nodes) == len(ports[subckt]), f"{name}: {len(nodes)} nodes for the ports {ports[subckt]}"
+        found[name] = (dict(zip(ports[subckt], nodes)), subckt)
+    return found
+
+
+def mux_ports():
+    return {MUX.cell: CELLS[MUX.cell].ports, BIAS_CELL: CELLS[BIAS_CELL].ports, CELL: CELLS[CELL].ports,
+            MUX.kit_cell: kit_library_ports(MUX.kit_cell), supply.KIT_BUFFER: kit_library_ports(supply.KIT_BUFFER)}
+
+
+@pytest.mark.parametrize("supply_name", list(SUPPLY))
+@pytest.mark.parametrize("stimulus", list(MUX_STIMULUS))
+def test_mux_deck_every_instance_on_its_own_supply(models, stimulus, supply_name):
+    lines = netlist_part(mux_deck_lines("typ_1p20V_25C", stimulus, supply_name))[1:]
+    pins = {name: nodes for name, (nodes, _) in instances(lines, mux_ports()).items()}
+    elements = [line.split() for line in lines if line[:1].lower() in ("x", "v", "r", "l", "c")]
+    sources = {words[0]: words[1:] for words in elements if words[0][0].lower() == "v"}
+    passives = [words[1:3] for words in elements if words[0][0].lower() in "rlc"]
+    assert sorted(pins) == sorted(MUX_SUPPLIED)
+
+    # check that each instance has a source of its own
+    owners = {}
+    for name in MUX_SUPPLIED:
+        node, ground = pins[name]["VDD"], pins[name]["VSS"]
+        assert ground == "0", f"{name}: VSS on {ground}, not 0"
+        tied = rail(node, passives)
+        feeding = sorted(source for source, words in sources.items() if set(words[:2]) & tied)
+        assert len(feeding) == 1, f"{name}: supply node {node} is driven by {feeding or 'no source'}, not one source"
+        assert sources[feeding[0]][1:] == ["0", "{vdd}"], f"{name}: {feeding[0]} is {' '.join(sources[feeding[0]])}"
+        shared = sorted(other for other in MUX_SUPPLIED if other != name and set(pins[other].values()) & tied)
+        assert not shared, f"{name}: supply node {node} also reaches {', '.join(shared)}"
+        owners[feeding[0]] = name
+        print(f"{stimulus}, {supply_name}: {name} VDD on {node} from {feeding[0]}")
+
+    # check that the measured sources feed the cells under test
+    for source, name in MEASURED.items():
+        assert owners.get(source) == name, f"{source} feeds {owners.get(source, 'no instance')}, not {name}"
+
+
+def source_levels(lines, name, moments):
+    """A source's level at each moment, from its pulse or PWL, or its DC value when it has neither."""
+    words = statement(lines, name)
+    assert words[3] == "dc"
+    if len(words) == 5:
+        return np.full(len(moments), float(words[4]))
+    dc, kind, numbers = source_wave(lines, name)
+    if kind == "pwl":
+        return np.interp(moments, numbers[0::2], numbers[1::2])
+    assert kind == "pulse"
+    first, second, delay, rise, fall, width, period = numbers
+    phase = (np.asarray(moments) - delay) % period
+    after = np.asarray(moments) >= delay
+    return np.where(after & (phase > rise) & (phase < rise + width), second, first)
+
+
+def driving_sources(lines, found, node):
+    """Sources behind the driver whose output reaches node: the CML pair's two, or the kit's one."""
+    drivers = [(name, nodes) for name, (nodes, subckt) in found.items()
+               if subckt in (CELL, supply.KIT_BUFFER) and node in (nodes.get("Y"), nodes.get("X"))
+               and name.startswith(("xdrive", "xkdrive"))]
+    assert len(drivers) == 1, f"{node} is driven by {[name for name, _ in drivers]}"
+    name, nodes = drivers[0]
+    inputs = [nodes["A"], nodes["A_N"]] if "A_N" in nodes else [nodes["A"]]
+    sources = []
+    for wanted in inputs:
+        feeding = [line.split()[0] for line in lines if line[:1].lower() == "v" and line.split()[1] == wanted]
+        assert len(feeding) == 1, f"{name}: input {wanted} fed by {feeding}"
+        sources.append(feeding[0])
+    return name, sources
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("stimulus", list(MUX_STIMULUS))
+def test_mux_drives_land_on_their_pins_at_their_levels(models, stimulus, corner):
+    lines = mux_deck_lines(corner, stimulus, "ideal")
+    part = netlist_part(lines)
+    found = instances(part, mux_ports())
+    vdd = CORNERS[corner].vdd
+    high, low = vdd - HIGH_OFFSET, vdd - LOW_OFFSET
+    toggled, held = MUX_TOGGLED[stimulus], MUX_HELD[stimulus]
+    moments = LEAD_SECONDS + (np.arange(64) + 0.5) * 0.5 / MUX_STIMULUS[stimulus].clock_hz
+    cell, _ = found["xcell"]
+    kit, _ = found["xkcell"]
+
+    # follow each pin of both cells back to its sources
+    for pin in MUX.pins:
+        cml_driver, (true, complement) = driving_sources(part, found, cell[pin])
+        assert found[cml_driver][0]["Y_N"] == cell[f"{pin}_N"], f"{pin}_N is not driven by {cml_driver}"
+        kit_driver, (kit_source,) = driving_sources(part, found, kit[pin])
+        levels = [source_levels(part, name, moments) for name in (true, complement, kit_source)]
+        print(f"{stimulus}, {pin}: {cml_driver} from {true} {complement}, {kit_driver} from {kit_source}, "
+              f"first levels {[float(level[0]) for level in levels]}")
+        if pin == toggled:
+            assert sorted(set(np.round(levels[0], 9))) == pytest.approx([low, high])
+            assert list(levels[1]) == pytest.approx(list(high + low - levels[0]))
+            assert list(levels[2]) == pytest.approx([vdd if value > (high + low) / 2 else 0.0 for value in levels[0]])
+        else:
+            bit = held[pin]
+            assert list(levels[0]) == pytest.approx([high if bit else low] * len(moments))
+            assert list(levels[1]) == pytest.approx([low if bit else high] * len(moments))
+            assert list(levels[2]) == pytest.approx([vdd if bit else 0.0] * len(moments))
+
+    # check the loads on both outputs
+    assert [found["xload"][0][port] for port in ("A", "A_N")] == [cell["Y"], cell["Y_N"]]
+    assert found["xload"][1] == CELL
+    assert found["xkload"][0]["A"] == kit["X"] and found["xkload"][1] == supply.KIT_BUFFER
+
+
+@pytest.mark.parametrize("stimulus", ["select_1ghz", "select_2ghz"])
+def test_mux_select_toggles_with_data_apart(models, stimulus):
+    lines = netlist_part(mux_deck_lines("typ_1p20V_25C", stimulus, "network"))
+    period = 1 / MUX_STIMULUS[stimulus].clock_hz
+    moments = LEAD_SECONDS + np.array([0.1, 0.6]) * period
+    vdd = CORNERS["typ_1p20V_25C"].vdd
+    a0, a1, select = (source_levels(lines, name, moments) for name in ("va0", "va1", "vs"))
+    kit_a0, kit_a1, kit_select = (source_levels(lines, name, moments) for name in ("vka0", "vka1", "vks"))
+    print(f"{stimulus}: A0 {a0}, A1 {a1}, S {select}; kit A0 {kit_a0}, A1 {kit_a1}, S {kit_select}")
+    assert list(a0) == pytest.approx([vdd - LOW_OFFSET] * 2) and list(a1) == pytest.approx([vdd - HIGH_OFFSET] * 2)
+    assert list(kit_a0) == [0.0, 0.0] and list(kit_a1) == pytest.approx([vdd] * 2)
+    assert select[0] != select[1] and kit_select[0] != kit_select[1]
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_mux_pattern_plays_prbs7_on_a1(models, corner):
+    stimulus = MUX_STIMULUS["pattern_1ghz"]
+    lines = mux_deck_lines(corner, stimulus.name, "ideal")
+    vdd = CORNERS[corner].vdd
+    bit_seconds = 1 / stimulus.clock_hz
+    lead = round(LEAD_SECONDS / bit_seconds)
+    bits = prbs7()
+    played = [bits[index % len(bits)] for index in range(-lead, stimulus.periods)]
+    centres = (np.arange(len(played)) + 0.5) * bit_seconds
+    high, low = vdd - HIGH_OFFSET, vdd - LOW_OFFSET
+    for name, levels, inverted in (("va1", (low, high), False), ("va1n", (low, high), True),
+                                   ("vka1", (0.0, vdd), False)):
+        _, found = pwl_levels(lines, name, centres)
+        print(f"{name}: " + "".join(str(int(value > sum(levels) / 2)) for value in found[lead:]))
+        assert list(found) == pytest.approx([levels[1 - bit if inverted else bit] for bit in played], abs=1e-9)
+
+
+@pytest.mark.parametrize("stimulus", list(MUX_STIMULUS))
+def test_mux_deck_times_and_switches_the_toggled_pin(models, stimulus):
+    lines = mux_deck_lines("slow_1p08V_125C", stimulus, "ideal")
+    pin = MUX_TOGGLED[stimulus].lower()
+    vdd = CORNERS["slow_1p08V_125C"].vdd
+    first = {name: float(statement(lines, name)[4]) for name in (f"v{pin}", f"v{pin}n", f"vk{pin}")}
+    altered = [line.split() for line in lines if line.startswith("alter ")]
+    print(f"{stimulus}: first levels {first}, alters {altered}")
+
+    # check that both static points differ only in the toggled pin
+    assert [words[1] for words in altered] == [f"v{pin}", f"v{pin}n", f"vk{pin}"] * 2
+    assert [float(words[-1]) for words in altered[3:]] == [first[words[1]] for words in altered[3:]]
+    assert all(float(words[-1]) != first[words[1]] for words in altered[:3])
+    assert f"let kit_level = v(kvdddrive_{pin}) / 2" in lines
+    assert f"let cml_in = v({pin}) - v({pin}_n)" in lines
+
+    # check that both cells are timed from the toggled pin in both senses
+    for name, trigger, sense in (("cml_rise", "cml_in", "rise"), ("cml_fall", "cml_in", "fall"),
+                                 ("kit_rise", f"v(k{pin})", "rise"), ("kit_fall", f"v(k{pin})", "fall")):
+        words = [line.split() for line in lines if line.startswith(f"meas tran {name} ")][0]
+        assert words[3:5] == ["trig", trigger] and f"{sense}=1" in words[5:8] and f"{sense}=1" in words[9:]
+        if name.startswith("kit"):
+            assert words[5] == words[10] == f"val={vdd / 2:g}"
+    least = [line.split() for line in lines if line.startswith("meas tran cml_tail_least ")]
+    assert least == [["meas", "tran", "cml_tail_least", "min", "v(xcell.tail)", f"from={LEAD_SECONDS:g}",
+                      f"to={stop_time(MUX_STIMULUS[stimulus]):g}"]]
+    written = [line.split()[1:] for line in lines if line.startswith("wrdata edges.txt")]
+    assert written == [["edges.txt", f"v({pin})", f"v({pin}_n)", "v(y)", "v(y_n)", f"v(k{pin})", "v(kx)"]]
+
+
+def test_buffer_deck_has_no_tail_least(models):
+    lines = deck_lines("typ_1p20V_25C", "square_1ghz", "ideal")
+    assert not [line for line in lines if "cml_tail_least" in line]
+    assert supply.BUFFER.expected == supply.EXPECTED
+
+
+@pytest.mark.parametrize("pin, held, message", [
+    ("S", (("A0", 0),), "holds A0"),
+    ("S", (("A0", 0), ("A1", 1), ("S", 1)), "holds A0 A1 S"),
+    ("B", (("A0", 0), ("A1", 1)), "no input B"),
+    ("S", (("A0", 0), ("A0", 1)), "holds A0"),
+    ("S", (("A0", 0), ("A1", 2)), "0 or 1"),
+])
+def test_mux_stimulus_that_misses_an_input_fails(models, pin, held, message):
+    stimulus = supply.Stimulus("bad", "square", 1e9, 8, "bad", pin, held)
+    with pytest.raises(StudyError, match=message) as failure:
+        deck(CORNERS["typ_1p20V_25C"], stimulus, SUPPLIES[0], MUX_NETLISTS, MUX)
+    print(failure.value)
+
+
+def test_instance_with_a_wrong_port_fails():
+    with pytest.raises(StudyError, match="xkcell: nodes for"):
+        supply.instance("xkcell", ("X", "A0", "A1", "S", "VDD", "VSS"), {"X": "KX", "A": "KA", "VDD": "V", "VSS": "0"},
+                        "sg13g2_mux2_1")
+
+
+# Multiplexer: netlists
+
+def write_netlists(folder, ports=None, skip=()):
+    """Netlists of the mux study's cells, each a bare subcircuit with its ports."""
+    ports = dict(mux_port_names(), **(ports or {}))
+    paths = {}
+    for name in MUX.netlist_cells:
+        path = folder / ("kit" if name.startswith("sg13g2") else "extracted") / f"{name}.spice"
+        paths[name] = path
+        if name in skip:
+            continue
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"* {name}\n.subckt {name} {' '.join(ports[name])}\n.ends {name}\n")
+    return paths
+
+
+def mux_port_names():
+    return {MUX.cell: CELLS[MUX.cell].ports, BIAS_CELL: CELLS[BIAS_CELL].ports, CELL: CELLS[CELL].ports,
+            MUX.kit_cell: MUX.kit_ports, supply.KIT_BUFFER: supply.KIT_BUFFER_PORTS}
+
+
+def test_mux_netlists_pass_with_their_ports(tmp_path):
+    supply.check_netlists(write_netlists(tmp_path), MUX)
+
+
+@pytest.mark.parametrize("name, ports", [
+    ("sg13g2_mux2_1", ("A0", "A1", "S", "X", "VDD", "VSS")),
+    ("cml_mux2_1", ("A1", "A1_N", "A0", "A0_N", "S", "S_N", "Y", "Y_N", "VBIAS", "VDD", "VSS")),
+    ("cml_buf_1", ("A", "A_N", "Y", "Y_N", "VDD", "VSS")),
+    ("sg13g2_buf_1", ()),
+])
+def test_mux_netlist_with_other_ports_fails(tmp_path, name, ports):
+    paths = write_netlists(tmp_path, {name: ports})
+    with pytest.raises(StudyError, match=f"{name} has the ports") as failure:
+        supply.check_netlists(paths, MUX)
+    print(failure.value)
+
+
+def test_mux_netlist_without_its_subcircuit_fails(tmp_path):
+    paths = write_netlists(tmp_path)
+    paths[MUX.kit_cell].write_text(".subckt sg13g2_mux4_1 X A0 A1 A2 A3 S0 S1 VDD VSS\n.ends\n")
+    with pytest.raises(StudyError, match="no .subckt sg13g2_mux2_1"):
+        supply.check_netlists(paths, MUX)
+
+
+@pytest.mark.parametrize("missing", list(MUX.netlist_cells))
+def test_mux_main_missing_netlist_fails(tmp_path, monkeypatch, capsys, missing):
+    paths = write_netlists(tmp_path, skip=(missing,))
+    out, report, plot = tmp_path / "out", tmp_path / "doc" / "report.rst", tmp_path / "plot.png"
+    monkeypatch.chdir(ROOT)
+    kits = [word for name in (MUX.kit_cell, supply.KIT_BUFFER) for word in ("--kit", str(paths[name]))]
+    status = supply.main(["--cell", MUX.cell, "--corner", "typ_1p20V_25C", "--extracted", str(tmp_path / "extracted"),
+                          *kits, "--out", str(out), "--report", str(report), "--plot", str(plot)], program="ngspice")
+    printed = capsys.readouterr()
+    print(printed.out + printed.err)
+    assert status == 1
+    assert printed.err == f"supply: no netlist {paths[missing]} for {missing}\n"
+    assert not out.exists() and not report.exists() and not plot.exists()
+
+
+def test_mux_main_kit_of_another_study_fails(tmp_path, monkeypatch, capsys):
+    paths = write_netlists(tmp_path)
+    stray = tmp_path / "kit" / "sg13g2_xor2_1.spice"
+    stray.write_text(".subckt sg13g2_xor2_1 X A B VDD VSS\n.ends\n")
+    monkeypatch.chdir(ROOT)
+    status = supply.main(["--cell", MUX.cell, "--extracted", str(tmp_path / "extracted"), "--kit",
+                          str(paths[MUX.kit_cell]), "--kit", str(stray), "--out", str(tmp_path / "out")])
+    printed = capsys.readouterr()
+    print(printed.err)
+    assert status == 1
+    assert "sg13g2_xor2_1 is not a kit cell of the study of cml_mux2_1" in printed.err
+    assert not (tmp_path / "out").exists()
+
+
+def test_netlist_paths_default_to_the_kit_folder():
+    paths = supply.netlist_paths(MUX, "build/extracted", ["elsewhere/sg13g2_buf_1.spice"])
+    print(paths)
+    assert paths == {MUX.cell: Path("build/extracted/cml_mux2_1.spice"), BIAS_CELL: Path("build/extracted/cml_bias_1.spice"),
+                     CELL: Path("build/extracted/cml_buf_1.spice"), MUX.kit_cell: Path("build/study/kit/sg13g2_mux2_1.spice"),
+                     supply.KIT_BUFFER: Path("elsewhere/sg13g2_buf_1.spice")}
+
+
+# Multiplexer: analysis of a synthetic run
+
+TAIL_LEAST = TAIL[0] - TAIL[1][2]
+MUX_VALUES = dict(VALUES, cml_tail_least=TAIL_LEAST)
+
+
+def mux_edges(stimulus, delays):
+    """The buffer's synthetic edges under the toggled pin's column names."""
+    lines = synthetic_edges(stimulus, delays).splitlines()
+    lines[0] = heading(["time"] + [vector for _, vector in supply.edge_columns(stimulus.pin)])
+    return "\n".join(lines) + "\n"
+
+
+def write_mux_run(folder, stimulus, values=None, edge_delays=None):
+    values = values or MUX_VALUES
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "waves.txt").write_text(waves_text(*synthetic_waves(stimulus)))
+    (folder / "edges.txt").write_text(mux_edges(stimulus, edge_delays or values))
+    text = log_text(stimulus, values, good_tables(stimulus))
+    text += f"cml_tail_least      =  {values['cml_tail_least']:e} at=  {LEAD_SECONDS + 2.5e-10:e}\n"
+    (folder / "run.log").write_text(text)
+    print(f"synthetic mux run of {stimulus.name} in {folder}")
+    return folder
+
+
+@pytest.mark.parametrize("stimulus, delays", [("select_1ghz", CML_RISE_LARGER), ("select_1ghz", CML_FALL_LARGER),
+                                              ("select_2ghz", CML_RISE_LARGER), ("pattern_1ghz", CML_FALL_LARGER)])
+def test_mux_analyse_synthetic_run(tmp_path, stimulus, delays):
+    stimulus = MUX_STIMULUS[stimulus]
+    values = dict(MUX_VALUES, **dict(zip(DELAY_NAMES, delays)))
+    figures, checks = analyse(write_mux_run(tmp_path / "run", stimulus, values), stimulus, comparison=MUX)
+    cml, kit = figures["cml"], figures["kit"]
+    print(f"cml {cml}\nkit {kit}\n{checks}")
+    assert cml.mean == pytest.approx(152e-6, rel=1e-9) and kit.mean == pytest.approx(31e-6, rel=1e-9)
+    assert cml.peak_to_peak == pytest.approx(16e-6, rel=1e-9) and kit.peak_to_peak == pytest.approx(128e-6, rel=1e-9)
+    assert cml.harmonics == pytest.approx(expected_harmonics(stimulus, CML_CURRENT), rel=1e-9, abs=1e-15)
+    assert kit.harmonics == pytest.approx(expected_harmonics(stimulus, KIT_CURRENT), rel=1e-9, abs=1e-15)
+    assert cml.delay == 48.6e-12 and kit.delay == 54.3e-12
+    assert cml.tail == pytest.approx(0.008, rel=1e-9)
+    assert cml.tail_least == pytest.approx(0.516, rel=1e-9)
+    assert cml.common_mode == pytest.approx(0.022, rel=1e-9)
+    assert kit.tail_least is None
+    assert checks.least < 1e-9 and checks.delay < 1e-15 and checks.peak < 1e-6 and checks.fourier < 1e-5
+    check(checks, "synthetic mux run")
+
+
+@pytest.mark.parametrize("factor", [1.0011, 0.9989, 2.0, 0.5])
+def test_mux_tail_least_off_fails_check(tmp_path, factor):
+    stimulus = MUX_STIMULUS["select_1ghz"]
+    values = dict(MUX_VALUES, cml_tail_least=TAIL_LEAST * factor)
+    _, checks = analyse(write_mux_run(tmp_path / "run", stimulus, values), stimulus, comparison=MUX)
+    print(checks)
+    assert checks.least == pytest.approx(abs(1 - 1 / factor), rel=1e-6)
+    with pytest.raises(StudyError, match="the least check is"):
+        check(checks, "least off")
+
+
+@pytest.mark.parametrize("factor", [1.0009, 0.9991])
+def test_mux_tail_least_within_its_limit(tmp_path, factor):
+    stimulus = MUX_STIMULUS["pattern_1ghz"]
+    values = dict(MUX_VALUES, cml_tail_least=TAIL_LEAST * factor)
+    _, checks = analyse(write_mux_run(tmp_path / "run", stimulus, values), stimulus, comparison=MUX)
+    print(checks)
+    check(checks, "least within")
+
+
+@pytest.mark.parametrize("stimulus", ["select_1ghz", "pattern_1ghz"])
+@pytest.mark.parametrize("name", DELAY_NAMES)
+def test_mux_meas_delay_off_fails_check(tmp_path, stimulus, name):
+    stimulus = MUX_STIMULUS[stimulus]
+    values = dict(MUX_VALUES, **{name: MUX_VALUES[name] + 0.6e-12})
+    _, checks = analyse(write_mux_run(tmp_path / "run", stimulus, values, edge_delays=MUX_VALUES), stimulus,
+                        comparison=MUX)
+    print(checks)
+    assert checks.delay == pytest.approx(0.6e-12, rel=1e-6)
+    with pytest.raises(StudyError, match="the delay check is"):
+        check(checks, "delay off")
+
+
+@pytest.mark.parametrize("side", ["cml", "kit"])
+def test_mux_swapped_edges_fail_check(tmp_path, side):
+    stimulus = MUX_STIMULUS["select_1ghz"]
+    values = dict(MUX_VALUES, **{f"{side}_rise": MUX_VALUES[f"{side}_fall"], f"{side}_fall": MUX_VALUES[f"{side}_rise"]})
+    _, checks = analyse(write_mux_run(tmp_path / "run", stimulus, values, edge_delays=MUX_VALUES), stimulus,
+                        comparison=MUX)
+    print(checks)
+    assert checks.delay == pytest.approx(abs(MUX_VALUES[f"{side}_rise"] - MUX_VALUES[f"{side}_fall"]), rel=1e-6)
+    with pytest.raises(StudyError, match="the delay check is"):
+        check(checks, "swapped edges")
+
+
+def test_mux_edge_file_of_another_pin_fails(tmp_path):
+    stimulus = MUX_STIMULUS["select_1ghz"]
+    folder = write_mux_run(tmp_path / "run", stimulus)
+    (folder / "edges.txt").write_text(synthetic_edges(stimulus, MUX_VALUES))
+    with pytest.raises(StudyError, match="heading"):
+        analyse(folder, stimulus, comparison=MUX)
+
+
+def test_mux_log_without_tail_least_fails(tmp_path):
+    stimulus = MUX_STIMULUS["select_1ghz"]
+    folder = write_mux_run(tmp_path / "run", stimulus)
+    (folder / "run.log").write_text(log_text(stimulus, MUX_VALUES, good_tables(stimulus)))
+    with pytest.raises(RuntimeError, match="no line for cml_tail_least"):
+        analyse(folder, stimulus, comparison=MUX)
+
+
+@pytest.mark.parametrize("values, expected", [([0.50, 0.45, 0.52, 0.31, 0.49, 0.47], 0.31),
+                                              ([0.50, 0.31, 0.52, 0.45, 0.49, 0.47], 0.31),
+                                              ([0.40, 0.45, 0.52, 0.47, 0.49, 0.60], 0.425)],
+                         ids=["late_trough", "early_trough", "start_interpolated"])
+def test_least_takes_the_lowest_in_the_window(values, expected):
+    found = supply.least(waves_of([0.0, 1.0, 2.0, 3.0, 4.0, 5.0], values), "wave", 0.5, 4.5)
+    print(f"{values}: least {found:g}")
+    assert found == pytest.approx(expected)
+
+
+def test_least_short_of_window_fails():
+    with pytest.raises(StudyError, match="not the window"):
+        supply.least(waves_of([1.0, 4.0], [0.3, 0.5]), "wave", 0.5, 4.0)
+
+
+@pytest.mark.parametrize("pin", ["S", "A1"])
+@pytest.mark.parametrize("rise, fall", [(30e-12, 45e-12), (45e-12, 30e-12)])
+def test_mux_delays_from_the_toggled_pin_in_both_orders(pin, rise, fall):
+    stimulus = MUX_STIMULUS["select_1ghz"]
+    given = {"cml_rise": rise, "cml_fall": fall, "kit_rise": fall, "kit_fall": rise}
+    lines = synthetic_edges(stimulus, given).splitlines()
+    table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    columns = supply.edge_columns(pin)
+    edges = {"time": table[:, 0], **{name: table[:, index] for index, (name, _) in enumerate(columns, 1)}}
+    found = supply.delays(edges, 0.6, LEAD_SECONDS, pin)
+    print(found)
+    assert found == pytest.approx(given, abs=1e-16)
+
+
+# Multiplexer: report
+
+def mux_results(larger_run=None):
+    results = {}
+    for corner in CORNERS:
+        for stimulus in MUX.stimuli:
+            for item in SUPPLIES:
+                figures = report_figures(stimulus)
+                figures["cml"].tail_least = 0.43
+                results[corner, stimulus.name, item.name] = (figures, SMALLER)
+    if larger_run:
+        results[larger_run] = (results[larger_run][0], LARGER_WITH_LEAST)
+    return results
+
+
+LARGER_WITH_LEAST = Checks(fourier=0.0042, mean=0.0123, peak=0.00031, delay=0.27e-12, least=0.00057)
+SMALLER = Checks(fourier=0.0017, mean=0.0045, peak=0.00012, delay=0.09e-12, least=0.00021)
+
+
+@pytest.mark.parametrize("larger_first", [True, False], ids=["first_larger", "second_larger"])
+def test_mux_report_shows_worst_of_every_check(tmp_path, larger_first):
+    corners = list(CORNERS)
+    first = (corners[0], MUX.stimuli[0].name, SUPPLIES[0].name)
+    second = (corners[-1], MUX.stimuli[-1].name, SUPPLIES[-1].name)
+    path = tmp_path / "report.rst"
+    write_report(path, mux_results(first if larger_first else second), corners, "a synthetic run",
+                 tmp_path / "plot.png", HAND, MUX)
+    rows = table_after(path.read_text().splitlines(), "Checks of the study's figures")
+    shown = {row[0]: row[1:] for row in rows}
+    print(shown)
+    assert shown["least tail voltage against ngspice's meas min over the same window"] == ["0.05700 %", "0.1 %"]
+    assert shown["peak to peak against ngspice's meas pp over the same window"][0] == "0.03100 %"
+    assert shown["rise and fall delays of both cells from the waveforms against ngspice's meas"][0] == "0.2700 ps"
+    assert shown["mean current of cml_mux2_1 against its static current, the mean of both input states"][0] == "1.230 %"
+
+
+def test_mux_report_rows(tmp_path):
+    corners = list(CORNERS)
+    path = tmp_path / "report.rst"
+    write_report(path, mux_results(), corners, "the run of a test", tmp_path / "plot.png", HAND, MUX)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "Supply current of cml_mux2_1 against sg13g2_mux2_1"
+    assert "the run of a test" in lines[3]
+    for stimulus, pin, count in (("S toggling at 1 GHz", "S", 10), ("S toggling at 2 GHz", "S", 5),
+                                 ("Pseudo-random pattern on A1 at 1 GHz", "A1", 10)):
+        rows = {row[0]: row[1:] for row in table_after(lines, f"{stimulus}, ideal source at the cell")}
+        print(f"{stimulus}: {rows}")
+        assert rows["tail node, least"] == ["430.0 mV", "", "", "430.0 mV", "", ""]
+        assert rows[f"worse delay from {pin} at the crossing"][:3] == ["48.6 ps", "54.3 ps", "0.895"]
+        assert len([name for name in rows if name.endswith(" GHz")]) == count
+
+        # check the dB column against 20 log10(6 / 40)
+        assert rows["10 GHz"][2] == "-16.5 dB" and rows["10 GHz"][5] == "-16.5 dB"
+    assert not [line for line in lines if line.startswith("worse delay at")]
+
+
+def test_buffer_report_has_no_least_rows(tmp_path):
+    results = {}
+    for corner in CORNERS:
+        for stimulus in STIMULI:
+            for item in SUPPLIES:
+                results[corner, stimulus.name, item.name] = (report_figures(stimulus), SMALLER)
+    path = tmp_path / "report.rst"
+    write_report(path, results, list(CORNERS), "a synthetic run", tmp_path / "plot.png", HAND)
+    text = path.read_text()
+    assert "tail node, least" not in text and "meas min" not in text and "worse delay at the crossing" in text
+
+
+@pytest.mark.parametrize("side", ["cml", "kit"])
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_mux_report_missing_harmonic_fails(tmp_path, side, corner):
+    results = mux_results()
+    key = (corner, MUX.stimuli[1].name, SUPPLIES[1].name)
+    figures = {name: Figures(**vars(value)) for name, value in results[key][0].items()}
+    figures[side].harmonics = figures[side].harmonics[:-1]
+    results[key] = (figures, SMALLER)
+    with pytest.raises(StudyError, match=f"{side} side of select_2ghz, network, {corner}: 4 harmonics, expected 5"):
+        write_report(tmp_path / "report.rst", results, list(CORNERS), "a synthetic run", tmp_path / "plot.png", HAND, MUX)
+
+
+def test_mux_report_missing_run_fails(tmp_path):
+    results = mux_results()
+    del results["slow_1p08V_125C", "pattern_1ghz", "ideal"]
+    with pytest.raises(StudyError, match="no result of pattern_1ghz with the ideal supply at slow_1p08V_125C"):
+        write_report(tmp_path / "report.rst", results, list(CORNERS), "a synthetic run", tmp_path / "plot.png", HAND, MUX)
+
+
+def test_mux_report_missing_tail_least_fails(tmp_path):
+    results = mux_results()
+    results["typ_1p20V_25C", "select_1ghz", "network"][0]["cml"].tail_least = None
+    with pytest.raises(StudyError, match="no tail node, least"):
+        write_report(tmp_path / "report.rst", results, list(CORNERS), "a synthetic run", tmp_path / "plot.png", HAND, MUX)

@@ -11,13 +11,14 @@ from sg13cml.characterise import corner
 from sg13cml.characterise.corners import model_lines, spiceinit_lines
 from sg13cml.characterise.ngspice import SimulationError, parse
 from stand_ins import fake_ngspice
-from sg13cml.toggle import (HALVINGS, HIGHEST_GHZ, LOWEST_GHZ, MIN_SWING_V, SCAN_STEP_GHZ, SearchError,
-                            check_netlists, deck, resolution, scan_rates, search, simulated)
+from sg13cml.toggle import (BUFFER, HALVINGS, HIGHEST_GHZ, LOWEST_GHZ, MIN_SWING_V, MUX, SCAN_STEP_GHZ, SearchError,
+                            Toggled, check_netlists, deck, resolution, scan_rates, search, simulated)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
 RUNNER = ROOT / "benches" / "buf_1_toggle.py"
+MUX_RUNNER = ROOT / "benches" / "mux2_1_toggle.py"
 STEP = resolution()
 SCAN = scan_rates()
 TYPICAL = corner("typ_1p20V_25C")
@@ -262,7 +263,7 @@ RATE_SCRIPT = """rate=$(head -1 run.sp | awk '{print $5}')
 awk -v rate="$rate" 'BEGIN { s = (rate <= 3.3) ? 0.35 : 0.25; printf "y_swing = %g\\nyn_swing = %g\\n", s, s + 0.01 }'"""
 
 
-def runner(tmp_path, netlist, program_body, environment=None):
+def runner(tmp_path, netlist, program_body, environment=None, script=RUNNER):
     fake_ngspice(tmp_path, program_body)
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
@@ -271,7 +272,7 @@ def runner(tmp_path, netlist, program_body, environment=None):
     variables.update(environment or {})
     env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), PATH=f"{tmp_path}:{os.environ['PATH']}", **variables)
     env = {name: value for name, value in env.items() if value}
-    process = subprocess.run([sys.executable, str(RUNNER)], cwd=ROOT, env=env, capture_output=True, text=True,
+    process = subprocess.run([sys.executable, str(script)], cwd=ROOT, env=env, capture_output=True, text=True,
                              timeout=120)
     print(process.stdout + process.stderr)
     return process
@@ -369,3 +370,157 @@ def test_netlist_defining_a_cell_twice_fails():
     with pytest.raises(SearchError, match="holds 2 .subckt cml_bias_1"):
         check_netlists([ROOT / "cells" / "cml_buf_1.spice", ROOT / "cells" / "cml_bias_1.spice",
                         ROOT / "cells" / "cml_bias_1.spice"])
+
+
+# Decks of each toggled cell
+def test_buffer_deck_is_unchanged():
+    print("compare the buffer's deck with the one written before the mux was added")
+    assert deck(2.0, ["* header"], []) == (CASES / "toggle_buf_1_deck.sp").read_text()
+    assert deck(2.0, ["* header"], [], BUFFER) == (CASES / "toggle_buf_1_deck.sp").read_text()
+
+
+def test_mux_deck_toggles_select_with_data_apart():
+    text = deck(2.0, ["* header"], [ROOT / "cells" / "cml_mux2_1.spice"], MUX)
+    lines = text.splitlines()
+    assert lines[0] == "* cml_mux2_1 toggling at 2 GHz"
+    assert f'.include "{ROOT / "cells" / "cml_mux2_1.spice"}"' in lines
+
+    # A0 low, A1 high, so that Y follows S
+    assert "va0 A0 0 {vdd-0.33}" in lines and "va0n A0_N 0 {vdd-0.03}" in lines
+    assert "va1 A1 0 {vdd-0.03}" in lines and "va1n A1_N 0 {vdd-0.33}" in lines
+    assert "vs S 0 dc {vdd-0.03} pulse({vdd-0.03} {vdd-0.33} 0 5e-11 5e-11 2e-10 5e-10)" in lines
+    assert "vsn S_N 0 dc {vdd-0.33} pulse({vdd-0.33} {vdd-0.03} 0 5e-11 5e-11 2e-10 5e-10)" in lines
+    assert "xdut A0 A0_N A1 A1_N S S_N Y Y_N VBIAS VDD 0 cml_mux2_1" in lines
+    assert "xload Y Y_N Z Z_N VBIAS VDDLOAD 0 cml_buf_1" in lines
+    assert "xbias VBIAS VDDBIAS 0 cml_bias_1" in lines
+    assert "meas tran y_high find v(y) at=2.5e-09" in lines
+    assert "meas tran y_low find v(y) at=2.75e-09" in lines
+    sources = [line.split()[1] for line in lines if line.startswith("v")]
+    assert sorted(sources) == sorted(["VDDBIAS", "VDD", "VDDLOAD", "A0", "A0_N", "A1", "A1_N", "S", "S_N"])
+
+
+@pytest.mark.parametrize("drive, held, message", [
+    ("S", (("A0", 1), ("A1", 0)), "does not follow"),
+    ("S", (("A0", 1), ("A1", 1)), "does not follow"),
+    ("S", (("A0", 0), ("A1", 0)), "does not follow"),
+    ("S", (("A0", 0),), "once each"),
+    ("S", (("A0", 0), ("A1", 1), ("A1", 1)), "once each"),
+    ("A0", (("A1", 1), ("S", 1)), "does not follow"),
+    ("S", (("A0", 0), ("A1", 2)), "not 0 or 1"),
+    ("B", (("A0", 0), ("A1", 1)), "once each"),
+])
+def test_mux_held_levels_must_let_y_follow_the_driven_pair(drive, held, message):
+    with pytest.raises(ValueError, match=message):
+        Toggled("cml_mux2_1", drive, held)
+
+
+def test_toggled_cell_must_be_known():
+    with pytest.raises(ValueError, match="no cell"):
+        Toggled("nokit_mux2_1", "S", (("A0", 0), ("A1", 1)))
+    assert Toggled("cml_mux2_1", "A0", (("A1", 1), ("S", 0))).cells == ("cml_mux2_1", "cml_buf_1", "cml_bias_1")
+    assert BUFFER.cells == ("cml_buf_1", "cml_bias_1")
+
+
+def test_simulated_writes_the_mux_deck(tmp_path):
+    program = fake_ngspice(tmp_path, f"cat {CASES / 'toggle_run_passing.out'}")
+    swing = simulated(["* header"], [], tmp_path / "runs", program=program, toggled=MUX)
+    assert swing(3.0) == (0.3047613, 0.3027295)
+    text = (tmp_path / "runs" / "00_3.0000ghz" / "run.sp").read_text()
+    assert text.startswith("* cml_mux2_1 toggling at 3 GHz")
+    assert "\nvs S 0 dc {vdd-0.03} pulse(" in text
+
+
+def test_mux_netlists_need_all_three_cells(tmp_path):
+    cells = [ROOT / "cells" / f"{name}.spice" for name in ("cml_mux2_1", "cml_buf_1", "cml_bias_1")]
+    check_netlists(cells, MUX)
+    for left_out in range(3):
+        name = ("cml_mux2_1", "cml_buf_1", "cml_bias_1")[left_out]
+        with pytest.raises(SearchError, match=f"holds 0 .subckt {name}"):
+            check_netlists(cells[:left_out] + cells[left_out + 1:], MUX)
+
+    # the same ports in another order
+    text = cells[0].read_text()
+    swapped = tmp_path / "cml_mux2_1.spice"
+    swapped.write_text(text.replace(".subckt cml_mux2_1 A0 A0_N A1 A1_N S S_N", ".subckt cml_mux2_1 S S_N A0 A0_N A1 A1_N"))
+    assert swapped.read_text() != text
+    with pytest.raises(SearchError, match="ports of cml_mux2_1"):
+        check_netlists([swapped, *cells[1:]], MUX)
+
+
+@pytest.fixture
+def mux_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "cells" / f"{name}.spice").read_text()
+                               for name in ("cml_mux2_1", "cml_buf_1", "cml_bias_1")))
+    return netlist
+
+
+def test_mux_runner_prints_rate_and_swings(tmp_path, mux_cells):
+    process = runner(tmp_path, mux_cells, RATE_SCRIPT, script=MUX_RUNNER)
+    assert process.returncode == 0
+    assert process.stdout.startswith("toggle search of cml_mux2_1 through S (A0 low, A1 high) at typ_1p20V_25C")
+    figures = parse(process.stdout, ("toggle_ghz", "swing_below_v", "swing_above_v"), source="runner")
+    assert figures["toggle_ghz"] <= 3.3 < figures["toggle_ghz"] + STEP
+    assert (figures["swing_below_v"], figures["swing_above_v"]) == (0.35, 0.25)
+    folders = sorted((tmp_path / "dir" / "toggle").iterdir())
+    assert len(folders) == runs_to(3.3)
+    assert all((folder / "run.sp").read_text().startswith("* cml_mux2_1 toggling at") for folder in folders)
+
+
+@pytest.mark.parametrize("netlist, body, environment", [
+    ("mux", RATE_SCRIPT + "; exit 1", None),
+    ("mux", "echo 'y_swing = 0.35'", None),
+    ("mux", "echo 'y_swing = 0.35'; echo 'yn_swing = 0.35'", None),
+    ("buffer", RATE_SCRIPT, None),
+    ("mux", RATE_SCRIPT, {"SIGNOFF_HEADER": ""}),
+    ("mux", RATE_SCRIPT, {"SIGNOFF_DIR": ""}),
+    ("mux", RATE_SCRIPT, {"SIGNOFF_HEADER": "/nonexistent/header.spice"}),
+])
+def test_mux_runner_fails_without_figures(tmp_path, mux_cells, both_cells, netlist, body, environment):
+    process = runner(tmp_path, mux_cells if netlist == "mux" else both_cells, body, environment, script=MUX_RUNNER)
+    assert process.returncode != 0
+    assert "toggle_ghz" not in process.stdout
+
+
+# Second method on the extracted mux
+@pytest.fixture(scope="module")
+def extracted_mux():
+    netlists = [EXTRACTED / f"{name}.spice" for name in ("cml_mux2_1", "cml_buf_1", "cml_bias_1")]
+    missing = [str(path) for path in netlists if not path.is_file()]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} missing; run make extract first")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the kit's models cannot be loaded")
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    return netlists
+
+
+@pytest.fixture(scope="module")
+def searched_mux(extracted_mux, tmp_path_factory):
+    header = [*model_lines(TYPICAL), f".temp {TYPICAL.temp:g}", f".param vdd={TYPICAL.vdd:g}"]
+    print(f"search the extracted cml_mux2_1 through S at {TYPICAL.name}")
+    return search(simulated(header, extracted_mux, tmp_path_factory.mktemp("search_mux"), toggled=MUX))
+
+
+def test_mux_fixed_rate_deck_brackets_the_search(extracted_mux, searched_mux, tmp_path_factory):
+    template = (CASES / "toggle_mux2_1_fixed.sp").read_text()
+    cells = "\n".join(f'.include "{path}"' for path in extracted_mux)
+    results = {}
+    for factor in (0.9, 1.1):
+        rate = factor * searched_mux.rate_ghz
+        folder = tmp_path_factory.mktemp(f"fixed_mux_{factor}")
+        text = template.replace("@MODELS@", "\n".join(model_lines(TYPICAL))).replace("@CELLS@", cells)
+        text = text.replace("@TEMP@", f"{TYPICAL.temp:g}").replace("@VDD@", f"{TYPICAL.vdd:g}")
+        (folder / "fixed.sp").write_text(text.replace("@RATE_GHZ@", f"{rate:.6g}"))
+        (folder / ".spiceinit").write_text("\n".join(spiceinit_lines()) + "\n")
+        print(f"run the fixed-rate mux deck at {rate:.4f} GHz")
+        process = subprocess.run(["ngspice", "-b", "fixed.sp"], cwd=folder, capture_output=True, text=True,
+                                 timeout=600, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        assert process.returncode == 0, process.stdout + process.stderr
+        results[factor] = parse(process.stdout, ("y_swing", "yn_swing"), source=str(folder))
+        print(f"  {results[factor]}")
+    print(f"search found {searched_mux.rate_ghz:.4f} GHz")
+    below, above = results[0.9], results[1.1]
+    assert below["y_swing"] >= MIN_SWING_V and below["yn_swing"] >= MIN_SWING_V
+    assert min(above["y_swing"], above["yn_swing"]) < MIN_SWING_V

@@ -76,6 +76,23 @@ LINES = {
         Line("VDD less low output, third buffer of a chain", "buf_1_chain_low_level"),
         Line("VDD less high output, third buffer of a chain", "buf_1_chain_high_level"),
     ],
+    "cml_mux2_1": [
+        Line("supply current", "mux2_1_supply"),
+        Line("tail current", "mux2_1_tail_current"),
+        Line("smaller swing", "mux2_1_swing"),
+        Line("larger swing", "mux2_1_swing_max"),
+        Line("smaller swing under mismatch", "mux2_1_swing_mismatch"),
+        Line("larger swing under mismatch", "mux2_1_swing_max_mismatch"),
+        Line("VDD less low output under mismatch", "mux2_1_low_level"),
+        Line("VDD less high output under mismatch", "mux2_1_high_level"),
+        Line("off lower device's share of the tail", "mux2_1_off_share"),
+        Line("tail node", "mux2_1_tail_node"),
+        Line("sink VDS less VDSAT", "mux2_1_sink_margin"),
+        Line("sink VDS less VDSAT under mismatch", "mux2_1_sink_margin_mismatch"),
+        Line("delay from A0 or A1, one buffer load", "mux2_1_data_delay"),
+        Line("worst delay, one buffer load", "mux2_1_delay"),
+        Line("maximum toggle rate through S", "mux2_1_toggle"),
+    ],
 }
 
 
@@ -88,6 +105,10 @@ SUMMARIES = {
     "cml_buf_1": ("cml_buf_1 is the 1x CML buffer. Y follows A and Y_N is its complement. "
                   "Its input pair steers the current of one 1x tail sink on VBIAS between two rppd load "
                   "resistors, so the supply current stays nearly constant while the buffer switches."),
+    "cml_mux2_1": ("cml_mux2_1 is the 1x CML multiplexer. Y is A1 while S is 1 and A0 while S is 0, and Y_N is its "
+                   "complement. The S pair on the lower level steers the current of one 1x tail sink into the A1 "
+                   "pair or the A0 pair, whose drains share one load pair. Its tail sits at the replica's tail node, "
+                   "so the S arc is the slow one and the sink has little headroom at the slow corner."),
 }
 
 
@@ -736,6 +757,8 @@ def generate(names, config_path, values_path, run):
     if not run or not run.strip():
         raise DatasheetError("name the run that made the values (--run)")
     config = load_config(config_path)
+    if names is None:
+        names = list(config.ports)
     values = read_values(values_path)
     libraries = {corner.name: [(path, read_library(path)) for path in corner.libs] for corner in config.corners}
     return {name: render(name, config, values, libraries, run.strip(), values_path) for name in names}
@@ -744,14 +767,14 @@ def generate(names, config_path, values_path, run):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sg13cml.datasheet",
                                      description="Write doc/cells/CELL.rst from sign-off values and Liberty.")
-    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write; default: every cell with text")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write; default: every [[cell]] of the configuration")
     parser.add_argument("--run", required=True,
                         help='the run that made the values, e.g. "the clean-clone CI run of commit 1a2b3c4"')
     parser.add_argument("--config", default="signoff/cml.toml")
     parser.add_argument("--values", default="build/signoff/cml/spec/values.csv")
     parser.add_argument("--out", default="doc/cells")
     options = parser.parse_args(argv)
-    names = options.cells or list(SUMMARIES)
+    names = options.cells or None
     try:
         texts = generate(names, options.config, options.values, options.run)
     except (ValueError, KeyError, OSError) as error:

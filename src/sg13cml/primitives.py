@@ -199,47 +199,63 @@ def latch_pair(
 
 # Stacked steering pair
 
+STACK_GAP = 0.21
+
+
 @dataclass
 class StackLayout:
+    """Anchors of a drawn stack. upper[0] takes its tail from the lower
+    pair's drain b and upper[1] from drain a. outputs holds the Metal2 bars
+    (y, x0, x1) that join the upper pairs' drains a and drains b; feeds
+    holds a point on each lower drain's net, keyed by the lower drain."""
+
     lower: PairLayout
     upper: Tuple[PairLayout, PairLayout]
+    outputs: Dict[str, Tuple[float, float, float]]
+    feeds: Dict[str, Tuple[float, float]]
+
+
+def stack_width(length: float, fingers: int) -> float:
+    return snap(3 * pair_width(length, fingers) + 2 * STACK_GAP)
 
 
 def stacked_pair(
     drawing: Drawing, finger_width: float, length: float, fingers: int, x: float, y: float,
 ) -> StackLayout:
     """A lower differential pair whose drains feed the common sources of two
-    upper pairs standing side by side above it."""
+    upper pairs. The three pairs stand in one row, upper[0], upper[1] and
+    the lower pair from the left, because a row cell's device band is too
+    low for two pairs of three Metal2 bars on top of each other."""
     width = pair_width(length, fingers)
-    gap = 0.21
-    # Keep the lower columns on the upper pairs' column pitch
-    step = pitch(length)
-    shift = snap(step * int((width + gap) / 2 / step))
-    lower = differential_pair(drawing, finger_width, length, fingers, snap(x + shift), y)
-    upper_y = snap(lower.top + 2 * POLY_SPACE)
-    left = differential_pair(drawing, finger_width, length, fingers, x, upper_y)
-    right = differential_pair(drawing, finger_width, length, fingers, snap(x + width + gap), upper_y)
+    step = snap(width + STACK_GAP)
+    left = differential_pair(drawing, finger_width, length, fingers, x, y)
+    right = differential_pair(drawing, finger_width, length, fingers, snap(x + step), y)
+    lower = differential_pair(drawing, finger_width, length, fingers, snap(x + 2 * step), y, bar_order=("b", "tail", "a"))
 
-    # Feed each upper tail from one lower drain
-    for upper, net in ((left, "a"), (right, "b")):
-        row, first, last = lower.drain_bars[net]
-        tail_row, tail_first, tail_last = upper.tail_bar
-        column = _shared_column(first, last, tail_first, tail_last, lower, upper, net)
-        metal2_line(drawing, column, row, tail_row)
-    return StackLayout(lower=lower, upper=(left, right))
+    # Join the upper drains along their own rows
+    outputs = {}
+    for net in ("a", "b"):
+        row, first, _ = left.drain_bars[net]
+        _, _, last = right.drain_bars[net]
+        metal2_bar(drawing, row, first, last)
+        outputs[net] = (row, first, last)
 
+    # Feed upper[1] from drain a through the gap beside the lower pair
+    tail_row, _, gap_x = right.tail_bar
+    feed_row, feed_first, _ = lower.drain_bars["a"]
+    metal2_line(drawing, gap_x, tail_row, feed_row)
+    metal2_bar(drawing, feed_row, gap_x, feed_first)
 
-def _shared_column(first, last, tail_first, tail_last, lower, upper, net):
-    """A column where a lower drain bar and an upper tail bar overlap in x,
-    away from the lower pair's other Metal2 bar."""
-    other = lower.drain_bars["b" if net == "a" else "a"]
-    for column in upper.columns["tail"]:
-        if first <= column <= last and not (other[1] - 0.41 <= column <= other[2] + 0.41):
-            return column
-    for column in lower.columns[net]:
-        if tail_first <= column <= tail_last and not (other[1] - 0.41 <= column <= other[2] + 0.41):
-            return column
-    raise ValueError("fingers: the stacked pair has no free column to join its levels")
+    # Feed upper[0] from drain b under the upper pairs
+    low_row, low_first, _ = lower.drain_bars["b"]
+    under = snap(y - PAIR_BAR_INSET)
+    join_x = left.columns["tail"][-1]
+    metal2_line(drawing, low_first, low_row, under)
+    metal2_bar(drawing, under, join_x, low_first)
+    metal2_line(drawing, join_x, under, left.tail_bar[0])
+
+    feeds = {"a": (gap_x, snap((tail_row + feed_row) / 2)), "b": (snap((join_x + low_first) / 2), under)}
+    return StackLayout(lower=lower, upper=(left, right), outputs=outputs, feeds=feeds)
 
 
 # Resistor tail

@@ -63,6 +63,16 @@ class BufferSize(TailSize):
 
 
 @dataclass(frozen=True)
+class MuxSize(TailSize):
+    """Device sizes of cml_mux2_1, in um; the A0, A1 and S pairs share the
+    pair sizes."""
+
+    load_w: float = 0.50
+    load_l: float = 2.38
+    segments: int = 2
+
+
+@dataclass(frozen=True)
 class BiasSize(TailSize):
     """Device sizes of cml_bias_1, in um; the replica's pair and sinks copy
     sink_units cells at once."""
@@ -167,6 +177,18 @@ RECORDS = {record.name: record for record in (
         ),
         functions={"Y": "A"},
         sizes=BufferSize(),
+    ),
+    Record(
+        name="cml_mux2_1",
+        ports=(
+            *pair("A0", "input", "data input, selected while S is 0"),
+            *pair("A1", "input", "data input, selected while S is 1"),
+            *pair("S", "input", "select, on the lower steering level"),
+            *pair("Y", "output", "output, A1 while S is 1 and A0 while S is 0"),
+            *rails("input", "tail bias, from the row's cml_bias_1"),
+        ),
+        functions={"Y": "(S&A1)|(!S&A0)"},
+        sizes=MuxSize(),
     ),
 )}
 

@@ -4,16 +4,16 @@ from typing import Dict, Tuple
 
 from ..devices import ACTIV_CONTACT_ENCLOSURE, CONTACT, POLY_ENDCAP, MosString, mos_string, pitch, string_extent
 from ..draw import Drawing, snap
-from ..params import ParameterError, count, length, rppd_length
+from ..params import ParameterError, count
 from ..primitives import (
-    GATE_BAR, GATE_PAD, GATE_ROW_A, PAIR_BAR_INSET, PAIR_BAR_PITCH, POLY_SPACE, lift_columns, load_pair, load_width,
-    metal2_bar, metal2_line, pair_height, pair_width, upright_height, via1,
+    GATE_BAR, GATE_PAD, GATE_ROW_A, PAIR_BAR_INSET, PAIR_BAR_PITCH, POLY_SPACE, lift_columns, load_width, metal2_bar,
+    metal2_line, pair_height, pair_width, upright_height, via1,
 )
 from ..records import BufferSize, record
 from ..template import CANVAS, CmlCanvas
 from .routing import (
-    SINK_SPACE, SUPPLY_LINE_CLEARANCE, free_grid_point, label_rails, output_pin, output_tap, pair_beside_sink,
-    pin_on_bar, sink_right, sink_row, stack_limit, tail_bias_via, tail_sizes,
+    SINK_SPACE, free_grid_point, label_rails, load_sizes, loads_over_pair, output_pin, pair_beside_sink, pin_on_bar, sink_right,
+    sink_row, stack_limit, tail_bias_via, tail_sizes,
 )
 
 RECORD = record("cml_buf_1")
@@ -50,32 +50,13 @@ def draw(drawing: Drawing, size: BufferSize = RECORD.sizes, canvas: CmlCanvas = 
         pair, sink, _ = pair_beside_sink(drawing, size, pair_x, ("tail", "a", "b"), canvas, drain_y=foot_row)
     else:
         pair, sink, tail_bar = pair_beside_sink(drawing, size, pair_x, ("tail", "a", "b"), canvas)
-    columns = pair.columns
 
     # Tie the tail gate to VBIAS
     tail_bias_via(drawing, sink.gate[0], canvas)
 
-    # Lay the loads in the upper band
-    rows = [canvas.strip_y(index)[0] for index in range(canvas.strips)]
-    supply_x = snap(min(load_left + 0.14, columns["a"][0] - SUPPLY_LINE_CLEARANCE))
-    load = load_pair(drawing, size.load_w, load_lengths, load_left, rows, supply_x)
-    supply_x_n, supply_y_n = load.supply["n"]
-    drawing.box("Metal1", supply_x_n - 0.10, supply_y_n, supply_x_n + 0.10, canvas.cell_height)
-
-    # Route the drains up to the load outputs from their first columns
-    row_a, y_n_x, _ = pair.drain_bars["a"]
-    row_b, y_x, _ = pair.drain_bars["b"]
-    y_n_tap = output_tap(drawing, load.output["n"], y_n_x, canvas, load.strips["n"][-1])
-    y_tap = output_tap(drawing, load.output["p"], y_x, canvas, load.strips["p"][-1])
-    metal2_line(drawing, y_n_x, row_a, y_n_tap[1])
-    metal2_line(drawing, y_x, row_b, y_tap[1])
-
-    # Run Metal2 along the row to a tap on its head
-    # With one segment a side, Y_N's head shares its strip with the supply
-    # head, which stands too near the drain column for a Metal1 run.
-    for drain_x, (tap_x, tap_y) in ((y_n_x, y_n_tap), (y_x, y_tap)):
-        if abs(tap_x - drain_x) > 1e-6:
-            metal2_bar(drawing, tap_y, drain_x, tap_x)
+    # Lay the loads and run the drains up to them
+    y_n_tap, y_tap = loads_over_pair(drawing, size, load_lengths, load_left, pair, canvas)
+    y_n_x, y_x = pair.drain_bars["a"][1], pair.drain_bars["b"][1]
 
     # Label the ports
     label_rails(drawing, width, canvas)
@@ -197,14 +178,5 @@ def series_device(drawing: Drawing, size: BufferSize, x: float, y: float, canvas
 
 
 def size_from(values) -> BufferSize:
-    """Parse the PCell's string parameters; the load strips keep the
-    template's width and rows."""
-    segments = count("segments", values["segments"], 1, CANVAS.strips // 2)
-    load_w = length("load_w", values["load_w"], CANVAS.strip_width, CANVAS.strip_width)
-    return BufferSize(
-        **tail_sizes(values),
-        load_w=load_w,
-        load_l=rppd_length("load_l", values["load_l"]),
-        segments=segments,
-        series=count("series", values["series"], 0, 1),
-    )
+    """Parse the PCell's string parameters."""
+    return BufferSize(**tail_sizes(values), **load_sizes(values), series=count("series", values["series"], 0, 1))

@@ -4,11 +4,11 @@ from typing import Dict, List, Sequence, Tuple
 
 from ..devices import POLY_ENDCAP, RppdStrip, rppd_strip, string_extent
 from ..draw import Drawing, snap
-from ..params import MAX_FINGERS, ParameterError, count, finger_width, mos_length
+from ..params import MAX_FINGERS, ParameterError, count, finger_width, length, mos_length, rppd_length
 from ..primitives import (
     HEAD_PAD_HEIGHT, HEAD_PAD_WIDTH, METAL1_SPACE, PAIR_MIN_FINGER, SINK_ROW_FINGERS, VIA_PAD_LONG, VIA_PAD_SHORT,
-    PairLayout, UprightSinkLayout, differential_pair, head_pads, metal2_bar, metal2_line, pair_height, pair_width,
-    resistor_implant, upright_height, upright_sink, via1,
+    PairLayout, UprightSinkLayout, differential_pair, head_pads, load_pair, metal2_bar, metal2_line, pair_height,
+    pair_width, resistor_implant, upright_height, upright_sink, via1,
 )
 from ..records import BIAS, GROUND, SUPPLY
 from ..template import CANVAS, CmlCanvas
@@ -31,6 +31,15 @@ def tail_sizes(values) -> dict:
         "sink_w": round(finger_width("sink_w", values["sink_w"], sink_fingers) * sink_fingers, 6),
         "sink_l": mos_length("sink_l", values["sink_l"]),
         "sink_fingers": sink_fingers,
+    }
+
+
+def load_sizes(values) -> dict:
+    """Parse the load pair's string parameters; the load strips keep the template's width and rows."""
+    return {
+        "load_w": length("load_w", values["load_w"], CANVAS.strip_width, CANVAS.strip_width),
+        "load_l": rppd_length("load_l", values["load_l"]),
+        "segments": count("segments", values["segments"], 1, CANVAS.strips // 2),
     }
 
 
@@ -145,6 +154,37 @@ def output_tap(drawing: Drawing, head, x: float, canvas: CmlCanvas = CANVAS, str
     return x, y
 
 
+def loads_over_pair(
+    drawing: Drawing, size, lengths: Dict[str, Sequence[float]], left: float, pair: PairLayout,
+    canvas: CmlCanvas = CANVAS,
+) -> Tuple[Tuple[float, float], Tuple[float, float]]:
+    """Lay a load pair from x = left on the strip rows and run the pair's
+    drain a (Y_N) and drain b (Y) up to its outputs in Metal2 from their
+    first columns; returns the Y_N and Y taps."""
+    # Lay the loads in the upper band
+    rows = [canvas.strip_y(index)[0] for index in range(canvas.strips)]
+    supply_x = snap(min(left + 0.14, pair.columns["a"][0] - SUPPLY_LINE_CLEARANCE))
+    load = load_pair(drawing, size.load_w, lengths, left, rows, supply_x)
+    supply_x_n, supply_y_n = load.supply["n"]
+    drawing.box("Metal1", supply_x_n - 0.10, supply_y_n, supply_x_n + 0.10, canvas.cell_height)
+
+    # Route the drains up to the load outputs
+    row_a, y_n_x, _ = pair.drain_bars["a"]
+    row_b, y_x, _ = pair.drain_bars["b"]
+    y_n_tap = output_tap(drawing, load.output["n"], y_n_x, canvas, load.strips["n"][-1])
+    y_tap = output_tap(drawing, load.output["p"], y_x, canvas, load.strips["p"][-1])
+    metal2_line(drawing, y_n_x, row_a, y_n_tap[1])
+    metal2_line(drawing, y_x, row_b, y_tap[1])
+
+    # Run Metal2 along the row to a tap on its head
+    # With one segment a side, Y_N's head shares its strip with the supply
+    # head, which stands too near the drain column for a Metal1 run.
+    for drain_x, (tap_x, tap_y) in ((y_n_x, y_n_tap), (y_x, y_tap)):
+        if abs(tap_x - drain_x) > 1e-6:
+            metal2_bar(drawing, tap_y, drain_x, tap_x)
+    return y_n_tap, y_tap
+
+
 def output_pin(drawing: Drawing, name: str, tap, canvas: CmlCanvas = CANVAS):
     """A Metal1 pin on the pin grid next to an output tap's Via1."""
     x, y = tap
@@ -170,10 +210,14 @@ def pin_on_bar(drawing: Drawing, name: str, bar, x: float):
 
 
 def free_grid_point(canvas: CmlCanvas, bar, taken) -> float:
-    """The pin grid point on a bar farthest from the Metal2 lines in taken."""
+    """The pin grid point on a bar farthest from the Metal2 lines in taken,
+    or nearest the bar's middle where nothing is taken."""
     points = canvas.pin_grid_points(bar[0] + 0.10, bar[2] - 0.10)
     if not points:
-        raise ValueError("no pin grid point on a gate bar")
+        raise ParameterError("pair_fingers", f"a gate bar of {bar[2] - bar[0]:.3f} um holds no pin grid point")
+    if not taken:
+        middle = (bar[0] + bar[2]) / 2
+        return min(points, key=lambda point: abs(point - middle))
     return max(points, key=lambda point: min(abs(point - x) for x in taken))
 
 

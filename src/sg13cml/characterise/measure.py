@@ -113,6 +113,29 @@ def plan_runs(cell, corner, files, states, folder, slews=SLEWS, loads=LOADS):
     return runs
 
 
+def covered(cell, runs, grid=(SLEWS, LOADS)):
+    """Raises unless every side state of every input was run on both edges at every slew and load."""
+    slews, loads = grid
+    measured = set()
+    for run in runs:
+        side = tuple(sorted((name, bit) for name, bit in run["before"].items() if name != run["pin"]))
+        for point in run["plan"]:
+            measured |= {(run["pin"], side, run["rising"], run["slew_index"], load) for load in point["loads"].values()}
+
+    # The arcs carry no when, so each table must hold the slowest of all side states.
+    for pin in cell.inputs:
+        for side in side_states(cell, pin):
+            key = tuple(sorted(side.items()))
+            for rising in (True, False):
+                missing = [(slew, load) for index, slew in enumerate(slews) for load in loads
+                           if (pin, key, rising, index, load) not in measured]
+                if missing:
+                    slew, load = missing[0]
+                    raise CharacterisationError(
+                        f"{cell.name}: no {'rise' if rising else 'fall'} of {pin} was run with {when(side) or 'no side input'}"
+                        f" at {len(missing)} grid points, the first at {slew * 1e12:g} ps and {load * 1e15:g} fF")
+
+
 def worst(values):
     """Largest of the measured values; at least one is needed."""
     if not values:
@@ -133,6 +156,8 @@ def empty(grid):
 
 def assemble(cell, corner, states, runs, results, grid=(SLEWS, LOADS)):
     """Measured values in table places: delay and slew of each load condition, energy and input charge."""
+    if len(runs) != len(results):
+        raise CharacterisationError(f"{cell.name}: {len(results)} results for {len(runs)} runs")
     vdd = corner.vdd
     low, high = decks.levels(corner)
     capacitances = list(grid[1])
@@ -193,6 +218,7 @@ def assemble(cell, corner, states, runs, results, grid=(SLEWS, LOADS)):
 
 def tables(cell, corner, states, runs, results, grid=(SLEWS, LOADS)):
     """Arcs, internal energy and input capacitance of a cell for its Liberty."""
+    covered(cell, runs, grid)
     delays, slews, energies, supplies, charges = assemble(cell, corner, states, runs, results, grid)
 
     # give both pins of each pair the same slowest tables
