@@ -20,6 +20,8 @@ xload Y Y_N Z Z_N VBIAS VDDLOAD 0 cml_buf_1
 * copy the lower pair and the sink with their terminals held at the probed nodes
 * Extraction renumbers the cell's devices, so their currents and model variables cannot be read.
 * Each copy has its device's size and gate, and the kit model's vdss of the sink copy stands for VDSAT.
+* Under device mismatch each copy takes a draw of its own, not that of the device it copies, so the
+* sampled margin sets the sink's VDS against the VDSAT of another draw of the same device.
 xlowers LOWERS S LOWTAIL 0 sg13_lv_nmos w=8u l=0.13u ng=4
 elowers LOWERS 0 xdut.feed1 0 1
 xlowersn LOWERSN S_N LOWTAIL 0 sg13_lv_nmos w=8u l=0.13u ng=4

@@ -16,6 +16,8 @@ xload Y Y_N Z Z_N VBIAS VDDLOAD 0 cml_buf_1
 * Extraction renumbers the cells' own devices, so their model variables cannot be read. These copies
 * carry the same size, gate and drain voltage, and the kit model's vdss of a copy stands for VDSAT.
 * Each sink's drain is its cell's tail node, TAIL in the buffer and RTAIL in the replica.
+* Under device mismatch each copy takes a draw of its own, not that of the sink it copies, so the
+* sampled margins set each sink's VDS against the VDSAT of another draw of the same device.
 xbufsink BUFSINK VBIAS 0 0 sg13_lv_nmos w=8u l=0.6u ng=2
 ebufsink BUFSINK 0 xdut.tail 0 1
 xrepsink REPSINK VBIAS 0 0 sg13_lv_nmos w=8u l=0.6u ng=2

@@ -23,7 +23,7 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - With drive levels 0.25 V apart, the off device of a lower pair sees about 0.51 to 0.56 V of VGS at the slow corner and leaks.
      - high
      - Drive levels 0.30 V apart, a steering rule of at most 5 % of the tail in the off lower device, and a DC bench for every two-level cell.
-     - Not covered yet. The steering benches come with cml_mux2_1, cml_dlat_1 and cml_dff_1.
+     - For cml_mux2_1, the stated row mux2_1_off_share (at most 5 %) and the rows mux2_1_share_check and mux2_1_current_check on bench mux2_1_steering, a DC bench on the extracted cell that reads the current of each lower device on copies held at its gate, source and drain voltages in all eight input states. In the clean-clone CI run of commit 67a9ac6, the off lower device carries at most 1.97 % of the lower pair's current at typ_1p20V_25C and 3.03 % at slow_1p08V_125C. A second form, the drop of the high output when the deselected input turns opposite, gives a share that differs from the copies' by at most 1.01 % and 1.68 % of the share (limit 10 %), and the copies' currents add up to the supply current within 2e-5 % (limit 2 %). The steering benches of cml_dlat_1 and cml_dff_1 are not built yet.
    * - R3
      - A passing output may sit at levels that no characterised input covers.
      - high
@@ -33,7 +33,7 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - The tail node was estimated with the input high at VDD and without body effect, and the replica's sink sat at another VDS than the cells' sinks.
      - medium
      - The sink is sized for the slow corner's tail node and the replica copies a two-level stack with its held-on gates at the input high level.
-     - Rows buf_1_sink_margin and bias_1_replica_margin (VDS less VDSAT at least 0) and the stated rows buf_1_tail_node, bias_1_replica_tail and buf_1_tail_current on bench operating_point. VDSAT is the kit model's vdss of a copy of the 8u/0.6u sink with the same gate and drain voltage. The buffer's margin is taken at its sink's drain, below the always-on series device, in both input states. In the sign-off run of commit 5e385c0 (make check in a fresh checkout), the buffer's tail node is 0.502 V at typ_1p20V_25C and 0.401 V at slow_1p08V_125C, its sink's drain 0.445 V and 0.340 V, with 0.202 V and 0.038 V of margin, at 152.8 uA and 128.9 uA of tail current. The replica's tail node is 0.427 V and 0.317 V, with 0.184 V and 0.015 V of margin, so at the slow corner the replica's sink, and every two-level cell's, is only 15 mV from leaving saturation.
+     - Rows buf_1_sink_margin and bias_1_replica_margin (VDS less VDSAT at least 0) and the stated rows buf_1_tail_node, bias_1_replica_tail and buf_1_tail_current on bench operating_point. VDSAT is the kit model's vdss of a copy of the 8u/0.6u sink with the same gate and drain voltage. The buffer's margin is taken at its sink's drain, below the always-on series device, in both input states. In the sign-off run of commit 5e385c0 (make check in a fresh checkout), the buffer's tail node is 0.502 V at typ_1p20V_25C and 0.401 V at slow_1p08V_125C, its sink's drain 0.445 V and 0.340 V, with 0.202 V and 0.038 V of margin, at 152.8 uA and 128.9 uA of tail current. The replica's tail node is 0.427 V and 0.317 V, with 0.184 V and 0.015 V of margin, so at the slow corner the replica's sink, and every two-level cell's, is only 15 mV from leaving saturation. For cml_mux2_1, row mux2_1_sink_margin and the stated rows mux2_1_tail_node and mux2_1_tail_current on bench mux2_1_steering, the least of its eight input states: in the clean-clone CI run of commit 67a9ac6 its tail node is 0.439 V at typ_1p20V_25C and 0.335 V at slow_1p08V_125C, with 0.197 V and 0.034 V of margin, at 150.5 uA and 127.1 uA of tail current.
    * - R5
      - With only one or two tails on VBIAS, the loop's second pole lies below its unity gain and VBIAS rings.
      - medium
@@ -48,7 +48,7 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - CML switching energy is a few fJ against about 180 fJ of static charge a nanosecond, so the energy comparison may compare two figures at the noise floor.
      - medium
      - The characteriser uses sign-off's definition. Items that cannot agree for that reason stay pending under a 'tool:' reason.
-     - Energy items of check arcs for cml_buf_1 pass at both corners. The characteriser's energy of Y at 10 ps and 1 fF was -2.88 fJ at typ_1p20V_25C against -2.87 fJ in sign-off's own run of commit 76e080b, both set mostly by the load's CV2 that the definition removes. No 'tool:' row was needed.
+     - Energy items of check arcs for cml_buf_1 pass at both corners. The characteriser's energy of Y at 10 ps and 1 fF was -2.88 fJ at typ_1p20V_25C against -2.87 fJ in sign-off's own run of commit 76e080b, both set mostly by the load's CV2 that the definition removes. No 'tool:' row was needed. The energy items of cml_mux2_1 pass at both corners in the clean-clone CI run of commit 67a9ac6: from A0 at typ_1p20V_25C the characteriser gives -2.839 fJ against -2.82 fJ in sign-off's run, and from S at slow_1p08V_125C -1.994 fJ against -1.998 fJ.
    * - R8
      - One clock buffer driving five flip-flops reaches only about 0.1 V of clock swing at 2 GHz at the slow corner.
      - high
@@ -88,7 +88,7 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - A schematic two-level mux of the buffer's sizes, biased by cml_bias_1, has its low output 0.320 V below VDD at the slow corner at mean less three sigma, under the 0.33 V of the characterised input levels. Mismatch costs most of it, a third of it in the bias cell.
      - high
      - The divider has 36 segments instead of 12. The replica copies two cells, with two sink units, and copies the off devices of both two-level stacks (off upper device, off lower device and the upper device above it, 16u a unit, gates on VREF), so that the loop adds their leak to the tail. A larger amplifier pair lowered the mean and was not kept. The steps and the sigma shares are in doc/study/levels.rst. The 0.50 V lower-level class is not drawn.
-     - Rows two_level_low_level, two_level_high_level, two_level_swing_mismatch and two_level_swing_max_mismatch of bench two_level_levels, 30 samples at both corners. In the clean-clone CI run of commit cb03502, on the extracted cml_bias_1 with the schematic stack, mean less three sigma of the low output is 0.342 V below VDD at slow_1p08V_125C and 0.378 V at typ_1p20V_25C. The high output stays within 0.021 V of VDD, and the swings lie between 0.329 V and 0.414 V. The off lower device carries 3.1 % of the tail at slow. The cost is in the bias cell: 147 sites instead of 80 (711 instead of 387 um2), 356 uA instead of 252 uA at typ, and a replica sink with only 15 mV of saturation margin at slow, because the copies' drain current lowers VHIGH from 30 mV to 54 mV below VDD.
+     - Rows mux2_1_low_level, mux2_1_high_level, mux2_1_swing_mismatch and mux2_1_swing_max_mismatch of bench mux2_1_levels, on the extracted cml_mux2_1 and cml_bias_1, 30 samples at both corners, the worst of the eight input states in each sample. In the clean-clone CI run of commit 67a9ac6, mean less three sigma of the low output is 0.340 V below VDD at slow_1p08V_125C and 0.372 V at typ_1p20V_25C, the high output stays within 0.020 V of VDD, and the swings lie between 0.326 V and 0.431 V. One draw of 300 samples with seed 23, outside CI on the same commit (doc/study/mux2_1_levels.rst), gives 0.335 V for the low output at slow_1p08V_125C, with one sample of the 300 at 0.325 V. These rows replace those of bench two_level_levels, a schematic stack of the buffer's devices, whose deck stays for ``make study-levels``. In the clean-clone CI run of commit cb03502, on that bench, on the extracted cml_bias_1 with the schematic stack, mean less three sigma of the low output is 0.342 V below VDD at slow_1p08V_125C and 0.378 V at typ_1p20V_25C. The high output stays within 0.021 V of VDD, and the swings lie between 0.329 V and 0.414 V. The off lower device carries 3.1 % of the tail at slow. The cost is in the bias cell: 147 sites instead of 80 (711 instead of 387 um2), 356 uA instead of 252 uA at typ, and a replica sink with only 15 mV of saturation margin at slow, because the copies' drain current lowers VHIGH from 30 mV to 54 mV below VDD.
    * - R16
      - The extracted cml_buf_1 toggled at 1 GHz draws 38 uA of peak-to-peak supply current against 195 uA for sg13g2_buf_1, but its even harmonics are only 2 to 17 dB below the kit cell's.
      - high
@@ -108,7 +108,7 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - A project row unmet:stretch:bias_1_supply (356 uA at typ against the stated 300 uA) fails sign-off's lock check, because the locked list allowed only 'tool:' rows.
      - high
      - The locked list carries unmet:stretch:*, so every measured and missed stated row is listed with its figure, corner and limit.
-     - ``signoff lock`` in CI. signoff/pending lists unmet:stretch:bias_1_supply (373.78 uA at typ_1p20V_25C and 308.18 uA at slow_1p08V_125C against 300 uA) and the two sink-margin rows under mismatch of R21, from the sign-off run of commit aed5ab2.
+     - ``signoff lock`` in CI. signoff/pending lists unmet:stretch:bias_1_supply (373.78 uA at typ_1p20V_25C and 308.18 uA at slow_1p08V_125C against 300 uA) and the two sink-margin rows under mismatch of R21, from the sign-off run of commit aed5ab2, and unmet:stretch:mux2_1_toggle (1.8953 GHz at typ_1p20V_25C and 1.4648 GHz at slow_1p08V_125C against 2.0 GHz) and unmet:stretch:mux2_1_sink_margin_mismatch (0.0175 V at slow_1p08V_125C against 0.10 V), from the clean-clone CI run of commit 67a9ac6.
    * - R20
      - The bias amplifier's output device (4u/2u) sits 9 mV inside triode at typ and 88 mV at ff, 1.32 V, -40 C, and the replica swings 4.9 mV over VDD/3 at typ and 6.3 mV under at slow before mismatch. A sink with less VDSAT lowers VBIAS further.
      - high
@@ -118,7 +118,7 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - The sweep rejected an 8u/0.3u sink on a mismatch bench that reads about 20 mV low (ideal one-unit replica, no leak copy).
      - medium
      - No short sink was excluded before it ran on cml_bias_1 with its replica sinks changed alike, with 300 samples on extracted cells.
-     - doc/study/headroom.rst, six candidates on extracted cells with 300 samples at both corners. Both 0.3u sinks fail a binding row, the larger swing of cml_buf_1 at typ_1p20V_25C at mean plus three sigma (0.458 V for 16u/0.3u and 0.455 V for 8u/0.3u), and not the low level. The kept 8u/0.6u sink leaves 82 mV of saturation margin in cml_buf_1 and 22 mV in the replica at slow_1p08V_125C at mean less three sigma (30 samples, sign-off run of commit aed5ab2), under the stated 0.10 V, so both rows are listed as unmet:stretch in signoff/pending.
+     - doc/study/headroom.rst, six candidates on extracted cells with 300 samples at both corners. Both 0.3u sinks fail a binding row, the larger swing of cml_buf_1 at typ_1p20V_25C at mean plus three sigma (0.458 V for 16u/0.3u and 0.455 V for 8u/0.3u), and not the low level. The kept 8u/0.6u sink leaves 82 mV of saturation margin in cml_buf_1 and 22 mV in the replica at slow_1p08V_125C at mean less three sigma (30 samples, sign-off run of commit aed5ab2), under the stated 0.10 V, so both rows are listed as unmet:stretch in signoff/pending. cml_mux2_1, whose tail sits at the replica's tail node, keeps 17.5 mV at slow_1p08V_125C on row mux2_1_sink_margin_mismatch (30 samples, clean-clone CI run of commit 67a9ac6), also listed as unmet:stretch.
    * - R22
      - The series device does not put the buffer's sink at the replica's VDS, and it costs half the peak to peak of the supply current.
      - medium

@@ -60,6 +60,8 @@ Sign-off runs every bench at both corners on the extracted netlists. The benches
 | buf_1_chain | levels and swing of the third of three cml_buf_1 in a chain |
 | operating_point | tail node, sink drain, VDS less VDSAT and current of the tail sinks of cml_buf_1 and of the replica, also under device mismatch |
 
+The level rows take 30 samples in the gating run. A larger draw of the mux's rows runs outside CI, after `make extract`, with `signoff sim signoff/cml.toml mux2_1_levels --samples 300 --seed 23`; doc/study/mux2_1_levels.rst gives its figures and names its run.
+
 benches/two_level_levels.sp holds a schematic two-level stack of cml_buf_1's devices. It was the sign-off bench of the two-level levels until cml_mux2_1 was drawn, and now only `make study-levels` runs it.
 
 ## Using the PCells in KLayout
