@@ -715,12 +715,26 @@ def test_deck_supply_sources(models, stimulus, supply_name):
         assert float(passives[f"c{side}cell"][2]) == 1e-12
 
 
+def kit_library_ports(name):
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    header = loop.subcircuit(path.read_text(errors="replace"), name)[0].split()
+    return tuple(word for word in header[2:] if "=" not in word)
+
+
+def instances(lines, ports):
+    """Each instance's nodes by port name, and its subcircuit."""
+    found = {}
+    for words in (line.split() for line in lines if line[:1].lower() == "x"):
+        name, nodes, subckt = words[0], words[1:-1], words[-1]
+        assert len(nodes) == len(ports[subckt]), f"{name}: {len(nodes)} nodes for the ports {ports[subckt]}"
+        found[name] = (dict(zip(ports[subckt], nodes)), subckt)
+    return found
+
+
 @pytest.fixture
 def kit_ports(models):
-    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    header = loop.subcircuit(path.read_text(errors="replace"), KIT_CELL)[0].split()
-    ports = tuple(word for word in header[2:] if "=" not in word)
-    print(f"{KIT_CELL} from {path}: {' '.join(ports)}")
+    ports = kit_library_ports(KIT_CELL)
+    print(f"{KIT_CELL}: {' '.join(ports)}")
     return ports
 
 
@@ -744,27 +758,18 @@ def rail(node, passives):
     return found
 
 
-@pytest.mark.parametrize("supply_name", list(SUPPLY))
-@pytest.mark.parametrize("stimulus", list(STIMULUS))
-def test_deck_every_instance_on_its_own_supply(models, kit_ports, stimulus, supply_name):
-    lines = netlist_part(deck_lines("typ_1p20V_25C", stimulus, supply_name))[1:]
-    ports = {CELL: CELLS[CELL].ports, BIAS_CELL: CELLS[BIAS_CELL].ports, KIT_CELL: kit_ports}
+def check_own_supplies(lines, ports, supplied, label, supply_name):
+    """Each instance in supplied has a source of its own on VDD and VSS on ground, and the measured
+    sources feed the cells under test, at their VDD pins with the ideal supply."""
+    pins = {name: nodes for name, (nodes, _) in instances(lines, ports).items()}
     elements = [line.split() for line in lines if line[:1].lower() in ("x", "v", "r", "l", "c")]
     sources = {words[0]: words[1:] for words in elements if words[0][0].lower() == "v"}
     passives = [words[1:3] for words in elements if words[0][0].lower() in "rlc"]
-
-    # name the nodes of every instance by its subcircuit's ports
-    pins = {}
-    for words in elements:
-        if words[0][0].lower() == "x":
-            name, nodes, subckt = words[0], words[1:-1], words[-1]
-            assert len(nodes) == len(ports[subckt]), f"{name}: {len(nodes)} nodes for the ports {ports[subckt]}"
-            pins[name] = dict(zip(ports[subckt], nodes))
-    assert sorted(pins) == sorted(SUPPLIED)
+    assert sorted(pins) == sorted(supplied)
 
     # check that each instance has a source of its own
     owners = {}
-    for name in SUPPLIED:
+    for name in supplied:
         node, ground = pins[name]["VDD"], pins[name]["VSS"]
         assert ground == "0", f"{name}: VSS on {ground}, not 0"
         tied = rail(node, passives)
@@ -772,16 +777,24 @@ def test_deck_every_instance_on_its_own_supply(models, kit_ports, stimulus, supp
         assert len(feeding) == 1, f"{name}: supply node {node} is driven by {feeding or 'no source'}, not one source"
         source = feeding[0]
         assert sources[source][1:] == ["0", "{vdd}"], f"{name}: {source} is {' '.join(sources[source])}"
-        shared = sorted(other for other in SUPPLIED if other != name and set(pins[other].values()) & tied)
+        shared = sorted(other for other in supplied if other != name and set(pins[other].values()) & tied)
         assert not shared, f"{name}: supply node {node}, fed by {source}, also reaches {', '.join(shared)}"
         owners[source] = name
-        print(f"{stimulus}, {supply_name}: {name} VDD on {node} from {source}, VSS on 0")
+        print(f"{label}, {supply_name}: {name} VDD on {node} from {source}, VSS on 0")
 
     # check that the measured sources feed the cells under test
     for source, name in MEASURED.items():
         assert owners.get(source) == name, f"{source} feeds {owners.get(source, 'no instance')}, not {name}"
         if supply_name == "ideal":
             assert sources[source][0] == pins[name]["VDD"], f"{source} is on {sources[source][0]}, not at {name}"
+
+
+@pytest.mark.parametrize("supply_name", list(SUPPLY))
+@pytest.mark.parametrize("stimulus", list(STIMULUS))
+def test_deck_every_instance_on_its_own_supply(models, kit_ports, stimulus, supply_name):
+    lines = netlist_part(deck_lines("typ_1p20V_25C", stimulus, supply_name))[1:]
+    ports = {CELL: CELLS[CELL].ports, BIAS_CELL: CELLS[BIAS_CELL].ports, KIT_CELL: kit_ports}
+    check_own_supplies(lines, ports, SUPPLIED, stimulus, supply_name)
 
 
 @pytest.mark.parametrize("stimulus", list(STIMULUS))
@@ -1028,27 +1041,11 @@ def mux_deck_lines(corner, stimulus, supply_name):
     return deck(CORNERS[corner], MUX_STIMULUS[stimulus], SUPPLY[supply_name], MUX_NETLISTS, MUX).splitlines()
 
 
-def kit_library_ports(name):
-    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    header = loop.subcircuit(path.read_text(errors="replace"), name)[0].split()
-    return tuple(word for word in header[2:] if "=" not in word)
-
-
 @pytest.mark.parametrize("name, ports", [(MUX.kit_cell, MUX.kit_ports), (supply.KIT_BUFFER, supply.KIT_BUFFER_PORTS)])
 def test_kit_ports_as_in_the_kit_library(models, name, ports):
     found = kit_library_ports(name)
     print(f"{name}: {' '.join(found)}")
     assert found == ports
-
-
-def instances(lines, ports):
-    """Each instance's nodes by port name, and its subcircuit."""
-    found = {}
-    for words in (line.split() for line in lines if line[:1].lower() == "x"):
-        name, nodes, subckt = words[0], words[1:-1], words[-1]
-        assert len(nodes) == len(ports[subckt]), f"{name}: {len(nodes)} nodes for the ports {ports[subckt]}"
-        found[name] = (dict(zip(ports[subckt], nodes)), subckt)
-    return found
 
 
 def mux_ports():
@@ -1060,29 +1057,7 @@ def mux_ports():
 @pytest.mark.parametrize("stimulus", list(MUX_STIMULUS))
 def test_mux_deck_every_instance_on_its_own_supply(models, stimulus, supply_name):
     lines = netlist_part(mux_deck_lines("typ_1p20V_25C", stimulus, supply_name))[1:]
-    pins = {name: nodes for name, (nodes, _) in instances(lines, mux_ports()).items()}
-    elements = [line.split() for line in lines if line[:1].lower() in ("x", "v", "r", "l", "c")]
-    sources = {words[0]: words[1:] for words in elements if words[0][0].lower() == "v"}
-    passives = [words[1:3] for words in elements if words[0][0].lower() in "rlc"]
-    assert sorted(pins) == sorted(MUX_SUPPLIED)
-
-    # check that each instance has a source of its own
-    owners = {}
-    for name in MUX_SUPPLIED:
-        node, ground = pins[name]["VDD"], pins[name]["VSS"]
-        assert ground == "0", f"{name}: VSS on {ground}, not 0"
-        tied = rail(node, passives)
-        feeding = sorted(source for source, words in sources.items() if set(words[:2]) & tied)
-        assert len(feeding) == 1, f"{name}: supply node {node} is driven by {feeding or 'no source'}, not one source"
-        assert sources[feeding[0]][1:] == ["0", "{vdd}"], f"{name}: {feeding[0]} is {' '.join(sources[feeding[0]])}"
-        shared = sorted(other for other in MUX_SUPPLIED if other != name and set(pins[other].values()) & tied)
-        assert not shared, f"{name}: supply node {node} also reaches {', '.join(shared)}"
-        owners[feeding[0]] = name
-        print(f"{stimulus}, {supply_name}: {name} VDD on {node} from {feeding[0]}")
-
-    # check that the measured sources feed the cells under test
-    for source, name in MEASURED.items():
-        assert owners.get(source) == name, f"{source} feeds {owners.get(source, 'no instance')}, not {name}"
+    check_own_supplies(lines, mux_ports(), MUX_SUPPLIED, stimulus, supply_name)
 
 
 def source_levels(lines, name, moments):

@@ -329,26 +329,32 @@ def searched(extracted, tmp_path_factory):
     return search(simulated(header, extracted, tmp_path_factory.mktemp("search")))
 
 
-@pytest.fixture(scope="module")
-def fixed(extracted, searched, tmp_path_factory):
-    """The separate meas deck at 0.9 and 1.1 times the rate found, by factor."""
-    template = (CASES / "toggle_fixed.sp").read_text()
-    cells = "\n".join(f'.include "{path}"' for path in extracted)
+def fixed_rate_runs(case, netlists, found_ghz, tmp_path_factory, label, names):
+    """Run the separate meas deck tests/cases/CASE at 0.9 and 1.1 times the rate found; the figures NAMES by factor."""
+    template = (CASES / case).read_text()
+    cells = "\n".join(f'.include "{path}"' for path in netlists)
     results = {}
     for factor in (0.9, 1.1):
-        rate = factor * searched.rate_ghz
-        folder = tmp_path_factory.mktemp(f"fixed_{factor}")
+        rate = factor * found_ghz
+        folder = tmp_path_factory.mktemp(f"{label}_{factor}")
         text = template.replace("@MODELS@", "\n".join(model_lines(TYPICAL))).replace("@CELLS@", cells)
         text = text.replace("@TEMP@", f"{TYPICAL.temp:g}").replace("@VDD@", f"{TYPICAL.vdd:g}")
         (folder / "fixed.sp").write_text(text.replace("@RATE_GHZ@", f"{rate:.6g}"))
         (folder / ".spiceinit").write_text("\n".join(spiceinit_lines()) + "\n")
-        print(f"run the fixed-rate deck at {rate:.4f} GHz")
+        print(f"run {case} at {rate:.4f} GHz")
         process = subprocess.run(["ngspice", "-b", "fixed.sp"], cwd=folder, capture_output=True, text=True,
                                  timeout=600, env=dict(os.environ, OMP_NUM_THREADS="1"))
         assert process.returncode == 0, process.stdout + process.stderr
-        results[factor] = parse(process.stdout, ("y_swing", "yn_swing", "y_peak", "yn_peak"), source=str(folder))
+        results[factor] = parse(process.stdout, names, source=str(folder))
         print(f"  {results[factor]}")
     return results
+
+
+@pytest.fixture(scope="module")
+def fixed(extracted, searched, tmp_path_factory):
+    """The separate meas deck at 0.9 and 1.1 times the rate found, by factor."""
+    return fixed_rate_runs("toggle_fixed.sp", extracted, searched.rate_ghz, tmp_path_factory, "fixed",
+                           ("y_swing", "yn_swing", "y_peak", "yn_peak"))
 
 
 def test_fixed_rate_deck_brackets_the_search(searched, fixed):
@@ -504,22 +510,8 @@ def searched_mux(extracted_mux, tmp_path_factory):
 
 
 def test_mux_fixed_rate_deck_brackets_the_search(extracted_mux, searched_mux, tmp_path_factory):
-    template = (CASES / "toggle_mux2_1_fixed.sp").read_text()
-    cells = "\n".join(f'.include "{path}"' for path in extracted_mux)
-    results = {}
-    for factor in (0.9, 1.1):
-        rate = factor * searched_mux.rate_ghz
-        folder = tmp_path_factory.mktemp(f"fixed_mux_{factor}")
-        text = template.replace("@MODELS@", "\n".join(model_lines(TYPICAL))).replace("@CELLS@", cells)
-        text = text.replace("@TEMP@", f"{TYPICAL.temp:g}").replace("@VDD@", f"{TYPICAL.vdd:g}")
-        (folder / "fixed.sp").write_text(text.replace("@RATE_GHZ@", f"{rate:.6g}"))
-        (folder / ".spiceinit").write_text("\n".join(spiceinit_lines()) + "\n")
-        print(f"run the fixed-rate mux deck at {rate:.4f} GHz")
-        process = subprocess.run(["ngspice", "-b", "fixed.sp"], cwd=folder, capture_output=True, text=True,
-                                 timeout=600, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        assert process.returncode == 0, process.stdout + process.stderr
-        results[factor] = parse(process.stdout, ("y_swing", "yn_swing"), source=str(folder))
-        print(f"  {results[factor]}")
+    results = fixed_rate_runs("toggle_mux2_1_fixed.sp", extracted_mux, searched_mux.rate_ghz, tmp_path_factory,
+                              "fixed_mux", ("y_swing", "yn_swing"))
     print(f"search found {searched_mux.rate_ghz:.4f} GHz")
     below, above = results[0.9], results[1.1]
     assert below["y_swing"] >= MIN_SWING_V and below["yn_swing"] >= MIN_SWING_V
