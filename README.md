@@ -25,6 +25,7 @@ make headroom CANDIDATE=sink_8_0p3   # one tail sink candidate on extracted cell
 | Netgen | LVS, run by signoff |
 | ngspice 45 | characterisation and benches |
 | OpenSTA, Yosys | read the Liberty in sign-off |
+| Icarus Verilog | the Verilog models with an input pair alike or open, in tests/test_models.py |
 | IHP SG13G2 PDK | under `$PDK_ROOT/ihp-sg13g2` |
 
 The Python packages (PDKMaster, c4m-pdk-ihpsg13g2, c4m-flexcell, klayout, numpy, pytest, and matplotlib for the study's plot) are installed by `make` into the virtual environment `.venv`. On a fresh machine `.ci/run` installs what is missing and calls `make check`.
