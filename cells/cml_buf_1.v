@@ -1,6 +1,18 @@
 // CML buffer
 // The specify block is generated from the Liberty tables by python -m sg13cml.verilog.
 `timescale 1ns / 1ps
+
+// Y from A and A_N: x unless the pair is complementary (rows not listed give x, and z reads as x)
+primitive cml_buf_1_out (Y, A, A_N);
+  output Y;
+  input A, A_N;
+  table
+  // A A_N : Y
+     1  0  : 1;
+     0  1  : 0;
+  endtable
+endprimitive
+
 `celldefine
 module cml_buf_1 (A, A_N, Y, Y_N, VBIAS, VDD, VSS);
   input A;
@@ -11,8 +23,8 @@ module cml_buf_1 (A, A_N, Y, Y_N, VBIAS, VDD, VSS);
   inout VDD;
   inout VSS;
 
-  buf (Y, A);
-  not (Y_N, A);
+  cml_buf_1_out (Y, A, A_N);
+  cml_buf_1_out (Y_N, A_N, A);
 
   specify
     (A => Y) = (0.0468, 0.0429);

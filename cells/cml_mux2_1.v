@@ -1,6 +1,25 @@
 // CML two-input multiplexer
 // The specify block is generated from the Liberty tables by python -m sg13cml.verilog.
 `timescale 1ns / 1ps
+
+// Y = S ? A1 : A0 from the three input pairs: x unless every pair is
+// complementary (rows not listed give x, and z reads as x)
+primitive cml_mux2_1_out (Y, A0, A0_N, A1, A1_N, S, S_N);
+  output Y;
+  input A0, A0_N, A1, A1_N, S, S_N;
+  table
+  // A0 A0_N A1 A1_N S S_N : Y
+     0  1    0  1    0 1   : 0;
+     0  1    1  0    0 1   : 0;
+     1  0    0  1    0 1   : 1;
+     1  0    1  0    0 1   : 1;
+     0  1    0  1    1 0   : 0;
+     0  1    1  0    1 0   : 1;
+     1  0    0  1    1 0   : 0;
+     1  0    1  0    1 0   : 1;
+  endtable
+endprimitive
+
 `celldefine
 module cml_mux2_1 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, VBIAS, VDD, VSS);
   input A0;
@@ -15,15 +34,8 @@ module cml_mux2_1 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, VBIAS, VDD, VSS);
   inout VDD;
   inout VSS;
 
-  wire deselected;
-  wire from_a0;
-  wire from_a1;
-
-  not (deselected, S);
-  and (from_a0, A0, deselected);
-  and (from_a1, A1, S);
-  or (Y, from_a0, from_a1);
-  nor (Y_N, from_a0, from_a1);
+  cml_mux2_1_out (Y, A0, A0_N, A1, A1_N, S, S_N);
+  cml_mux2_1_out (Y_N, A0_N, A0, A1_N, A1, S, S_N);
 
   specify
     (A0 => Y) = (0.0591, 0.0530);

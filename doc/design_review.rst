@@ -154,6 +154,11 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - medium (risk)
      - One ngspice process runs a whole search, one extracted run is timed before the grids are fixed, and doc/ci_budget.rst records the step on 8 and on 2 cores.
      - Not covered yet. The budget figures come with the CI runs of the latch and flip-flop issues.
+   * - R29
+     - The Verilog models of cml_buf_1 and cml_mux2_1 gave a valid output with an input pair alike or a complement open.
+     - low
+     - A table primitive gives x unless every input pair is complementary.
+     - tests/test_models.py, with planted fault buf_complement_ignored.
 
 Second review
 -------------

@@ -127,3 +127,16 @@ def test_one_valid_output_is_named():
     record = RECORDS["cml_buf_1"]
     assert valid(record, {"A=1,A_N=1": "xx", "A=0,A_N=0": "x0"}) == ["A=0,A_N=0 gives Y=x Y_N=0"]
     assert valid(record, {"A=1,A_N=1": "1x", "A=0,A_N=0": "xx"}) == ["A=1,A_N=1 gives Y=1 Y_N=x"]
+
+
+def test_planted_complement_dont_care_is_named(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "cells").mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / "cml_buf_1.v", copy / "cells")
+    patch = ROOT / "tests" / "faults" / "buf_complement_ignored.patch"
+    applied = subprocess.run(["patch", "-p1", "--input", str(patch)], cwd=copy, capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    record = RECORDS["cml_buf_1"]
+    assert valid(record, simulate(record, copy / "cells" / "cml_buf_1.v", tmp_path)) == [
+        "A=1,A_N=1 gives Y=1 Y_N=1", "A=0,A_N=0 gives Y=0 Y_N=0",
+        "A=1,A_N=z gives Y=1 Y_N=x", "A=0,A_N=z gives Y=0 Y_N=x"]
