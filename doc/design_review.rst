@@ -38,7 +38,7 @@ A row marked "not covered yet" names the part that will cover it. Figures come f
      - With only one or two tails on VBIAS, the loop's second pole lies below its unity gain and VBIAS rings.
      - medium
      - A MOS capacitor of about 1 pF from VBIAS to VSS inside cml_bias_1 sets the dominant pole. The loop is designed to a phase margin of at least 60 degrees, a VBIAS excursion of at most 1 mV after an input edge (1 mV moves every tail by at most 0.8 %), and settling within a tenth of that excursion in at most 5 ns.
-     - Stated rows bias_1_phase_margin, bias_1_disturbance and bias_1_settle on bench bias_1_loop, and the same rows with the suffix _fast on bench bias_1_loop_fast at ff, 1.32 V and -40 C. The loop is opened at the gate of the replica's sink in the extracted cml_bias_1 and measured by Tian's method, with one and with 20 extracted cml_buf_1 on VBIAS. In the clean-clone CI run of commit a7127e2, the least phase margin is 71.1 degrees at typ_1p20V_25C, 78.9 degrees at slow_1p08V_125C and 69.7 degrees at the fast cold point, each with one buffer on the line, at unity-gain frequencies of 51, 23 and 90 MHz. An input edge of one buffer moves VBIAS by at most 0.22 mV, a spike coupled from the tail node that settles within 0.07 ns with no ringing.
+     - Stated rows bias_1_phase_margin, bias_1_disturbance and bias_1_settle on bench bias_1_loop, and the same rows with the suffix _fast on bench bias_1_loop_fast at ff, 1.32 V and -40 C. The loop is opened at the gate of the replica's sink in the extracted cml_bias_1 and measured by Tian's method, with one and with 20 extracted cml_buf_1 on VBIAS. In the clean-clone CI run of commit a7127e2, the least phase margin is 71.1 degrees at typ_1p20V_25C, 78.9 degrees at slow_1p08V_125C and 69.7 degrees at the fast cold point, each with one buffer on the line, at unity-gain frequencies of 51, 23 and 90 MHz. An ideal 50 ps ramp at the inputs of one unloaded buffer moves VBIAS by at most 0.22 mV, a spike coupled from the tail node that settles within 0.07 ns with no ringing.
    * - R6
      - A fixture bias cell fed from the cell's own VDD puts 250 uA into the cell's leakage.
      - medium

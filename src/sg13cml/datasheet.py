@@ -101,7 +101,13 @@ SUMMARIES = {
     "cml_bias_1": ("cml_bias_1 is the replica-biased VBIAS generator of a row. It has no logic. "
                    "You place one in every row, and its amplifier moves VBIAS until a copy of two 1x two-level "
                    "stacks swings VDD/3. Copies of their off devices add the stacks' leak to that current, so "
-                   "every tail sink on the row's bias line carries the current that a two-level cell needs."),
+                   "every tail sink on the row's bias line carries the current that a two-level cell needs. "
+                   "VBIAS is a gate voltage referred to the VSS of cml_bias_1, so a cell whose VSS sits above the "
+                   "bias cell's carries less tail current and swings less; a VSS difference of a few tens of "
+                   "millivolts already takes the swing under its 0.30 V minimum. Strap the row's VSS rail to the "
+                   "power grid at short intervals, with cml_bias_1 inside the strapped row. The VBIAS disturbance "
+                   "below is taken after an ideal input ramp; a buffer driven by another CML cell moves VBIAS "
+                   "further."),
     "cml_buf_1": ("cml_buf_1 is the 1x CML buffer. Y follows A and Y_N is its complement. "
                   "Its input pair steers the current of one 1x tail sink on VBIAS between two rppd load "
                   "resistors, so the supply current stays nearly constant while the buffer switches."),

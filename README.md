@@ -51,7 +51,7 @@ Sign-off runs every bench at both corners on the extracted netlists. The benches
 | bench | prints |
 |---|---|
 | bias_1 | tail current of one 1x sink on VBIAS, and the bias cell's supply current |
-| bias_1_loop | phase margin of the VBIAS loop (Tian's method, loop opened at the replica sink's gate), and the VBIAS excursion and settling after an input edge, with one and with 20 cml_buf_1 on the line; the replica's swing less VDD/3 and the VDS less VDSAT of the bias amplifier's output devices |
+| bias_1_loop | phase margin of the VBIAS loop (Tian's method, loop opened at the replica sink's gate), and the VBIAS excursion and settling after an ideal 50 ps ramp at the inputs of one unloaded cml_buf_1, with one and with 20 cml_buf_1 on the line; the replica's swing less VDD/3 and the VDS less VDSAT of the bias amplifier's output devices |
 | bias_1_loop_fast | the same at ff, 1.32 V and -40 C, on models that the runner sets itself |
 | buf_1 | DC swing, levels, supply current and delay of cml_buf_1 |
 | buf_1_levels | levels and swing of cml_buf_1 under device mismatch |
